@@ -1,0 +1,30 @@
+CONFIG := signoff/golockin_column.toml
+BUILD := build
+
+.PHONY: all rtl sequencer tcl-test column test clean
+
+all: rtl
+
+# RTL for the d_cosim runs
+rtl: $(BUILD)/rtl/sequencer_cosim.vvp
+
+$(BUILD)/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $^
+
+sequencer:
+	tclsh benches/sequencer.tcl
+
+tcl-test:
+	tclsh tests/test_lockin.tcl
+
+# Main job: the whole column at the typical corner, with its I/Q table
+column: rtl
+	signoff sim $(CONFIG) column --corner tt
+	tclsh tcl/iq_table.tcl $(BUILD)/signoff/golockin_column.sim.column/spec/column/tt/run.log
+
+test: rtl tcl-test sequencer
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

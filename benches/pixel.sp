@@ -1,0 +1,82 @@
+golockin-column: one pixel with readout and bias, an unmodulated frame and a 1% frame
+
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n depth=0.01
+.param period=500n start=2u frame={202*period}
+* Frame 0 settles, frame 1 is unmodulated, frame 2 carries the modulation from its first integrated quadrant.
+.param t0={start+2*frame+8*period}
+.param tstop={start+2*frame+148*period+50n}
+
+* SUPPLIES AND REFERENCE
+Vdd vdd 0 PWL(0 0 1u {vdd})
+Vlogic vdd_logic 0 PWL(0 0 1u {vdd_logic})
+Ibias vdd iref PWL(0 0 1u {ibias})
+
+* CLOCK AND RESET
+Vclk clk 0 PULSE(0 {vdd_logic} {start} 2n 2n {period/2-2n} {period})
+Vrst rst_n 0 PWL(0 0 {start-period/2} 0 {start-period/2+2n} {vdd_logic})
+
+* SEQUENCER
+* d_cosim takes a vector's bits most significant first.
+abits [rst_n clk] [rst_n_d clk_d] logic_in
+.model logic_in adc_bridge in_low=0.5 in_high=0.5
+aseq [rst_n_d clk_d] [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
+alines [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] [col_rst bsel4 bsel3 bsel2 bsel1 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rst shr4 shr3 shr2 shr1 trk4 trk3 trk2 trk1] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
+
+* LINE DRIVERS AND LOADS
+Xdrive_trk1 trk1_line trk1 vdd_logic 0 sg13g2_buf_2
+Xdrive_trk2 trk2_line trk2 vdd_logic 0 sg13g2_buf_2
+Xdrive_trk3 trk3_line trk3 vdd_logic 0 sg13g2_buf_2
+Xdrive_trk4 trk4_line trk4 vdd_logic 0 sg13g2_buf_2
+Xdrive_shr1 shr1_line shr1 vdd_logic 0 sg13g2_buf_2
+Xdrive_shr2 shr2_line shr2 vdd_logic 0 sg13g2_buf_2
+Xdrive_shr3 shr3_line shr3 vdd_logic 0 sg13g2_buf_2
+Xdrive_shr4 shr4_line shr4 vdd_logic 0 sg13g2_buf_2
+Xdrive_rst rst_line rst vdd_logic 0 sg13g2_buf_2
+Xdrive_bsel1 bsel1_line bsel1 vdd_logic 0 sg13g2_buf_2
+Xdrive_bsel2 bsel2_line bsel2 vdd_logic 0 sg13g2_buf_2
+Xdrive_bsel3 bsel3_line bsel3 vdd_logic 0 sg13g2_buf_2
+Xdrive_bsel4 bsel4_line bsel4 vdd_logic 0 sg13g2_buf_2
+Xdrive_col_rst col_rst_line col_rst vdd_logic 0 sg13g2_buf_2
+Xdrive_sel0 sel_n0 sel0 vdd_logic 0 sg13g2_inv_1
+XWtrk1 trk1_line 0 cparasitic c=25f
+XWtrk2 trk2_line 0 cparasitic c=25f
+XWtrk3 trk3_line 0 cparasitic c=25f
+XWtrk4 trk4_line 0 cparasitic c=25f
+XWshr1 shr1_line 0 cparasitic c=25f
+XWshr2 shr2_line 0 cparasitic c=25f
+XWshr3 shr3_line 0 cparasitic c=25f
+XWshr4 shr4_line 0 cparasitic c=25f
+XWrst rst_line 0 cparasitic c=25f
+XWbsel1 bsel1_line 0 cparasitic c=25f
+XWbsel2 bsel2_line 0 cparasitic c=25f
+XWbsel3 bsel3_line 0 cparasitic c=25f
+XWbsel4 bsel4_line 0 cparasitic c=25f
+* The seven pixels that are not simulated still load the column line
+XWcol col 0 cparasitic c=20f
+
+* PHOTODIODE
+Bph pd 0 I={iref}*(1+{depth}*u(time-{t0})*cos(2*pi*5e5*(time-{t0})))
+Cpd pd 0 0.5p
+
+Xbias iref vbp_pr vbn_ota vbp_col vref vdd 0 bias
+Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 vref vbp_pr vbn_ota vdd 0 pixel
+Xreadout col out col_rst_line vbp_col vdd 0 readout
+XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
+
+.save v(out)
+.tran 5n {tstop} 0 20n
+
+* READINGS
+* Bucket k of pixel 0 is read from period 138+2(k-1) and ends two periods later.
+.meas tran u_1 find v(out) at={start+1*frame+140*period-10n}
+.meas tran u_2 find v(out) at={start+1*frame+142*period-10n}
+.meas tran u_3 find v(out) at={start+1*frame+144*period-10n}
+.meas tran u_4 find v(out) at={start+1*frame+146*period-10n}
+.meas tran m_1 find v(out) at={start+2*frame+140*period-10n}
+.meas tran m_2 find v(out) at={start+2*frame+142*period-10n}
+.meas tran m_3 find v(out) at={start+2*frame+144*period-10n}
+.meas tran m_4 find v(out) at={start+2*frame+146*period-10n}
+
+.end

@@ -1,0 +1,59 @@
+.subckt column pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 out trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst col_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bsel1 bsel2 bsel3 bsel4 iref vdd vdd_logic vss
+
+* LINE DRIVERS
+Xdrive_trk1 trk1_line trk1 vdd_logic vss sg13g2_buf_2
+Xdrive_trk2 trk2_line trk2 vdd_logic vss sg13g2_buf_2
+Xdrive_trk3 trk3_line trk3 vdd_logic vss sg13g2_buf_2
+Xdrive_trk4 trk4_line trk4 vdd_logic vss sg13g2_buf_2
+Xdrive_shr1 shr1_line shr1 vdd_logic vss sg13g2_buf_2
+Xdrive_shr2 shr2_line shr2 vdd_logic vss sg13g2_buf_2
+Xdrive_shr3 shr3_line shr3 vdd_logic vss sg13g2_buf_2
+Xdrive_shr4 shr4_line shr4 vdd_logic vss sg13g2_buf_2
+Xdrive_rst rst_line rst vdd_logic vss sg13g2_buf_2
+Xdrive_bsel1 bsel1_line bsel1 vdd_logic vss sg13g2_buf_2
+Xdrive_bsel2 bsel2_line bsel2 vdd_logic vss sg13g2_buf_2
+Xdrive_bsel3 bsel3_line bsel3 vdd_logic vss sg13g2_buf_2
+Xdrive_bsel4 bsel4_line bsel4 vdd_logic vss sg13g2_buf_2
+Xdrive_col_rst col_rst_line col_rst vdd_logic vss sg13g2_buf_2
+Xdrive_sel0 sel_n0 sel0 vdd_logic vss sg13g2_inv_1
+Xdrive_sel1 sel_n1 sel1 vdd_logic vss sg13g2_inv_1
+Xdrive_sel2 sel_n2 sel2 vdd_logic vss sg13g2_inv_1
+Xdrive_sel3 sel_n3 sel3 vdd_logic vss sg13g2_inv_1
+Xdrive_sel4 sel_n4 sel4 vdd_logic vss sg13g2_inv_1
+Xdrive_sel5 sel_n5 sel5 vdd_logic vss sg13g2_inv_1
+Xdrive_sel6 sel_n6 sel6 vdd_logic vss sg13g2_inv_1
+Xdrive_sel7 sel_n7 sel7 vdd_logic vss sg13g2_inv_1
+
+* LINE LOADS
+* Each pixel line runs past eight pixels, about 200 um of Metal2.
+XWtrk1 trk1_line vss cparasitic c=25f
+XWtrk2 trk2_line vss cparasitic c=25f
+XWtrk3 trk3_line vss cparasitic c=25f
+XWtrk4 trk4_line vss cparasitic c=25f
+XWshr1 shr1_line vss cparasitic c=25f
+XWshr2 shr2_line vss cparasitic c=25f
+XWshr3 shr3_line vss cparasitic c=25f
+XWshr4 shr4_line vss cparasitic c=25f
+XWrst rst_line vss cparasitic c=25f
+XWbsel1 bsel1_line vss cparasitic c=25f
+XWbsel2 bsel2_line vss cparasitic c=25f
+XWbsel3 bsel3_line vss cparasitic c=25f
+XWbsel4 bsel4_line vss cparasitic c=25f
+XWvref vref vss cparasitic c=25f
+XWvbp_pr vbp_pr vss cparasitic c=25f
+XWvbn_ota vbn_ota vss cparasitic c=25f
+
+Xbias iref vbp_pr vbn_ota vbp_col vref vdd vss bias
+Xreadout col out col_rst_line vbp_col vdd vss readout
+
+* PIXELS
+Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 vref vbp_pr vbn_ota vdd vss pixel
+Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n1 vref vbp_pr vbn_ota vdd vss pixel
+Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n2 vref vbp_pr vbn_ota vdd vss pixel
+Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n3 vref vbp_pr vbn_ota vdd vss pixel
+Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n4 vref vbp_pr vbn_ota vdd vss pixel
+Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n5 vref vbp_pr vbn_ota vdd vss pixel
+Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n6 vref vbp_pr vbn_ota vdd vss pixel
+Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n7 vref vbp_pr vbn_ota vdd vss pixel
+
+.ends

@@ -1,0 +1,26 @@
+.subckt gain_stage vin vout vsum vinn vref rst vbn_ota vdd vss
+
+* INPUT CAPACITOR, 8 UNITS
+XC1a vin vsum cap_cmim w=3.1u l=3.1u ; 15 fF unit, the least that holds the noise gain near 1.17
+XC1b vin vsum cap_cmim w=3.1u l=3.1u ; same unit
+XC1c vin vsum cap_cmim w=3.1u l=3.1u ; same unit
+XC1d vin vsum cap_cmim w=3.1u l=3.1u ; same unit
+XC1e vin vsum cap_cmim w=3.1u l=3.1u ; same unit
+XC1f vin vsum cap_cmim w=3.1u l=3.1u ; same unit
+XC1g vin vsum cap_cmim w=3.1u l=3.1u ; same unit
+XC1h vin vsum cap_cmim w=3.1u l=3.1u ; same unit
+
+* FEEDBACK CAPACITOR, 1 UNIT
+XC2 vout vsum cap_cmim w=3.1u l=3.1u ; same unit, so the ratio is exactly 8
+
+* PSEUDO-RESISTOR
+XM6 vout mid mid mid sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.6 GOhm at ff_hot, 24 GOhm at tt, well on mid
+XM7 vsum mid mid mid sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matched to XM6
+
+* RESET SWITCH
+XM8 vout rst vsum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum size, about 6 mV of injection at vout
+
+* AMPLIFIER
+Xota vref vinn vout vbn_ota vdd vss ota
+
+.ends

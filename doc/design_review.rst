@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the
+specification and the plan. They worked concrete cases by hand. The findings below
+are the ones that held, each with the fix taken and the test or run that covers it.
+A second reading of the plan added case S1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Four bucket followers put their threshold differences into I = V4 - V2 and
+       Q = V3 - V1. With AVT = 2.2 mV um the gain sigma comes out 27 to 45% against 8%.
+     - fatal
+     - One pMOS follower per pixel. Bucket selects put one bucket at a time on its gate,
+       so its offset is common to the four readings.
+     - ``gain_sigma`` row, pixel bench, 16 mismatch samples at each corner
+   * - R2
+     - The phase error had no wrap. The chain lags about 130 degrees, so the 90 degree
+       pixel reads near -138 degrees and the error reads 360 degrees.
+     - fatal
+     - Phase differences are wrapped into (-180, 180] degrees.
+     - ``tests/test_lockin.tcl`` (steps across the -180 degree cut), ``function`` rows
+   * - R3
+     - A diode load in the photoreceptor changes its current 20 times over 10 to 200 nA,
+       so K moves from 8 to 30 and the margin falls to 35 degrees at 200 nA.
+     - serious
+     - K is set by a resistor load (rppd) fed from a follower node, not by a diode.
+       The loop bench loads vpr with the real gain stage.
+     - ``photoreceptor_stability`` row at 10, 50 and 200 nA, every corner
+   * - R4
+     - The noise budget did not close with pMOS input devices (225 to 260 fA/rtHz).
+     - fatal
+     - Every noise-critical device is nMOS, currents rebudgeted to 350 nA and 650 nA.
+     - ``noise`` row at every corner, with the bias block in the bench
+   * - R5
+     - Resetting every bucket to the shared vref moved vref by the last frame's bucket
+       error, growing four times per frame.
+     - fatal
+     - In reset every trk and shr is high with the OTA in unity gain, so each bucket
+       starts at its own pixel's vamp. vref feeds only gates.
+     - column bench from a supply ramp over two frames, judging the second
+   * - R6
+     - vref and the photoreceptor bias line are common to every pixel, and their noise
+       does not average.
+     - serious
+     - Both lines are RC filtered in the bias block (2.2 MOhm of rhigh into 2.4 pF,
+       the same corner as the plan's 10 pF and 8 pF on the diodes alone).
+     - ``noise`` row, bias block in the bench
+   * - R7
+     - The planted circuit fault in pixel.spice would not reach the simulated netlist
+       once the pixel is drawn and would not move the model.
+     - fatal for the faults check
+     - Plant C2 as two units in gain_stage.spice and a weak photoreceptor mirror in
+       bias.spice, each with the part that catches it.
+     - ``[[fault]]`` entries; both circuit faults wait on the model and the noise row
+       (listed in ``signoff/pending``)
+   * - R8
+     - With a 128-period integrate, buckets 3 and 4 missed their 32nd share, which left
+       0.85% of vamp's DC step in I and Q.
+     - serious
+     - Integrate lasts 130 periods, so every bucket gets exactly 32 tracks and 32 shares.
+     - ``sequencer`` bench counts tracks and shares per bucket; ``residual`` row
+   * - S1
+     - The residual row runs without mismatch, while mismatch of the bucket switches is
+       the main cause of residual between identical buckets (about 0.015 fC per axis
+       against a 0.02 fC budget, so about 40% of pixels would miss).
+     - serious
+     - A project row holds the residual below 10% in every sample of the 16-sample
+       mismatch run at each corner. Switches and capacitors are sized against it.
+     - ``residual_mismatch`` row in ``signoff/golockin_column.toml``

@@ -1,0 +1,149 @@
+// Self-checking testbench of the frame sequencer: counts, order, overlaps and edge spacing.
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  localparam real PERIOD = 500.0;
+  localparam int FRAMES = 3;
+  localparam int FRAME_PERIODS = 202;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic [3:0] trk, shr, bsel;
+  logic [7:0] sel;
+  logic       rst, col_rst;
+  int         failures = 0;
+
+  sequencer dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= 20) $display("FAIL at %0t ns: %s", $time, what);
+  endtask
+
+  // OVERLAPS
+  always @(trk, shr, bsel, sel, rst, col_rst) begin
+    #1;
+    // In reset every trk and shr is high at once
+    if (rst_n && !(trk == 4'hf && shr == 4'hf)) begin
+      if ((trk & shr) != 0) fail("trk and shr of one bucket high together");
+      if ($countones(trk) > 1) fail("two tracks at once");
+      if ($countones(shr) > 1) fail("two shares at once");
+      if ($countones(bsel) > 1) fail("two bucket selects at once");
+      if ($countones(sel) > 1) fail("two pixels selected at once");
+      if (bsel != 0 && (trk != 0 || shr != 0 || rst)) fail("bucket select during reset or integrate");
+      if (bsel != 0 && sel == 0) fail("bucket select with no pixel selected");
+      if (col_rst && (trk != 0 || shr != 0 || rst)) fail("column reset during reset or integrate");
+    end
+  end
+
+  // EDGE SPACING
+  // Every line stays at least half a period in each state, so that no delay line is needed.
+  realtime last_edge[22];
+  logic [21:0] lines, previous;
+  assign lines = {col_rst, bsel, sel, rst, shr, trk};
+
+  initial begin
+    previous = '0;
+    foreach (last_edge[i]) last_edge[i] = 0;
+    forever begin
+      @(lines);
+      for (int i = 0; i < 22; i++) begin
+        if (lines[i] !== previous[i]) begin
+          if (rst_n && $realtime > 2 * PERIOD && $realtime - last_edge[i] < PERIOD / 2 - 1)
+            fail($sformatf("line %0d changed %0.0f ns after its last edge", i, $realtime - last_edge[i]));
+          last_edge[i] = $realtime;
+        end
+      end
+      previous = lines;
+    end
+  end
+
+  // COUNTS PER FRAME
+  int tracks[4], shares[4], reads[8][4], frame = 0;
+  int read_order[$];
+
+  task automatic clear_counts();
+    foreach (tracks[k]) begin
+      tracks[k] = 0;
+      shares[k] = 0;
+    end
+    foreach (reads[p, k]) reads[p][k] = 0;
+    read_order.delete();
+  endtask
+
+  task automatic check_frame();
+    for (int k = 0; k < 4; k++) begin
+      if (tracks[k] != 32) fail($sformatf("frame %0d bucket %0d: %0d tracks", frame, k + 1, tracks[k]));
+      if (shares[k] != 32) fail($sformatf("frame %0d bucket %0d: %0d shares", frame, k + 1, shares[k]));
+    end
+    for (int p = 0; p < 8; p++)
+      for (int k = 0; k < 4; k++)
+        if (reads[p][k] != 1) fail($sformatf("frame %0d pixel %0d bucket %0d read %0d times", frame, p, k + 1, reads[p][k]));
+    if (read_order.size() == 32)
+      for (int r = 0; r < 32; r++)
+        if (read_order[r] != r) fail($sformatf("frame %0d read %0d out of order", frame, r));
+  endtask
+
+  for (genvar k = 0; k < 4; k++) begin : g_bucket
+    realtime tracked = 0;
+    always @(posedge trk[k]) #1 if (rst_n && $countones(trk) == 1) begin
+      if (tracks[k] + tracks[(k + 3) % 4] > 0 && tracks[(k + 3) % 4] != tracks[k] + (k > 0))
+        fail($sformatf("bucket %0d tracked out of turn", k + 1));
+      tracks[k]++;
+      tracked = $realtime;
+    end
+    // A bucket shares exactly two periods after it tracked
+    always @(posedge shr[k]) #1 if (rst_n && $countones(shr) == 1) begin
+      shares[k]++;
+      if ($realtime - tracked != 2 * PERIOD)
+        fail($sformatf("bucket %0d shared %0.0f ns after its track", k + 1, $realtime - tracked));
+    end
+    always @(posedge bsel[k]) begin
+      int pixel;
+      pixel = -1;
+      for (int p = 0; p < 8; p++) if (sel[p]) pixel = p;
+      if (pixel < 0) fail("bucket read with no pixel");
+      else begin
+        reads[pixel][k]++;
+        read_order.push_back(pixel * 4 + k);
+        if (!col_rst) fail("bucket select rose without the column reset");
+      end
+    end
+  end
+
+  // Bucket k samples at the end of quadrant k, in the second half of the period
+  always @(posedge trk[0] or posedge shr[0]) if (rst_n && clk) fail("track or share rose on a clock rise");
+
+  // FRAMES
+  realtime reset_edge;
+  initial begin
+    clear_counts();
+    #(3.3 * PERIOD) rst_n = 1'b1;
+    @(posedge rst);
+    reset_edge = $realtime;
+    clear_counts();
+    repeat (FRAMES) begin
+      @(posedge rst);
+      if ($realtime - reset_edge != FRAME_PERIODS * PERIOD)
+        fail($sformatf("frame lasted %0.0f ns", $realtime - reset_edge));
+      reset_edge = $realtime;
+      check_frame();
+      frame++;
+      clear_counts();
+    end
+    $display("frames = %0d", frame);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #(PERIOD * FRAME_PERIODS * (FRAMES + 2));
+    $display("FAIL: time-out");
+    $display("failures = %0d", failures + 1);
+    $finish;
+  end
+
+endmodule
