@@ -19,9 +19,10 @@ tcl-test:
 	tclsh tests/test_lockin.tcl
 
 # Main job: the whole column at the typical corner, with its I/Q table
+# A missed row still prints the table, and then fails the target.
 column: rtl
-	signoff sim $(CONFIG) column --corner tt
-	tclsh tcl/iq_table.tcl $(BUILD)/signoff/golockin_column.sim.column/spec/column/tt/run.log
+	signoff sim $(CONFIG) column --corner tt; status=$$?; \
+	tclsh tcl/iq_table.tcl $(BUILD)/signoff/golockin_column.sim.column/spec/column/tt_iref_5e-08/run.log && exit $$status
 
 test: rtl tcl-test sequencer
 	signoff run $(CONFIG)

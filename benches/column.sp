@@ -24,6 +24,8 @@ aseq [rst_n_d clk_d] [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d se
 alines [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] [col_rst bsel4 bsel3 bsel2 bsel1 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rst shr4 shr3 shr2 shr1 trk4 trk3 trk2 trk1] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
 
+.include ../cells/column.spice
+
 * PHOTODIODES
 * Pixels 0 to 3 carry 1% at 0, 45, 90 and 135 degrees, pixels 4 to 7 no modulation.
 Bph0 pd0 0 I={iref}*(1+{depth}*cos(2*pi*5e5*(time-{t0})+0*pi/180))

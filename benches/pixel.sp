@@ -53,6 +53,7 @@ XWbsel1 bsel1_line 0 cparasitic c=25f
 XWbsel2 bsel2_line 0 cparasitic c=25f
 XWbsel3 bsel3_line 0 cparasitic c=25f
 XWbsel4 bsel4_line 0 cparasitic c=25f
+XWcol_rst col_rst_line 0 cparasitic c=25f
 * The seven pixels that are not simulated still load the column line
 XWcol col 0 cparasitic c=20f
 
@@ -61,7 +62,7 @@ Bph pd 0 I={iref}*(1+{depth}*u(time-{t0})*cos(2*pi*5e5*(time-{t0})))
 Cpd pd 0 0.5p
 
 Xbias iref vbp_pr vbn_ota vbp_col vref vdd 0 bias
-Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 vref vbp_pr vbn_ota vdd 0 pixel
+Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 col_rst_line vref vbp_pr vbn_ota vdd 0 pixel
 Xreadout col out col_rst_line vbp_col vdd 0 readout
 XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 

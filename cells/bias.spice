@@ -2,16 +2,17 @@
 
 * REFERENCE INPUT
 XMref iref vbn_ota vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u ; two fingers of the OTA tail finger, so each tail mirrors 6.5 times
-XR_ota iref vbn_ota vss rhigh w=0.5u l=20u ; gate filter, carries no DC
-XC_ota vbn_ota vss cap_cmim w=20u l=20u ; 0.6 pF
+XR_ota iref vbn_ota vss rhigh w=0.5u l=800u ; gate filter, carries no DC
+XC_ota vbn_ota vss cap_cmim w=30u l=30u ; 1.35 pF
 
 * PHOTORECEPTOR SOURCE LINE
 XMn_pr pr_diode vbn_ota vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u ; two fingers, 100 nA, to slew the filter at power-up
 XMp_pr pr_diode pr_diode vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pixel source w=2u l=8u mirrors it 1:4
-* The lines are RC filtered, not loaded with 8 pF and 10 pF alone: the same corner near 23 kHz,
-* but the small diode node charges at once and the lines settle within the start-up time.
-XR_pr pr_diode vbp_pr vss rhigh w=0.5u l=800u ; about 2.2 MOhm
-XC_pr vdd vbp_pr cap_cmim w=40u l=40u ; 2.4 pF to vdd
+* The lines are RC filtered rather than loaded with 8 pF and 10 pF alone. The corner stays
+* near 30 kHz, but the small diode node charges at once, so the lines settle within the
+* photoreceptor's start-up time at ss_cold.
+XR_pr pr_diode vbp_pr vss rhigh w=0.5u l=1100u ; about 3 MOhm
+XC_pr vdd vbp_pr cap_cmim w=30u l=30u ; 1.35 pF to vdd
 
 * COLUMN SOURCE LINE
 XMn_col vbp_col vbn_ota vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 50 nA
@@ -21,7 +22,7 @@ XMp_col vbp_col vbp_col vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p 
 XMp_ref ref_diode vbp_col vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3 as=0.255p ad=0.17p ps=2.68u pd=1.68u ; 150 nA from the column diode, to slew the filter at power-up
 XMd_top ref_diode ref_diode ref_mid vss sg13_lv_nmos w=2.25u l=4u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; two stacked diodes give about 0.45 V and follow two nMOS thresholds, as vpr does
 XMd_bot ref_mid ref_mid vss vss sg13_lv_nmos w=2.25u l=4u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u
-XR_ref ref_diode vref vss rhigh w=0.5u l=800u ; about 2.2 MOhm
-XC_ref vref vss cap_cmim w=40u l=40u ; 2.4 pF
+XR_ref ref_diode vref vss rhigh w=0.5u l=1100u ; about 3 MOhm
+XC_ref vref vss cap_cmim w=30u l=30u ; 1.35 pF
 
 .ends

@@ -39,6 +39,7 @@ XWbsel1 bsel1_line vss cparasitic c=25f
 XWbsel2 bsel2_line vss cparasitic c=25f
 XWbsel3 bsel3_line vss cparasitic c=25f
 XWbsel4 bsel4_line vss cparasitic c=25f
+XWcol_rst col_rst_line vss cparasitic c=25f
 XWvref vref vss cparasitic c=25f
 XWvbp_pr vbp_pr vss cparasitic c=25f
 XWvbn_ota vbn_ota vss cparasitic c=25f
@@ -47,13 +48,13 @@ Xbias iref vbp_pr vbn_ota vbp_col vref vdd vss bias
 Xreadout col out col_rst_line vbp_col vdd vss readout
 
 * PIXELS
-Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 vref vbp_pr vbn_ota vdd vss pixel
-Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n1 vref vbp_pr vbn_ota vdd vss pixel
-Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n2 vref vbp_pr vbn_ota vdd vss pixel
-Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n3 vref vbp_pr vbn_ota vdd vss pixel
-Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n4 vref vbp_pr vbn_ota vdd vss pixel
-Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n5 vref vbp_pr vbn_ota vdd vss pixel
-Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n6 vref vbp_pr vbn_ota vdd vss pixel
-Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n7 vref vbp_pr vbn_ota vdd vss pixel
+Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
+Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n1 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
+Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n2 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
+Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n3 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
+Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n4 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
+Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n5 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
+Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n6 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
+Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n7 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
 
 .ends

@@ -51,8 +51,8 @@ A second reading of the plan added case S1.
      - vref and the photoreceptor bias line are common to every pixel, and their noise
        does not average.
      - serious
-     - Both lines are RC filtered in the bias block (2.2 MOhm of rhigh into 2.4 pF,
-       the same corner as the plan's 10 pF and 8 pF on the diodes alone).
+     - Both lines are RC filtered in the bias block (3 MOhm of rhigh into 1.35 pF, a
+       corner near 30 kHz). Plain 10 pF and 8 pF on the diodes missed the start-up row.
      - ``noise`` row, bias block in the bench
    * - R7
      - The planted circuit fault in pixel.spice would not reach the simulated netlist

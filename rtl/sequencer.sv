@@ -65,47 +65,47 @@ module sequencer (
   endfunction
 
   // RISING-EDGE LINES
-  logic [3:0] track_rise, share_rise, read_rise;
-  logic       reset_rise;
+  logic [3:0] track_rise, share_rise;
+  logic       reset_rise, column_rise;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       period      <= FRAME_PERIODS - 1;
       track_rise  <= '0;
       share_rise  <= '0;
-      read_rise   <= '0;
       reset_rise  <= 1'b0;
+      column_rise <= 1'b0;
       sel         <= '0;
-      col_rst     <= 1'b0;
+      bsel        <= '0;
     end else begin
       period      <= next_period;
       track_rise  <= track_of(next_period);
       share_rise  <= share_of(next_period);
-      read_rise   <= read_bucket_of(next_period);
       reset_rise  <= next_period < RESET_PERIODS - 1;
+      column_rise <= next_period >= READ_START && !next_period[0];
       sel         <= pixel_of(next_period);
-      col_rst     <= next_period >= READ_START && !next_period[0];
+      bsel        <= next_period[0] ? read_bucket_of(next_period) : 4'b0000;
     end
   end
 
   // FALLING-EDGE LINES
   // A line that is high in the second half of a period is the AND of the period's
   // rising-edge copy and a falling-edge copy, so it rises at the middle of the period
-  // and falls at its end with no glitch.
-  logic [3:0] track_fall, share_fall, read_fall;
-  logic       reset_fall;
+  // and falls at its end with no glitch. The column reset takes the first half instead.
+  logic [3:0] track_fall, share_fall;
+  logic       reset_fall, column_fall;
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track_fall <= '0;
       share_fall <= '0;
-      read_fall  <= '0;
-      reset_fall <= 1'b0;
+      reset_fall  <= 1'b0;
+      column_fall <= 1'b0;
     end else begin
       track_fall <= track_of(period);
       share_fall <= share_of(period);
-      read_fall  <= read_bucket_of(period);
-      reset_fall <= period < RESET_PERIODS - 1;
+      reset_fall  <= period < RESET_PERIODS - 1;
+      column_fall <= column_rise;
     end
   end
 
@@ -113,6 +113,6 @@ module sequencer (
   assign rst  = reset_rise;
   assign trk  = (track_rise & track_fall) | {4{reset_fall}};
   assign shr  = (share_rise & share_fall) | {4{reset_fall}};
-  assign bsel = read_rise & read_fall;
+  assign col_rst = column_rise & ~column_fall;
 
 endmodule

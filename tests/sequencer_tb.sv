@@ -36,6 +36,7 @@ module sequencer_tb;
       if (bsel != 0 && (trk != 0 || shr != 0 || rst)) fail("bucket select during reset or integrate");
       if (bsel != 0 && sel == 0) fail("bucket select with no pixel selected");
       if (col_rst && (trk != 0 || shr != 0 || rst)) fail("column reset during reset or integrate");
+      if (col_rst && bsel != 0) fail("column reset while a bucket is selected");
     end
   end
 
@@ -87,6 +88,11 @@ module sequencer_tb;
         if (read_order[r] != r) fail($sformatf("frame %0d read %0d out of order", frame, r));
   endtask
 
+  // The column reset takes the first half of the read's first period
+  realtime column_reset = 0;
+  always @(posedge col_rst) column_reset = $realtime;
+  always @(negedge col_rst) if (rst_n && $realtime - column_reset != PERIOD / 2) fail("column reset not half a period long");
+
   for (genvar k = 0; k < 4; k++) begin : g_bucket
     realtime tracked = 0;
     always @(posedge trk[k]) #1 if (rst_n && $countones(trk) == 1) begin
@@ -109,7 +115,7 @@ module sequencer_tb;
       else begin
         reads[pixel][k]++;
         read_order.push_back(pixel * 4 + k);
-        if (!col_rst) fail("bucket select rose without the column reset");
+        if ($realtime - column_reset != PERIOD) fail("bucket select rose other than one period after the column reset");
       end
     end
   end
