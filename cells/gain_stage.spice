@@ -14,11 +14,17 @@ XC1h vin vsum cap_cmim w=3.1u l=3.1u ; same unit
 XC2 vout vsum cap_cmim w=3.1u l=3.1u ; same unit, so the ratio is exactly 8
 
 * PSEUDO-RESISTOR
-XM6 vout mid mid mid sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.6 GOhm at ff_hot, 24 GOhm at tt, well on mid
-XM7 vsum mid mid mid sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matched to XM6
+XM6 vout mid mid mid sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L=2u: several GOhm at ff_hot, so the reset step decays slower than a frame, well on mid
+XM7 vsum mid mid mid sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matched to XM6
 
 * RESET SWITCH
-XM8 vout rst vsum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum size, about 6 mV of injection at vout
+XM8 vout rst vsum vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the dummy, so the dummy takes back the half that lands on vsum
+* The dummy's channel forms as the switch opens and takes back the charge that the switch
+* leaves on vsum, to avoid a reset step that the pseudo-resistor would bleed off during
+* integrate.
+XM9 vsum rst_n vsum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; dummy, half the switch
+XM10 rst_n rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; local inverter
+XM11 rst_n rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; local inverter
 
 * AMPLIFIER
 Xota vref vinn vout vbn_ota vdd vss ota

@@ -78,8 +78,37 @@ Benches and tools
 - **column.spice not included.** The column deck must include cells/column.spice
   itself, since the column is not a listed cell.
 
+Corners
+-------
+
+The first whole run (``signoff run``, schematic) met every row at tt but failed at the
+extreme corners:
+
+- **ss_cold, column output at the rail.** vref is two stacked nMOS diodes and reads
+  0.45 V at tt, 0.57 V at ss_cold and 0.30 V at ff_hot. At ss_cold the buckets sit at
+  0.57 V, the 0.5/0.3 um follower needs 0.48 V of source-gate voltage, and col reads
+  1.04 V at 1.08 V, so the column source has no headroom. The column amplitude fell to
+  0.03 mV and the gain sigma read 0.93.
+- **ff_hot, reset step bleeding off during integrate.** The reset switch left about
+  7 mV on vamp, and the 0.5/0.5 um pseudo-resistor (0.6 GOhm at 70 C) bled it off with a
+  15 us time constant. The buckets then averaged a decaying ramp at four phases, which
+  gave a residual of 62% at 200 nA and a phase error of 178 degrees in the column.
+
 Recorded attempts at missed limits
 ----------------------------------
+
+Corner rows (function, amplitude, phase variation, gain sigma, residual at ss_cold and
+ff_hot):
+
+1. Pseudo-resistor at L = 2 um and a half-size dummy switch on vsum driven through a
+   local inverter: residual at ff_hot and 200 nA fell from 62% to 9.0% (pixel bench,
+   nominal). Kept.
+2. Follower widened to 8/1 um and the column source to 16/2 um for headroom at ss_cold:
+   the pixel bench at ss_cold still read bucket 1 up to 50 mV high (residual 32%), and
+   the column at tt lost its settling (amplitude 21 mV, unmodulated pixels 3.1 mV).
+   Reverted.
+3. Not yet made: a bucket reference of its own, flatter over process than two stacked
+   diodes, for the OTA and the buckets, leaving vref to the photoreceptor.
 
 Noise (limit 200 fA/rtHz at 500 kHz):
 
