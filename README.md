@@ -53,7 +53,43 @@ All figures are from the schematic (no layout is drawn yet) and were made by
 `signoff run signoff/golockin_column.toml` on the configuration in `signoff/`, which
 runs the benches of `benches/` at the corners of the locked limits file.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_tt, phase error (deg) | at most 5 | 1.66 | | | met |
+| function, phase error (deg) | at most 5 | 1.66 | 28.5 | 80.8 | pending |
+| amplitude (mV per 1%) | at least 1.5 | 2.57 | 0.043 | 0.15 | pending |
+| phase_variation (%) | at most 10 | 3.3 | 77.9 | 59.2 | pending |
+| gain_sigma (sigma/mean, 16 samples) | at most 0.08 | 0.016 | 0.41 | 0.041 | pending |
+| residual (%, 10, 50, 200 nA) | at most 10 | 0.53 | 8.3 | 3.6 | met, see below |
+| residual_mismatch (%, 16 samples, project row) | at most 10 | 4.8 | 804 | 30.2 | pending |
+| noise (fA/rtHz, .noise estimate) | at most 200 | 206 | 479 | 211 | pending |
+| power (uW per pixel) | at most 1.5 | 1.494 | | | met |
+| photoreceptor_stability (deg, 10 to 200 nA) | at least 45 | 51.4 | 47.6 | 59.4 | met |
+| gain_stage_stability (deg) | at least 60 | 135.6 | 86.9 | 137.4 | met |
+| photoreceptor_startup (us) | at most 50 | 31.2 | 44.6 | 19.1 | met |
+| sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | met (Icarus, RTL) |
+| amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.64 | 0.72 | 2.44 | printed |
+
+The whole column demodulates at the typical corner. At ss_cold and ff_hot it does not
+yet: vref comes from two stacked nMOS diodes and spans 0.30 to 0.57 V over the corners,
+so at ss_cold the column output sits near the 1.08 V rail, and at ff_hot the OTA tail
+has little headroom. The residual row passes at ss_cold only because the output is
+saturated there and every bucket reads the same, so that pass carries no weight until
+the headroom is fixed. The model, tile64 and flow rows are not run, since those parts
+are not built. `signoff/pending` lists every open item with its figure, and
+`doc/notes.rst` records the attempts.
+
+The I/Q table of the eight pixels at tt comes from `make column` (schematic, typical
+corner, 50 nA, second frame):
+
+| Pixel | Modulation | I (mV) | Q (mV) | A (mV) | Phase (deg) |
+|---|---|---|---|---|---|
+| 0 | 1% at 0 deg | -2.369 | 1.007 | 2.574 | 157.0 |
+| 1 | 1% at 45 deg | -2.419 | -1.059 | 2.640 | -156.4 |
+| 2 | 1% at 90 deg | -1.021 | -2.458 | 2.661 | -112.6 |
+| 3 | 1% at 135 deg | 0.956 | -2.459 | 2.638 | -68.8 |
+| 4 to 6 | none | -0.029 | -0.071 | 0.077 | |
+| 7 | none | -0.029 | -0.093 | 0.097 | |
 
 ## Frame
 
