@@ -21,7 +21,7 @@ XMp_col vbp_col vbp_col vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p 
 * REFERENCE VOLTAGE
 XMp_ref ref_diode vbp_col vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u ; 100 nA from the column diode, to slew the filter at power-up
 XMd_top ref_diode ref_diode ref_mid vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two stacked diodes give about 0.45 V and follow two nMOS thresholds, as vpr does
-XMd_bot ref_mid ref_mid vss vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMd_bot ref_mid ref_mid vss vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matched to XMd_top
 XR_ref ref_diode vref vss rhigh w=0.5u l=1100u ; about 3 MOhm
 XC_ref vref vss cap_cmim w=30u l=30u ; 1.35 pF
 

@@ -75,4 +75,6 @@ A second reading of the plan added case S1.
      - serious
      - A project row holds the residual below 10% in every sample of the 16-sample
        mismatch run at each corner. Switches and capacitors are sized against it.
-     - ``residual_mismatch`` row in ``signoff/golockin_column.toml``
+     - ``residual_mismatch`` row in ``signoff/golockin_column.toml``; met at tt
+       (4.8% worst of 16 samples), open at ss_cold and ff_hot and listed in
+       ``signoff/pending``
