@@ -20,8 +20,8 @@ Voff off 0 0
 Iph pd 0 dc {iref} ac 1
 Cpd pd 0 0.5p
 
-Xbias iref vbp_pr vbn_ota vbp_col vref vdd 0 bias
-Xpixel pd col on on on on on on on on off on off off off off off vref vbp_pr vbn_ota vdd 0 pixel
+Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xpixel pd col on on on on on on on on off on off off off on off off vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
 Xreadout col out off vbp_col vdd 0 readout
 XCload out 0 cap_cmim w=11.5u l=11.5u
 

@@ -24,6 +24,7 @@ Xdrive_bsel3 bsel3_line bsel3 vdd_logic 0 sg13g2_buf_2
 Xdrive_bsel4 bsel4_line bsel4 vdd_logic 0 sg13g2_buf_2
 Xdrive_col_rst col_rst_line col_rst vdd_logic 0 sg13g2_buf_2
 Xdrive_sel0 sel_n0 sel0 vdd_logic 0 sg13g2_inv_1
+Xdrive_sel_p0 sel_p0 sel_n0 vdd_logic 0 sg13g2_inv_1
 XWtrk1 trk1_line 0 cparasitic c=25f
 XWtrk2 trk2_line 0 cparasitic c=25f
 XWtrk3 trk3_line 0 cparasitic c=25f
@@ -45,8 +46,8 @@ XWcol col 0 cparasitic c=20f
 Bph pd 0 I={iref}*(1+{depth}*u(time-{t0})*cos(2*pi*5e5*(time-{t0})))
 Cpd pd 0 0.5p
 
-Xbias iref vbp_pr vbn_ota vbp_col vref vdd 0 bias
-Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 col_rst_line vref vbp_pr vbn_ota vdd 0 pixel
+Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
 Xreadout col out col_rst_line vbp_col vdd 0 readout
 XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 

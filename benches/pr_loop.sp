@@ -4,7 +4,7 @@ photoreceptor loop gain, broken at the Mfb gate
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd iref {ibias}
-Xbias iref vbp_pr vbn_ota vbp_col vref vdd 0 bias
+Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 
 * PHOTODIODE
 Iph pd 0 {iref}
@@ -15,8 +15,8 @@ Lbreak vpr fb 1e6
 Cdrive fb drive 1
 Vdrive drive 0 dc 0 ac 1
 
-Xpr pd vpr fb vbp_pr vref vdd 0 photoreceptor
-Xgain vpr vamp vsum vsum vref 0 vbn_ota vdd 0 gain_stage
+Xpr pd vpr fb vbp_pr vref_pr vdd 0 photoreceptor
+Xgain vpr vamp vsum vsum vcm 0 vbn_ota vdd 0 gain_stage
 
 .control
 save vpr fb

@@ -4,17 +4,17 @@ photoreceptor start-up from the supply ramp
 * SUPPLY AND BIAS
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Ibias vdd iref PWL(0 0 1u {ibias})
-Xbias iref vbp_pr vbn_ota vbp_col vref vdd 0 bias
+Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 
 * PHOTODIODE
 Iph pd 0 {iref}
 Cpd pd 0 0.5p
 
-Xpr pd vpr vpr vbp_pr vref vdd 0 photoreceptor
-Xgain vpr vamp vsum vsum vref 0 vbn_ota vdd 0 gain_stage
+Xpr pd vpr vpr vbp_pr vref_pr vdd 0 photoreceptor
+Xgain vpr vamp vsum vsum vcm 0 vbn_ota vdd 0 gain_stage
 
 .control
-save vpr vref vbp_pr pd
+save vpr vref_pr vcm vbp_pr pd
 tran 20n 100u 0 20n
 let final = vpr[length(vpr)-1]
 let error = abs(vpr - final)

@@ -1,4 +1,4 @@
-.subckt bias iref vbp_pr vbn_ota vbp_col vref vdd vss
+.subckt bias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss
 
 * REFERENCE INPUT
 XMref iref vbn_ota vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u ; two fingers of the OTA tail finger, so each tail mirrors 6.5 times
@@ -18,11 +18,31 @@ XC_pr vdd vbp_pr cap_cmim w=30u l=30u ; 1.35 pF to vdd
 XMn_col vbp_col vbn_ota vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 50 nA
 XMp_col vbp_col vbp_col vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode of the column source, which is ten times wider
 
-* REFERENCE VOLTAGE
+* PHOTORECEPTOR LOAD REFERENCE
 XMp_ref ref_diode vbp_col vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u ; 100 nA from the column diode, to slew the filter at power-up
-XMd_top ref_diode ref_diode ref_mid vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two stacked diodes give about 0.45 V and follow two nMOS thresholds, as vpr does
+XMd_top ref_diode ref_diode ref_mid vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two stacked diodes follow two nMOS thresholds, as vpr does
 XMd_bot ref_mid ref_mid vss vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matched to XMd_top
-XR_ref ref_diode vref vss rhigh w=0.5u l=1100u ; about 3 MOhm
-XC_ref vref vss cap_cmim w=30u l=30u ; 1.35 pF
+XR_ref ref_diode vref_pr vss rhigh w=0.5u l=1100u ; about 3 MOhm
+XC_ref vref_pr vss cap_cmim w=30u l=30u ; 1.35 pF
+
+* COMMON-MODE LINE
+* vcm = 4/9 vdd from nine equal rhigh segments. The window between the OTA tail and the
+* follower's ceiling scales with vdd at every corner, and a ratio of like resistors does
+* not move with process or temperature.
+XRcm1 vdd cm_1 vss rhigh w=0.5u l=400u ; 1.2 MOhm unit
+XRcm2 cm_1 cm_2 vss rhigh w=0.5u l=400u ; unit
+XRcm3 cm_2 cm_3 vss rhigh w=0.5u l=400u ; unit
+XRcm4 cm_3 cm_4 vss rhigh w=0.5u l=400u ; unit
+XRcm5 cm_4 vcm vss rhigh w=0.5u l=400u ; unit, five above the tap
+XRcm6 vcm cm_6 vss rhigh w=0.5u l=400u ; unit
+XRcm7 cm_6 cm_7 vss rhigh w=0.5u l=400u ; unit
+XRcm8 cm_7 cm_8 vss rhigh w=0.5u l=400u ; unit
+XRcm9 cm_8 vss vss rhigh w=0.5u l=400u ; unit, four below the tap
+* The divider's own 2.6 MOhm is the filter resistor. The capacitor sets both the noise at
+* 500 kHz and the settling after power-up, which the first valid frame waits for.
+XC_cm1 vcm vss cap_cmim w=30u l=30u ; 1.35 pF
+XC_cm2 vcm vss cap_cmim w=30u l=30u ; 1.35 pF
+XC_cm3 vcm vss cap_cmim w=30u l=30u ; 1.35 pF
+XC_cm4 vcm vss cap_cmim w=30u l=30u ; 1.35 pF
 
 .ends

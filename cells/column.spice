@@ -23,6 +23,14 @@ Xdrive_sel4 sel_n4 sel4 vdd_logic vss sg13g2_inv_1
 Xdrive_sel5 sel_n5 sel5 vdd_logic vss sg13g2_inv_1
 Xdrive_sel6 sel_n6 sel6 vdd_logic vss sg13g2_inv_1
 Xdrive_sel7 sel_n7 sel7 vdd_logic vss sg13g2_inv_1
+Xdrive_sel_p0 sel_p0 sel_n0 vdd_logic vss sg13g2_inv_1
+Xdrive_sel_p1 sel_p1 sel_n1 vdd_logic vss sg13g2_inv_1
+Xdrive_sel_p2 sel_p2 sel_n2 vdd_logic vss sg13g2_inv_1
+Xdrive_sel_p3 sel_p3 sel_n3 vdd_logic vss sg13g2_inv_1
+Xdrive_sel_p4 sel_p4 sel_n4 vdd_logic vss sg13g2_inv_1
+Xdrive_sel_p5 sel_p5 sel_n5 vdd_logic vss sg13g2_inv_1
+Xdrive_sel_p6 sel_p6 sel_n6 vdd_logic vss sg13g2_inv_1
+Xdrive_sel_p7 sel_p7 sel_n7 vdd_logic vss sg13g2_inv_1
 
 * LINE LOADS
 * Each pixel line runs past eight pixels, about 200 um of Metal2.
@@ -40,21 +48,22 @@ XWbsel2 bsel2_line vss cparasitic c=25f
 XWbsel3 bsel3_line vss cparasitic c=25f
 XWbsel4 bsel4_line vss cparasitic c=25f
 XWcol_rst col_rst_line vss cparasitic c=25f
-XWvref vref vss cparasitic c=25f
+XWvcm vcm vss cparasitic c=25f
+XWvref_pr vref_pr vss cparasitic c=25f
 XWvbp_pr vbp_pr vss cparasitic c=25f
 XWvbn_ota vbn_ota vss cparasitic c=25f
 
-Xbias iref vbp_pr vbn_ota vbp_col vref vdd vss bias
+Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss bias
 Xreadout col out col_rst_line vbp_col vdd vss readout
 
 * PIXELS
-Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
-Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n1 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
-Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n2 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
-Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n3 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
-Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n4 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
-Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n5 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
-Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n6 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
-Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n7 col_rst_line vref vbp_pr vbn_ota vdd vss pixel
+Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p1 sel_n1 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p2 sel_n2 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p3 sel_n3 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p4 sel_n4 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p5 sel_n5 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p6 sel_n6 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p7 sel_n7 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
 
 .ends

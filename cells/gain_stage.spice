@@ -1,4 +1,4 @@
-.subckt gain_stage vin vout vsum vinn vref rst vbn_ota vdd vss
+.subckt gain_stage vin vout vsum vinn vcm rst vbn_ota vdd vss
 
 * INPUT CAPACITOR, 8 UNITS
 XC1a vin vsum cap_cmim w=3.1u l=3.1u ; 15 fF unit, the least that holds the noise gain near 1.17
@@ -27,6 +27,6 @@ XM10 rst_n rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 XM11 rst_n rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; local inverter
 
 * AMPLIFIER
-Xota vref vinn vout vbn_ota vdd vss ota
+Xota vcm vinn vout vbn_ota vdd vss ota
 
 .ends
