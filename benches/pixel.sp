@@ -1,10 +1,11 @@
 golockin-column: one pixel with readout and bias, an unmodulated frame and a 1% frame
 
 .param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n depth=0.01
-.param period=500n start=2u frame={202*period}
-* Frame 0 settles, frame 1 is unmodulated, frame 2 carries the modulation from its first integrated quadrant.
-.param t0={start+2*frame+8*period}
-.param tstop={start+2*frame+148*period+50n}
+.param period=500n start=50u frame={202*period}
+* The sequencer holds the pixel in reset until start, while the photoreceptor settles.
+* Frame 0 is unmodulated, frame 1 carries the modulation from its first integrated quadrant.
+.param t0={start+frame+8*period}
+.param tstop={start+frame+148*period+50n}
 
 .include sequencer_drive.inc
 
@@ -56,13 +57,13 @@ XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 
 * READINGS
 * Bucket k of pixel 0 is read from period 138+2(k-1) and ends two periods later.
-.meas tran u_1 find v(out) at={start+1*frame+140*period-10n}
-.meas tran u_2 find v(out) at={start+1*frame+142*period-10n}
-.meas tran u_3 find v(out) at={start+1*frame+144*period-10n}
-.meas tran u_4 find v(out) at={start+1*frame+146*period-10n}
-.meas tran m_1 find v(out) at={start+2*frame+140*period-10n}
-.meas tran m_2 find v(out) at={start+2*frame+142*period-10n}
-.meas tran m_3 find v(out) at={start+2*frame+144*period-10n}
-.meas tran m_4 find v(out) at={start+2*frame+146*period-10n}
+.meas tran u_1 find v(out) at={start+140*period-10n}
+.meas tran u_2 find v(out) at={start+142*period-10n}
+.meas tran u_3 find v(out) at={start+144*period-10n}
+.meas tran u_4 find v(out) at={start+146*period-10n}
+.meas tran m_1 find v(out) at={start+frame+140*period-10n}
+.meas tran m_2 find v(out) at={start+frame+142*period-10n}
+.meas tran m_3 find v(out) at={start+frame+144*period-10n}
+.meas tran m_4 find v(out) at={start+frame+146*period-10n}
 
 .end

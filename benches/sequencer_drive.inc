@@ -4,7 +4,9 @@ Vlogic vdd_logic 0 PWL(0 0 1u {vdd_logic})
 Ibias vdd iref PWL(0 0 1u {ibias})
 
 * CLOCK AND RESET
-Vclk clk 0 PULSE(0 {vdd_logic} {start} 2n 2n {period/2-2n} {period})
+* The clock runs from 1 us, so that the sequencer holds the pixels in reset until start,
+* which must lie a whole number of periods after it.
+Vclk clk 0 PULSE(0 {vdd_logic} 1u 2n 2n {period/2-2n} {period})
 Vrst rst_n 0 PWL(0 0 {start-period/2} 0 {start-period/2+2n} {vdd_logic})
 
 * SEQUENCER

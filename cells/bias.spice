@@ -38,11 +38,6 @@ XRcm6 vcm cm_6 vss rhigh w=0.5u l=400u ; unit
 XRcm7 cm_6 cm_7 vss rhigh w=0.5u l=400u ; unit
 XRcm8 cm_7 cm_8 vss rhigh w=0.5u l=400u ; unit
 XRcm9 cm_8 vss vss rhigh w=0.5u l=400u ; unit, four below the tap
-* The divider's own 2.6 MOhm is the filter resistor. The capacitor sets both the noise at
-* 500 kHz and the settling after power-up, which the first valid frame waits for.
-XC_cm1 vcm vss cap_cmim w=30u l=30u ; 1.35 pF
-XC_cm2 vcm vss cap_cmim w=30u l=30u ; 1.35 pF
-XC_cm3 vcm vss cap_cmim w=30u l=30u ; 1.35 pF
-XC_cm4 vcm vss cap_cmim w=30u l=30u ; 1.35 pF
+XC_cm vcm vss cap_cmim w=30u l=30u ; 1.35 pF: settles in a few us, the pixels sample it in reset
 
 .ends

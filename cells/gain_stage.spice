@@ -26,7 +26,14 @@ XM9 vsum rst_n vsum vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps
 XM10 rst_n rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; local inverter
 XM11 rst_n rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; local inverter
 
+* COMMON-MODE SAMPLE
+* The OTA's + input holds vcm as sampled at the end of each reset. The shared line's noise
+* and drift then never reach vamp during integrate, and the step that the sample leaves is
+* common to the four buckets.
+XM12 vcm rst vplus vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, both ends at vcm when open, so no channel leakage
+XC3 vplus vss cap_cmim w=8.16u l=8.16u ; 100 fF hold: junction leakage droops it by well under 1 mV a frame
+
 * AMPLIFIER
-Xota vcm vinn vout vbn_ota vdd vss ota
+Xota vplus vinn vout vbn_ota vdd vss ota
 
 .ends

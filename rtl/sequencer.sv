@@ -65,6 +65,8 @@ module sequencer (
   endfunction
 
   // RISING-EDGE LINES
+  // While rst_n is low the pixels are held in reset (rst and every trk and shr high), so
+  // the buckets follow vamp from power-up and the first frame starts settled.
   logic [3:0] track_rise, share_rise;
   logic       reset_rise, column_rise;
 
@@ -73,7 +75,7 @@ module sequencer (
       period      <= FRAME_PERIODS - 1;
       track_rise  <= '0;
       share_rise  <= '0;
-      reset_rise  <= 1'b0;
+      reset_rise  <= 1'b1;
       column_rise <= 1'b0;
       sel         <= '0;
       bsel        <= '0;
@@ -99,7 +101,7 @@ module sequencer (
     if (!rst_n) begin
       track_fall <= '0;
       share_fall <= '0;
-      reset_fall  <= 1'b0;
+      reset_fall  <= 1'b1;
       column_fall <= 1'b0;
     end else begin
       track_fall <= track_of(period);

@@ -40,6 +40,13 @@ module sequencer_tb;
     end
   end
 
+  // HELD IN RESET
+  always @(trk, shr, bsel, sel, rst, col_rst, rst_n) begin
+    #1;
+    if (!rst_n && $realtime > 0 && !(rst && trk == 4'hf && shr == 4'hf && sel == 0 && bsel == 0 && !col_rst))
+      fail("pixels not held in reset while rst_n is low");
+  end
+
   // EDGE SPACING
   // Every line stays at least half a period in each state, so that no delay line is needed.
   realtime last_edge[22];
