@@ -1,7 +1,7 @@
 CONFIG := signoff/golockin_column.toml
 BUILD := build
 
-.PHONY: all rtl sequencer tcl-test column test clean
+.PHONY: all rtl sequencer tcl-test column crossings test clean
 
 all: rtl
 
@@ -23,6 +23,12 @@ tcl-test:
 column: rtl
 	signoff sim $(CONFIG) column --corner tt; status=$$?; \
 	tclsh tcl/iq_table.tcl $(BUILD)/signoff/golockin_column.sim.column/spec/column/tt_iref_5e-08/run.log && exit $$status
+
+# Shortest bench of each block at the crossed corners, outside CI
+# Its table of results is recorded in doc/notes.rst, misses too.
+crossings: rtl
+	signoff run signoff/crossings.toml; status=$$?; \
+	cp build/signoff/crossings/spec/table.md $(BUILD)/crossings.md 2>/dev/null; exit $$status
 
 test: rtl tcl-test sequencer
 	signoff run $(CONFIG)

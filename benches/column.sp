@@ -1,10 +1,11 @@
-golockin-column: whole column with its sequencer, two frames from the supply ramp
+golockin-column: whole column with its sequencer, one frame after a held reset from the supply ramp
 
 .param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n depth=0.01
-.param period=500n start=2u frame={202*period}
-* Frame 2 is judged. Its first integrated quadrant is the phase origin.
-.param t0={start+frame+8*period}
-.param tstop={start+2*frame+50n}
+.param period=500n start=50u frame={202*period}
+* The sequencer holds the pixels in reset until start, while the photoreceptors settle.
+* The first frame is judged, and its first integrated quadrant is the phase origin.
+.param t0={start+8*period}
+.param tstop={start+frame+50n}
 
 .include sequencer_drive.inc
 
@@ -35,45 +36,80 @@ XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 .save v(out) v(vdd) v(vdd_logic) i(Vdd) i(Vlogic)
 .tran 5n {tstop} 0 20n
 
-* READINGS OF FRAME 2
+* READINGS
 * Read r of pixel r/4 and bucket r%4+1 ends 140+2r periods into the frame.
-.meas tran v0_1 find v(out) at={start+frame+140*period-10n}
-.meas tran v0_2 find v(out) at={start+frame+142*period-10n}
-.meas tran v0_3 find v(out) at={start+frame+144*period-10n}
-.meas tran v0_4 find v(out) at={start+frame+146*period-10n}
-.meas tran v1_1 find v(out) at={start+frame+148*period-10n}
-.meas tran v1_2 find v(out) at={start+frame+150*period-10n}
-.meas tran v1_3 find v(out) at={start+frame+152*period-10n}
-.meas tran v1_4 find v(out) at={start+frame+154*period-10n}
-.meas tran v2_1 find v(out) at={start+frame+156*period-10n}
-.meas tran v2_2 find v(out) at={start+frame+158*period-10n}
-.meas tran v2_3 find v(out) at={start+frame+160*period-10n}
-.meas tran v2_4 find v(out) at={start+frame+162*period-10n}
-.meas tran v3_1 find v(out) at={start+frame+164*period-10n}
-.meas tran v3_2 find v(out) at={start+frame+166*period-10n}
-.meas tran v3_3 find v(out) at={start+frame+168*period-10n}
-.meas tran v3_4 find v(out) at={start+frame+170*period-10n}
-.meas tran v4_1 find v(out) at={start+frame+172*period-10n}
-.meas tran v4_2 find v(out) at={start+frame+174*period-10n}
-.meas tran v4_3 find v(out) at={start+frame+176*period-10n}
-.meas tran v4_4 find v(out) at={start+frame+178*period-10n}
-.meas tran v5_1 find v(out) at={start+frame+180*period-10n}
-.meas tran v5_2 find v(out) at={start+frame+182*period-10n}
-.meas tran v5_3 find v(out) at={start+frame+184*period-10n}
-.meas tran v5_4 find v(out) at={start+frame+186*period-10n}
-.meas tran v6_1 find v(out) at={start+frame+188*period-10n}
-.meas tran v6_2 find v(out) at={start+frame+190*period-10n}
-.meas tran v6_3 find v(out) at={start+frame+192*period-10n}
-.meas tran v6_4 find v(out) at={start+frame+194*period-10n}
-.meas tran v7_1 find v(out) at={start+frame+196*period-10n}
-.meas tran v7_2 find v(out) at={start+frame+198*period-10n}
-.meas tran v7_3 find v(out) at={start+frame+200*period-10n}
-.meas tran v7_4 find v(out) at={start+frame+202*period-10n}
+.meas tran v0_1 find v(out) at={start+140*period-10n}
+.meas tran v0_2 find v(out) at={start+142*period-10n}
+.meas tran v0_3 find v(out) at={start+144*period-10n}
+.meas tran v0_4 find v(out) at={start+146*period-10n}
+.meas tran v1_1 find v(out) at={start+148*period-10n}
+.meas tran v1_2 find v(out) at={start+150*period-10n}
+.meas tran v1_3 find v(out) at={start+152*period-10n}
+.meas tran v1_4 find v(out) at={start+154*period-10n}
+.meas tran v2_1 find v(out) at={start+156*period-10n}
+.meas tran v2_2 find v(out) at={start+158*period-10n}
+.meas tran v2_3 find v(out) at={start+160*period-10n}
+.meas tran v2_4 find v(out) at={start+162*period-10n}
+.meas tran v3_1 find v(out) at={start+164*period-10n}
+.meas tran v3_2 find v(out) at={start+166*period-10n}
+.meas tran v3_3 find v(out) at={start+168*period-10n}
+.meas tran v3_4 find v(out) at={start+170*period-10n}
+.meas tran v4_1 find v(out) at={start+172*period-10n}
+.meas tran v4_2 find v(out) at={start+174*period-10n}
+.meas tran v4_3 find v(out) at={start+176*period-10n}
+.meas tran v4_4 find v(out) at={start+178*period-10n}
+.meas tran v5_1 find v(out) at={start+180*period-10n}
+.meas tran v5_2 find v(out) at={start+182*period-10n}
+.meas tran v5_3 find v(out) at={start+184*period-10n}
+.meas tran v5_4 find v(out) at={start+186*period-10n}
+.meas tran v6_1 find v(out) at={start+188*period-10n}
+.meas tran v6_2 find v(out) at={start+190*period-10n}
+.meas tran v6_3 find v(out) at={start+192*period-10n}
+.meas tran v6_4 find v(out) at={start+194*period-10n}
+.meas tran v7_1 find v(out) at={start+196*period-10n}
+.meas tran v7_2 find v(out) at={start+198*period-10n}
+.meas tran v7_3 find v(out) at={start+200*period-10n}
+.meas tran v7_4 find v(out) at={start+202*period-10n}
 
-* FRAME 2 SUPPLY
-.meas tran i_vdd avg i(Vdd) from={start+frame} to={start+2*frame}
-.meas tran i_logic avg i(Vlogic) from={start+frame} to={start+2*frame}
-.meas tran supply_v avg v(vdd) from={start+frame} to={start+2*frame}
-.meas tran logic_v avg v(vdd_logic) from={start+frame} to={start+2*frame}
+* READ SETTLING
+* out 50 ns before each reading; the post script prints the largest change.
+.meas tran w0_1 find v(out) at={start+140*period-60n}
+.meas tran w0_2 find v(out) at={start+142*period-60n}
+.meas tran w0_3 find v(out) at={start+144*period-60n}
+.meas tran w0_4 find v(out) at={start+146*period-60n}
+.meas tran w1_1 find v(out) at={start+148*period-60n}
+.meas tran w1_2 find v(out) at={start+150*period-60n}
+.meas tran w1_3 find v(out) at={start+152*period-60n}
+.meas tran w1_4 find v(out) at={start+154*period-60n}
+.meas tran w2_1 find v(out) at={start+156*period-60n}
+.meas tran w2_2 find v(out) at={start+158*period-60n}
+.meas tran w2_3 find v(out) at={start+160*period-60n}
+.meas tran w2_4 find v(out) at={start+162*period-60n}
+.meas tran w3_1 find v(out) at={start+164*period-60n}
+.meas tran w3_2 find v(out) at={start+166*period-60n}
+.meas tran w3_3 find v(out) at={start+168*period-60n}
+.meas tran w3_4 find v(out) at={start+170*period-60n}
+.meas tran w4_1 find v(out) at={start+172*period-60n}
+.meas tran w4_2 find v(out) at={start+174*period-60n}
+.meas tran w4_3 find v(out) at={start+176*period-60n}
+.meas tran w4_4 find v(out) at={start+178*period-60n}
+.meas tran w5_1 find v(out) at={start+180*period-60n}
+.meas tran w5_2 find v(out) at={start+182*period-60n}
+.meas tran w5_3 find v(out) at={start+184*period-60n}
+.meas tran w5_4 find v(out) at={start+186*period-60n}
+.meas tran w6_1 find v(out) at={start+188*period-60n}
+.meas tran w6_2 find v(out) at={start+190*period-60n}
+.meas tran w6_3 find v(out) at={start+192*period-60n}
+.meas tran w6_4 find v(out) at={start+194*period-60n}
+.meas tran w7_1 find v(out) at={start+196*period-60n}
+.meas tran w7_2 find v(out) at={start+198*period-60n}
+.meas tran w7_3 find v(out) at={start+200*period-60n}
+.meas tran w7_4 find v(out) at={start+202*period-60n}
+
+* FRAME SUPPLY
+.meas tran i_vdd avg i(Vdd) from={start} to={start+frame}
+.meas tran i_logic avg i(Vlogic) from={start} to={start+frame}
+.meas tran supply_v avg v(vdd) from={start} to={start+frame}
+.meas tran logic_v avg v(vdd_logic) from={start} to={start+frame}
 
 .end

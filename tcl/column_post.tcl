@@ -11,6 +11,9 @@ set names {i_vdd i_logic supply_v logic_v}
 for {set pixel 0} {$pixel < 8} {incr pixel} {
     lappend names {*}[lockin::bucket_names $pixel]
 }
+for {set pixel 0} {$pixel < 8} {incr pixel} {
+    lappend names {*}[lmap bucket {1 2 3 4} {format "w%d_%d" $pixel $bucket}]
+}
 set record [lockin::read_log $log $names]
 
 # MODULATED PIXELS
@@ -39,3 +42,12 @@ puts [format "phase_error_deg = %.6g" [lockin::phase_error $phases 45.0]]
 puts [format "phase_var_pct = %.6g" [lockin::variation_pct $amplitudes]]
 puts [format "unmodulated_amp_mv = %.6g" [tcl::mathfunc::max {*}$residuals]]
 puts [format "power_uw_per_pixel = %.6g" [lockin::power_uw $supplies 8]]
+
+# READ SETTLING
+set settling {}
+for {set pixel 0} {$pixel < 8} {incr pixel} {
+    foreach bucket {1 2 3 4} {
+        lappend settling [expr {1e6 * abs([dict get $record v${pixel}_$bucket] - [dict get $record w${pixel}_$bucket])}]
+    }
+}
+puts [format "read_settling_uv = %.6g" [tcl::mathfunc::max {*}$settling]]

@@ -133,6 +133,18 @@ test column-post-missing {the post fails on a missing reading} -body {
     column_post column_missing.log
 } -returnCodes error -match glob -result {*no value for v2_3*}
 
+test column-post-settling {largest change over the last 50 ns of a read} -body {
+    set text [column_post column_sinusoid.log]
+    regexp -line {^read_settling_uv = (\S+)} $text -> settling
+    near $settling 12.0 1e-3
+} -result 1
+
+test column-post-settling-first {largest read settling when it comes first} -body {
+    set text [column_post column_settling_first.log]
+    regexp -line {^read_settling_uv = (\S+)} $text -> settling
+    near $settling 9.0 1e-3
+} -result 1
+
 file delete -force [file join [temporaryDirectory] column_post]
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

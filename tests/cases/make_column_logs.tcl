@@ -25,6 +25,24 @@ for {set pixel 0} {$pixel < 8} {incr pixel} {
         lappend lines [format "v%d_%d               =  %.9e" $pixel $bucket [reading $offset $amplitude $phase $bucket]]
     }
 }
+
+# Readings 50 ns earlier: settled but for pixel 2 bucket 1 (5 uV) and pixel 5 bucket 3 (12 uV)
+for {set pixel 0} {$pixel < 8} {incr pixel} {
+    set offset [expr {0.85 + 0.004 * $pixel}]
+    if {$pixel < 4} {
+        set amplitude 1.5e-3
+        set phase [expr {-130.0 + 45.0 * $pixel}]
+    } else {
+        set amplitude 20e-6
+        set phase 10.0
+    }
+    for {set bucket 1} {$bucket <= 4} {incr bucket} {
+        set early [reading $offset $amplitude $phase $bucket]
+        if {$pixel == 2 && $bucket == 1} {set early [expr {$early + 5e-6}]}
+        if {$pixel == 5 && $bucket == 3} {set early [expr {$early - 12e-6}]}
+        lappend lines [format "w%d_%d               =  %.9e" $pixel $bucket $early]
+    }
+}
 lappend lines "i_vdd               =  -9.600000e-06" "i_logic             =  -2.000000e-07"
 lappend lines "supply_v            =  1.200000e+00" "logic_v             =  1.200000e+00"
 
@@ -36,6 +54,13 @@ proc write_case {name lines} {
 }
 
 write_case column_sinusoid.log $lines
+write_case column_settling_first.log [lmap line $lines {
+    switch -glob -- $line {
+        "w2_1 *" {format "w2_1               =  %.9e" [expr {[reading 0.858 1.5e-3 -40.0 1] + 9e-6}]}
+        "w5_3 *" {format "w5_3               =  %.9e" [expr {[reading 0.870 20e-6 10.0 3] - 3e-6}]}
+        default {set line}
+    }
+}]
 write_case column_missing.log [lsearch -all -inline -not -glob $lines "v2_3 *"]
 write_case column_garbled.log [lmap line $lines {
     expr {[string match "v1_2 *" $line] ? "v1_2               =  8.5O0000e-01" : $line}
