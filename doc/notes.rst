@@ -65,6 +65,38 @@ Demodulator and readout
   been raised for start-up. Fix: the column reset lasts half a period, the vref branch
   is 100 nA and the column source 0.4 uA.
 
+Common-mode line
+----------------
+
+- **Two stacked diodes left no window at ss_cold.** The shared vref read 0.45 V at tt,
+  0.57 V at ss_cold and 0.30 V at ff_hot, while the OTA tail and the follower's ceiling
+  leave 0.40 to 0.55 V at ss_cold. Fix: vref_pr keeps the two diodes for the
+  photoreceptor load, and a new line vcm = 4/9 vdd from nine equal rhigh units serves the
+  OTA's + input and the follower's gate reset. It reads 0.48 V at ss_cold, 0.53 V at tt
+  and 0.59 V at ff_hot, and the headroom bench puts the OTA tail at 64 mV of margin at
+  ss_cold.
+- **A heavily filtered vcm settled too slowly.** With the divider's 2.6 MOhm into 5.4 pF
+  (chosen for about 8 fA/rtHz at 500 kHz), vcm still moved 7 mV at 100 us at ss_cold.
+  Frame 0 of the pixel bench ran with vamp railed low, the 4 us reset of frame 1 could
+  not bring the four buckets back (the OTA slews 0.1 V/us into 6.4 pF), vamp railed at
+  0.98 V for the whole frame, and the unmodulated reading sat at the column source's
+  ceiling (``signoff sim ... pixel --corner ss_cold``, waveforms of vcm, vamp, vsum and
+  the buckets). Fix: each gain stage samples vcm onto a 100 fF hold capacitor at its
+  OTA's + input during reset (XM12, XC3), so the line's noise and drift never reach vamp
+  during integrate, and vcm keeps a single 1.35 pF capacitor.
+- **Buckets from power-up.** The sequencer now holds the pixels in reset while rst_n is
+  low, so the buckets follow vamp from power-up and the first frame after the release is
+  valid. The pixel bench releases rst_n at 50 us and judges frames 0 and 1, a third less
+  simulated time than the three frames of the first cut.
+
+Follower
+--------
+
+- **pMOS gate access could not pass the bucket level.** With the bucket level inside the
+  window at ss_cold, the 0.15/0.13 um pMOS access measured 121 MOhm. Fix: an nMOS access
+  XMA gated by a per-pixel select sel, driven by a second kit inverter after sel_n, and
+  a 4/0.5 um follower (VSG 0.41 V at ss_cold instead of 0.49 V).
+
 Benches and tools
 -----------------
 
