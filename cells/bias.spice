@@ -2,16 +2,16 @@
 
 * REFERENCE INPUT
 XMref iref vbn_ota vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u ; two fingers of the OTA tail finger, so each tail mirrors 6.5 times
-XR_ota iref vbn_ota vss rhigh w=0.5u l=800u ; gate filter, carries no DC
+XR_ota iref vbn_ota vss rhigh w=0.5u l=2400u ; about 6.5 MOhm, gate filter, carries no DC
 XC_ota vbn_ota vss cap_cmim w=30u l=30u ; 1.35 pF
 
 * PHOTORECEPTOR SOURCE LINE
-XMn_pr pr_diode vbn_ota vss vss sg13_lv_nmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u ; two fingers, 100 nA, to slew the filter at power-up
-XMp_pr pr_diode pr_diode vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pixel source w=2u l=8u mirrors it 1:4
-* The lines are RC filtered rather than loaded with 8 pF and 10 pF alone. The corner stays
-* near 30 kHz, but the small diode node charges at once, so the lines settle within the
-* photoreceptor's start-up time at ss_cold.
-XR_pr pr_diode vbp_pr vss rhigh w=0.5u l=1100u ; about 3 MOhm
+XMn_pr pr_diode vbn_ota vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one finger, about 65 nA
+XMp_pr pr_diode pr_diode vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pixel source w=3u l=4u mirrors it about 6.5 times
+* The lines are RC filtered rather than loaded with large capacitors alone. The diode
+* node charges at once, and the line then settles with the filter's time constant, with
+* the eight pixels' gates in parallel with the capacitor.
+XR_pr pr_diode vbp_pr vss rhigh w=0.5u l=550u ; about 1.5 MOhm, holds start-up at ss_cold under 50 us
 XC_pr vdd vbp_pr cap_cmim w=30u l=30u ; 1.35 pF to vdd
 
 * COLUMN SOURCE LINE
@@ -19,10 +19,10 @@ XMn_col vbp_col vbn_ota vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p 
 XMp_col vbp_col vbp_col vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode of the column source, which is ten times wider
 
 * PHOTORECEPTOR LOAD REFERENCE
-XMp_ref ref_diode vbp_col vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u ; 100 nA from the column diode, to slew the filter at power-up
-XMd_top ref_diode ref_diode ref_mid vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two stacked diodes follow two nMOS thresholds, as vpr does
-XMd_bot ref_mid ref_mid vss vss sg13_lv_nmos w=1.5u l=4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; matched to XMd_top
-XR_ref ref_diode vref_pr vss rhigh w=0.5u l=1100u ; about 3 MOhm
+XMp_ref ref_diode vbp_col vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 70 nA from the column diode
+XMd_top ref_diode ref_diode ref_mid vss sg13_lv_nmos w=1.4u l=4u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u ; two stacked diodes follow two nMOS thresholds, as vpr does, wide enough to leave the pixel source 50 mV at ss_cold
+XMd_bot ref_mid ref_mid vss vss sg13_lv_nmos w=1.4u l=4u ng=1 as=0.48p ad=0.48p ps=3.48u pd=3.48u ; matched to XMd_top
+XR_ref ref_diode vref_pr vss rhigh w=0.5u l=550u ; about 1.5 MOhm
 XC_ref vref_pr vss cap_cmim w=30u l=30u ; 1.35 pF
 
 * COMMON-MODE LINE

@@ -6,8 +6,8 @@ XMfb vdd fb pd vss sg13_lv_nmos w=0.8u l=0.2u ng=1 as=0.272p ad=0.272p ps=2.28u 
 XMamp vpr pd vss vss sg13_lv_nmos w=6u l=0.4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; weak inversion at 330 nA, L=0.4u raises pd
 
 * LOAD
-XRL t vpr vss rppd w=0.5u l=1600u ; 825k, amplifier current is drop/RL
+XRL t vpr vss rppd w=0.5u l=1400u ; 730k, amplifier current is drop/RL
 * rppd rather than rhigh: the rhigh corners (+-25%, -2300 ppm/K) push the amplifier current past Mi at ff_hot and starve Mt
 XMt vss vref_pr t t sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; wide: low VSG and low 1/gms at t
-XMi t vbp_pr vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; long: lower noise current than weak inversion
+XMi t vbp_pr vdd vdd sg13_lv_pmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; strong inversion for a low noise current, W/L=0.75 keeps VDSsat low enough for ss_cold
 .ends
