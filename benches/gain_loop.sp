@@ -1,84 +1,106 @@
-gain_loop: gain stage loop gain, closed-loop response and OTA noise
+gain_loop: gain stage loop gain and closed-loop gain, biased from the bias block
 
-.param vdd=1.2 vdd_logic=1.2 iref=50n
-.param vin_dc=0.6 ibias=100n iref_vref=300n
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n
 
-* SUPPLIES
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Vdd_closed vdd_closed 0 {vdd}
-Vdd_follower vdd_follower 0 {vdd}
-Vrst rst 0 0
-Von on 0 {vdd}
+Ibias vdd iref {ibias}
+Von on 0 {vdd_logic}
+Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+XWvcm vcm 0 cparasitic c=25f
+XWvref_pr vref_pr 0 cparasitic c=25f
+XWvbp_pr vbp_pr 0 cparasitic c=25f
+XWvbn_ota vbn_ota 0 cparasitic c=25f
 
-* BIAS LINES
-* The vbn_ota diode is two fingers of the tail finger, so the tail mirrors 6.5 times.
-Ibn vdd vbn_ota {ibias}
-XMbn vbn_ota vbn_ota 0 0 sg13_lv_nmos w=1u l=2u ng=2 as=0.17p ad=0.095p ps=2.36u pd=0.88u
-Iref_vref vdd vref {iref_vref}
-XMref vref vref 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCref vref 0 cap_cmim w=81.6u l=81.6u
+* OPERATING POINT
+* With rst at 0 V the inverting input hangs on the pseudo-resistor and picoampere leakage,
+* and the DC point rails at ss_cold. rst sits instead at the level where a replica switch
+* with its source at 4/9 vdd conducts 5 pA, which leaves the reset switch a channel of
+* about 5 GOhm: the DC point that a reset leaves, with nothing loaded at the loop's
+* frequencies. A 10 TOhm shunt on every node and a starting guess help gmin stepping.
+.param iidle=5p
+Vidle_source idle_source 0 {4*vdd/9}
+Iidle vdd idle_replica {iidle}
+XMidle idle_replica idle_replica idle_source 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+Cidle idle_replica 0 1n
+Eidle idle 0 idle_replica 0 1
+.option rshunt=1e13
+.nodeset v(vout_loop)={4*vdd/9} v(vsum_loop)={4*vdd/9} v(vinn_loop)={4*vdd/9}
+.nodeset v(vout_closed)={4*vdd/9} v(vsum_closed)={4*vdd/9}
 
 * LOOP BROKEN AT THE OTA INPUT
 * The OTA input capacitance sits on vinn, so vsum misses it and the margin reads slightly low.
-Vsrc_loop src_loop 0 {vin_dc}
-XRsrc_loop src_loop vin_loop 0 rhigh w=0.5u l=340u
+Iph_loop pd_loop 0 {iref}
+Cpd_loop pd_loop 0 0.5p
+Xpr_loop pd_loop vin_loop vin_loop vbp_pr vref_pr vdd 0 photoreceptor
 Lbreak vsum_loop vinn_loop 1G
 Cinject inject vinn_loop 1
 Vinject inject 0 dc 0 ac 1
-Xloop vin_loop vout_loop vsum_loop vinn_loop vref rst vbn_ota vdd 0 gain_stage
-XMtrack_loop vout_loop on cs_loop 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xloop vin_loop vout_loop vsum_loop vinn_loop vcm idle vbn_ota vdd 0 gain_stage
+XMtrack_loop vout_loop on cs_loop 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCs_loop cs_loop 0 cap_cmim w=8.16u l=8.16u
 XWloop vout_loop 0 cparasitic c=5f
 
 * CLOSED LOOP
-Vsrc_closed src_closed 0 dc {vin_dc} ac 1
-XRsrc_closed src_closed vin_closed 0 rhigh w=0.5u l=340u
-Xclosed vin_closed vout_closed vsum_closed vsum_closed vref rst vbn_ota vdd_closed 0 gain_stage
-XMtrack_closed vout_closed on cs_closed 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Iph_closed pd_closed 0 dc {iref} ac 1n
+Cpd_closed pd_closed 0 0.5p
+Xpr_closed pd_closed vin_closed vin_closed vbp_pr vref_pr vdd 0 photoreceptor
+Xclosed vin_closed vout_closed vsum_closed vsum_closed vcm idle vbn_ota vdd 0 gain_stage
+XMtrack_closed vout_closed on cs_closed 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCs_closed cs_closed 0 cap_cmim w=8.16u l=8.16u
 XWclosed vout_closed 0 cparasitic c=5f
 
-* OTA AS FOLLOWER FOR NOISE
-Vnoise_in noise_in 0 dc 0.45 ac 1
-Xfollower noise_in follower follower vbn_ota vdd_follower 0 ota
-XMtrack_follower follower on cs_follower 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCs_follower cs_follower 0 cap_cmim w=8.16u l=8.16u
+* COLUMN LOAD
+* Six more photoreceptors and gain stages complete the bias load of the column. Their
+* reset switches are closed, which gives the same DC point and gate loads.
+Iph1 pd1 0 {iref}
+Cpd1 pd1 0 0.5p
+Xpr1 pd1 vpr1 vpr1 vbp_pr vref_pr vdd 0 photoreceptor
+Xgain1 vpr1 vamp1 vsum1 vsum1 vcm vdd vbn_ota vdd 0 gain_stage
+Iph2 pd2 0 {iref}
+Cpd2 pd2 0 0.5p
+Xpr2 pd2 vpr2 vpr2 vbp_pr vref_pr vdd 0 photoreceptor
+Xgain2 vpr2 vamp2 vsum2 vsum2 vcm vdd vbn_ota vdd 0 gain_stage
+Iph3 pd3 0 {iref}
+Cpd3 pd3 0 0.5p
+Xpr3 pd3 vpr3 vpr3 vbp_pr vref_pr vdd 0 photoreceptor
+Xgain3 vpr3 vamp3 vsum3 vsum3 vcm vdd vbn_ota vdd 0 gain_stage
+Iph4 pd4 0 {iref}
+Cpd4 pd4 0 0.5p
+Xpr4 pd4 vpr4 vpr4 vbp_pr vref_pr vdd 0 photoreceptor
+Xgain4 vpr4 vamp4 vsum4 vsum4 vcm vdd vbn_ota vdd 0 gain_stage
+Iph5 pd5 0 {iref}
+Cpd5 pd5 0 0.5p
+Xpr5 pd5 vpr5 vpr5 vbp_pr vref_pr vdd 0 photoreceptor
+Xgain5 vpr5 vamp5 vsum5 vsum5 vcm vdd vbn_ota vdd 0 gain_stage
+Iph6 pd6 0 {iref}
+Cpd6 pd6 0 0.5p
+Xpr6 pd6 vpr6 vpr6 vbp_pr vref_pr vdd 0 photoreceptor
+Xgain6 vpr6 vamp6 vsum6 vsum6 vcm vdd vbn_ota vdd 0 gain_stage
 
 .control
 set num_threads=1
-save vref vbn_ota vin_loop vsum_loop vinn_loop vout_loop vin_closed vout_closed vsum_closed src_closed follower Vdd_closed#branch Vdd_follower#branch xclosed.xota.tail xclosed.xota.mir
 op
-print vref vbn_ota vout_closed vsum_closed vin_closed xclosed.xota.tail xclosed.xota.mir
-let supply_na = -1e9*i(Vdd_closed)
-let tail_na = -1e9*i(Vdd_follower)
-echo supply_na = $&supply_na
-echo tail_na = $&tail_na
-echo vamp_dc = $&vout_closed
-echo vref_dc = $&vref
+let vamp_dc = v(vout_closed)
+let vcm_dc = v(vcm)
+echo vamp_dc = $&vamp_dc
+echo vcm_dc = $&vcm_dc
 
-ac dec 40 1 1G
+ac dec 40 100 1G
 let loop = -v(vsum_loop)/v(vinn_loop)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+let loop_mag = mag(loop)
+meas ac loop_gain_dc find loop_mag at=10k
 meas ac unity_hz when loop_db=0 fall=last
 meas ac phase_at_unity find loop_deg at=unity_hz
-let pm = 180 + phase_at_unity
-echo pm_deg = $&pm
+let pm_deg = 180 + phase_at_unity
+echo pm_deg = $&pm_deg
 
 let gain = mag(v(vout_closed)/v(vin_closed))
+meas ac gain_10k find gain at=10k
 meas ac gain_500k find gain at=500k
-meas ac gain_mid find gain at=100k
-let gain_corner = gain_mid/sqrt(2)
-meas ac bw_hz when gain=gain_corner fall=last
-meas ac hp_hz when gain=gain_corner rise=1
-let gain_source = mag(v(vout_closed)/v(src_closed))
-meas ac gain_source_500k find gain_source at=500k
 let phase = 180/pi*cph(v(vout_closed)/v(vin_closed))
 meas ac phase_500k find phase at=500k
-
-save all
-noise v(follower) Vnoise_in lin 1 500k 500k
-let ota_nv = 1e9*inoise_spectrum
-echo ota_noise_nv_rthz = $&ota_nv
 .endc
 .end

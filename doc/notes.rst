@@ -26,6 +26,29 @@ Photoreceptor
   150 nA into the vref diodes it gave 39.4 us at tt but 54.8 us at ss_cold. Fix: 3 MOhm
   of rhigh into 1.35 pF on both lines, vref branch 100 nA, giving 31.2 us at tt,
   44.6 us at ss_cold and 18.8 us at ff_hot.
+- **Source starved of headroom at ss_cold.** In the post-reset operating point the
+  source Mi (2/8 um, VDSsat 183 mV) had -13 mV of VDS - VDSsat at ss_cold, because vref_pr
+  reads 0.586 V there and t sits one pMOS VSG above it. Fix: Mi at 3/4 um (same area, W/L
+  0.75) and the vref_pr diodes at 1.4/4 um for 70 nA, which leave Mi 80 mV at ss_cold.
+  RL went to 1400 um to hold the amplifier near 340 nA at tt.
+- **Start-up 88 us with eight pixels on the bias lines.** Once the start-up bench carried
+  eight photoreceptors and gain stages, vbp_pr carried eight source gates beside its
+  filter capacitor and slewed from the supply on the diode current alone: 88 us at tt and
+  94 us at ss_cold. Fix: Mi at a quarter of the gate area tried first (3/4 um instead of
+  4.8/8 um), the diode branch at 65 nA, and both photoreceptor filters at 1.5 MOhm: 29.9,
+  41.0 and 19.9 us at tt, ss_cold and ff_hot.
+- **Mamp at 10 nA and ff_hot.** Mamp keeps 46.0 mV of VDS - VDSsat at ff_hot and 10 nA
+  (vpr at 0.17 V), under the 50 mV margin. At 50 nA it has 99 mV. Not yet mended.
+
+Loop figures with eight pixels on the bias lines (``pr_loop``, phase margin in degrees):
+
+======== ===== ===== ======
+Corner   10 nA 50 nA 200 nA
+======== ===== ===== ======
+tt       66.6  54.8  60.6
+ss_cold  65.7  52.4  50.4
+ff_hot   78.4  63.2  64.2
+======== ===== ===== ======
 
 Gain stage
 ----------
@@ -39,6 +62,32 @@ Gain stage
   30 at these currents, so the OTA's DC gain is about 22 and the loop gain only about
   2.7. Longer pairs did not help. The amplitude row still holds with margin (2.55 mV
   against 1.5 mV at tt), so no change was made in the first cut.
+- **Mirror noise.** The strong-inversion mirror (0.3/5 um, gm 2 uS) gave 56 and 45 fA at
+  tt. The mirror is now 4/1 um near weak inversion over rhigh source resistors of about
+  600 kOhm, so its noise current is mostly the resistors' 4kT/R: 34 and 23 fA from the
+  resistors and 14 and 10 fA from the devices. A 680 kOhm version left XM1 at -17 mV of
+  VDS - VDSsat at ss_cold, and its tail noise no longer cancelled (45 fA from XM5), so the
+  resistors stop at 220 um, which leaves XM1 78 mV there.
+- **Tail noise through the degenerated mirror.** The slower mirror lets part of the tail
+  current noise through, and the vbn_ota line is common to every pixel: XMref gave 21.8 fA
+  with the 800 um filter resistor. Fix: 2400 um (about 6.5 MOhm) into the same 1.35 pF,
+  with the photoreceptor and column diodes kept on the filtered line: 7.3 fA.
+- **Loop figures from the bias block.** ``gain_loop`` now biases the stage from the bias
+  block, drives it from a photoreceptor and hangs eight gain stages and photoreceptors on
+  the lines. The DC loop gain is read at 10 kHz, above the pseudo-resistor's corner.
+
+======== ========= ============= ========= ==========
+Corner   PM (deg)  loop gain     gain 10k  gain 500k
+======== ========= ============= ========= ==========
+tt       120.4     2.46          5.20      4.31
+ss_cold  118.0     2.87          5.37      4.03
+ff_hot   127.4     2.78          4.22      4.57
+======== ========= ============= ========= ==========
+
+  The first cut's OTA read 4.25 at 500 kHz on the same bench at tt, so the mirror change
+  costs no gain. The earlier 5.0 came from an ideal source behind rhigh in place of the
+  photoreceptor. The loop gain stays near 2.5 because the lv nMOS intrinsic gain is low;
+  no size tried here raised it without headroom at ss_cold.
 
 Demodulator and readout
 -----------------------
@@ -75,6 +124,20 @@ Benches and tools
   buckets stopped the operating point, ngspice fell back to a short transient, and
   .noise ran with vamp railed at 1.16 V (318 fA/rtHz). Fix: the bench closes every track
   and share switch, so each node has a DC path.
+- **Noise bench railed with one bucket tracking.** With only trk1 closed and the other
+  switches at 0 V, the bucket nodes and vsum hung on picoampere leakage and on gmin, so the
+  operating point failed and vamp railed. Fix: every open switch (and rst) is held at the
+  level where a replica switch with its source at 4/9 vdd conducts 5 pA, about 5 GOhm of
+  channel. The replica is decoupled, since its noise otherwise reached vsum through the
+  gain stage's local inverter (117 fA at ff_hot). The reset switch's channel adds 7.6 fA
+  at tt, which the figure keeps. The bench prints vamp, vsum and vcm and gives no noise
+  figure unless vamp and vsum sit within 30 mV of vcm.
+- **Operating point with eight pixels at ss_cold.** With eight full pixels on the bias
+  lines, gmin stepping failed at ss_cold although one, two or four pixels converged.
+  ``.option rshunt=1e13`` with a starting guess at 4/9 vdd on every vamp and vsum
+  converges at every corner and at 10, 50 and 200 nA. pr_loop and gain_loop use the same
+  means. In gain_loop and noise the gain stage's local inverter sits near its trip point
+  with rst at the replica level and draws crowbar current, so neither bench measures power.
 - **column.spice not included.** The column deck must include cells/column.spice
   itself, since the column is not a listed cell.
 
@@ -120,3 +183,21 @@ Noise (limit 200 fA/rtHz at 500 kHz):
 3. Bias filters moved to 3 MOhm into 1.35 pF for the start-up row: 206.2 fA at tt,
    204.1 at ss_cold, 212.7 at ff_hot. The row stays open. The next step is an OTA with
    a lower-noise load, since the pair and its mirror carry 135 fA of the total.
+4. Noise bench reworked (one bucket tracking, eight pixels on the lines, post-reset DC
+   point): 194.2 fA/rtHz at tt, 203.3 at ss_cold and 196.6 at ff_hot with the first cut's
+   blocks. Per device at tt: Mfb 124.8, Mamp 74.2, OTA pair 71.8 and 70.1, mirror 55.5
+   and 44.9, Mi 21.6, RL 20.9, Mt 15.7, XMref 9.1, vcm divider 9.0.
+5. Degenerated mirror, leaner bias branches, source at 3/4 um: 189.9 fA/rtHz at tt, 196.5
+   at ss_cold and 196.2 at ff_hot. The row is met at every corner. At tt the largest
+   contributors are Mfb 124.8, Mamp 76.1, XM2 72.6, XM1 70.6 and XR4 34.4.
+
+The shared lines together still give about 16 fA at tt (vcm divider 9.1, XMref 7.3,
+XR_ota 5.7, the vbp_pr chain about 7.7, the vref_pr chain about 4.5), above the 10 fA
+that the budget allows them. The vcm filter was left as it is, because a longer time
+constant would leave vcm settling into the second frame, where a drift reaches vamp
+multiplied by the noise gain of about 9.
+
+Power (pixel's photoreceptor and OTA supply current plus an eighth of the bias block,
+iref included, tt, post-reset operating point): 1245.2 nA before this work (photoreceptor
+497.6, OTA 679.5, bias 544.6 over 8) and 1202.4 nA after (470.9, 680.1, 411.5 over 8).
+
