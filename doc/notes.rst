@@ -34,8 +34,8 @@ Photoreceptor
 - **Start-up 88 us with eight pixels on the bias lines.** Once the start-up bench carried
   eight photoreceptors and gain stages, vbp_pr carried eight source gates beside its
   filter capacitor and slewed from the supply on the diode current alone: 88 us at tt and
-  94 us at ss_cold. Fix: Mi at a quarter of the gate area tried first (3/4 um instead of
-  4.8/8 um), the diode branch at 65 nA, and both photoreceptor filters at 1.5 MOhm: 29.9,
+  94 us at ss_cold. Fix: Mi at 3/4 um, a quarter of the gate area of the 4.8/8 um
+  tried before, the diode branch at 65 nA, and both photoreceptor filters at 1.5 MOhm: 29.9,
   41.0 and 19.9 us at tt, ss_cold and ff_hot.
 - **Mamp at 10 nA and ff_hot.** Mamp keeps 46.0 mV of VDS - VDSsat at ff_hot and 10 nA
   (vpr at 0.17 V), under the 50 mV margin. At 50 nA it has 99 mV. Not yet mended.
