@@ -13,17 +13,10 @@ XWvbp_pr vbp_pr 0 cparasitic c=25f
 XWvbn_ota vbn_ota 0 cparasitic c=25f
 
 * OPERATING POINT
-* With rst at 0 V the inverting input hangs on the pseudo-resistor and picoampere leakage,
-* and the DC point rails at ss_cold. rst sits instead at the level where a replica switch
-* with its source at 4/9 vdd conducts 5 pA, which leaves the reset switch a channel of
-* about 5 GOhm: the DC point that a reset leaves, with nothing loaded at the loop's
-* frequencies. A 10 TOhm shunt on every node and a starting guess help gmin stepping.
-.param iidle=5p
-Vidle_source idle_source 0 {4*vdd/9}
-Iidle vdd idle_replica {iidle}
-XMidle idle_replica idle_replica idle_source 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-Cidle idle_replica 0 1n
-Eidle idle 0 idle_replica 0 1
+* rst sits at the open-switch level of idle_level.inc: the DC point that a reset leaves,
+* with nothing loaded at the loop's frequencies. A 10 TOhm shunt on every node and a
+* starting guess help gmin stepping.
+.include idle_level.inc
 .option rshunt=1e13
 .nodeset v(vout_loop)={4*vdd/9} v(vsum_loop)={4*vdd/9} v(vinn_loop)={4*vdd/9}
 .nodeset v(vout_closed)={4*vdd/9} v(vsum_closed)={4*vdd/9}

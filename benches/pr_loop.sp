@@ -11,9 +11,11 @@ Iph pd 0 {iref}
 Cpd pd 0 0.5p
 
 * OPERATING POINT
-* The gain stage's inverting input hangs on the pseudo-resistor alone, which defeats gmin
-* stepping at ss_cold. A 10 TOhm shunt on every node and a starting guess at 4/9 vdd
-* reach the DC point directly.
+* The measured gain stage is in integrate, its rst at the open-switch level of
+* idle_level.inc, so that its inverting input and its held + input keep the DC point
+* that a reset leaves. A 10 TOhm shunt on every node and a starting guess at 4/9 vdd
+* help gmin stepping.
+.include idle_level.inc
 .option rshunt=1e13
 .nodeset v(vamp)={4*vdd/9} v(vsum)={4*vdd/9}
 
@@ -23,7 +25,7 @@ Cdrive fb drive 1
 Vdrive drive 0 dc 0 ac 1
 
 Xpr pd vpr fb vbp_pr vref_pr vdd 0 photoreceptor
-Xgain vpr vamp vsum vsum vcm 0 vbn_ota vdd 0 gain_stage
+Xgain vpr vamp vsum vsum vcm idle vbn_ota vdd 0 gain_stage
 
 * COLUMN LOAD
 * Seven more photoreceptors and gain stages hang on the bias lines, as in the column.

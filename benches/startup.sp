@@ -31,21 +31,21 @@ XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f
 XWvbn_ota vbn_ota 0 cparasitic c=25f
 Xpr pd vpr vpr vbp_pr vref_pr vdd 0 photoreceptor
-Xgain vpr vamp vsum vsum vcm 0 vbn_ota vdd 0 gain_stage
+Xgain vpr vamp vsum vsum vcm vdd vbn_ota vdd 0 gain_stage
 Xpr1 pd1 vpr1 vpr1 vbp_pr vref_pr vdd 0 photoreceptor
-Xgain1 vpr1 vamp1 vsum1 vsum1 vcm 0 vbn_ota vdd 0 gain_stage
+Xgain1 vpr1 vamp1 vsum1 vsum1 vcm vdd vbn_ota vdd 0 gain_stage
 Xpr2 pd2 vpr2 vpr2 vbp_pr vref_pr vdd 0 photoreceptor
-Xgain2 vpr2 vamp2 vsum2 vsum2 vcm 0 vbn_ota vdd 0 gain_stage
+Xgain2 vpr2 vamp2 vsum2 vsum2 vcm vdd vbn_ota vdd 0 gain_stage
 Xpr3 pd3 vpr3 vpr3 vbp_pr vref_pr vdd 0 photoreceptor
-Xgain3 vpr3 vamp3 vsum3 vsum3 vcm 0 vbn_ota vdd 0 gain_stage
+Xgain3 vpr3 vamp3 vsum3 vsum3 vcm vdd vbn_ota vdd 0 gain_stage
 Xpr4 pd4 vpr4 vpr4 vbp_pr vref_pr vdd 0 photoreceptor
-Xgain4 vpr4 vamp4 vsum4 vsum4 vcm 0 vbn_ota vdd 0 gain_stage
+Xgain4 vpr4 vamp4 vsum4 vsum4 vcm vdd vbn_ota vdd 0 gain_stage
 Xpr5 pd5 vpr5 vpr5 vbp_pr vref_pr vdd 0 photoreceptor
-Xgain5 vpr5 vamp5 vsum5 vsum5 vcm 0 vbn_ota vdd 0 gain_stage
+Xgain5 vpr5 vamp5 vsum5 vsum5 vcm vdd vbn_ota vdd 0 gain_stage
 Xpr6 pd6 vpr6 vpr6 vbp_pr vref_pr vdd 0 photoreceptor
-Xgain6 vpr6 vamp6 vsum6 vsum6 vcm 0 vbn_ota vdd 0 gain_stage
+Xgain6 vpr6 vamp6 vsum6 vsum6 vcm vdd vbn_ota vdd 0 gain_stage
 Xpr7 pd7 vpr7 vpr7 vbp_pr vref_pr vdd 0 photoreceptor
-Xgain7 vpr7 vamp7 vsum7 vsum7 vcm 0 vbn_ota vdd 0 gain_stage
+Xgain7 vpr7 vamp7 vsum7 vsum7 vcm vdd vbn_ota vdd 0 gain_stage
 
 .control
 set num_threads=1
