@@ -10,20 +10,20 @@ golockin-column: one pixel with readout and bias, an unmodulated frame and a 1% 
 .include sequencer_drive.inc
 
 * LINE DRIVERS AND LOADS
-Xdrive_trk1 trk1_line trk1 vdd_logic 0 sg13g2_buf_2
-Xdrive_trk2 trk2_line trk2 vdd_logic 0 sg13g2_buf_2
-Xdrive_trk3 trk3_line trk3 vdd_logic 0 sg13g2_buf_2
-Xdrive_trk4 trk4_line trk4 vdd_logic 0 sg13g2_buf_2
-Xdrive_shr1 shr1_line shr1 vdd_logic 0 sg13g2_buf_2
-Xdrive_shr2 shr2_line shr2 vdd_logic 0 sg13g2_buf_2
-Xdrive_shr3 shr3_line shr3 vdd_logic 0 sg13g2_buf_2
-Xdrive_shr4 shr4_line shr4 vdd_logic 0 sg13g2_buf_2
-Xdrive_rst rst_line rst vdd_logic 0 sg13g2_buf_2
-Xdrive_bsel1 bsel1_line bsel1 vdd_logic 0 sg13g2_buf_2
-Xdrive_bsel2 bsel2_line bsel2 vdd_logic 0 sg13g2_buf_2
-Xdrive_bsel3 bsel3_line bsel3 vdd_logic 0 sg13g2_buf_2
-Xdrive_bsel4 bsel4_line bsel4 vdd_logic 0 sg13g2_buf_2
-Xdrive_col_rst col_rst_line col_rst vdd_logic 0 sg13g2_buf_2
+Xdrive_trk1 trk1_line trk1 vdd_logic 0 sg13g2_buf_1
+Xdrive_trk2 trk2_line trk2 vdd_logic 0 sg13g2_buf_1
+Xdrive_trk3 trk3_line trk3 vdd_logic 0 sg13g2_buf_1
+Xdrive_trk4 trk4_line trk4 vdd_logic 0 sg13g2_buf_1
+Xdrive_shr1 shr1_line shr1 vdd_logic 0 sg13g2_buf_1
+Xdrive_shr2 shr2_line shr2 vdd_logic 0 sg13g2_buf_1
+Xdrive_shr3 shr3_line shr3 vdd_logic 0 sg13g2_buf_1
+Xdrive_shr4 shr4_line shr4 vdd_logic 0 sg13g2_buf_1
+Xdrive_rst rst_line rst vdd_logic 0 sg13g2_buf_1
+Xdrive_bsel1 bsel1_line bsel1 vdd_logic 0 sg13g2_buf_1
+Xdrive_bsel2 bsel2_line bsel2 vdd_logic 0 sg13g2_buf_1
+Xdrive_bsel3 bsel3_line bsel3 vdd_logic 0 sg13g2_buf_1
+Xdrive_bsel4 bsel4_line bsel4 vdd_logic 0 sg13g2_buf_1
+Xdrive_col_rst col_rst_line col_rst vdd_logic 0 sg13g2_buf_1
 Xdrive_sel0 sel_n0 sel0 vdd_logic 0 sg13g2_inv_1
 Xdrive_sel_p0 sel_p0 sel_n0 vdd_logic 0 sg13g2_inv_1
 XWtrk1 trk1_line 0 cparasitic c=25f

@@ -29,15 +29,15 @@ XC_ref vref_pr vss cap_cmim w=30u l=30u ; 1.35 pF
 * vcm = 4/9 vdd from nine equal rhigh segments. The window between the OTA tail and the
 * follower's ceiling scales with vdd at every corner, and a ratio of like resistors does
 * not move with process or temperature.
-XRcm1 vdd cm_1 vss rhigh w=0.5u l=400u ; 1.2 MOhm unit
-XRcm2 cm_1 cm_2 vss rhigh w=0.5u l=400u ; unit
-XRcm3 cm_2 cm_3 vss rhigh w=0.5u l=400u ; unit
-XRcm4 cm_3 cm_4 vss rhigh w=0.5u l=400u ; unit
-XRcm5 cm_4 vcm vss rhigh w=0.5u l=400u ; unit, five above the tap
-XRcm6 vcm cm_6 vss rhigh w=0.5u l=400u ; unit
-XRcm7 cm_6 cm_7 vss rhigh w=0.5u l=400u ; unit
-XRcm8 cm_7 cm_8 vss rhigh w=0.5u l=400u ; unit
-XRcm9 cm_8 vss vss rhigh w=0.5u l=400u ; unit, four below the tap
+XRcm1 vdd cm_1 vss rhigh w=0.5u l=800u ; 2.4 MOhm unit
+XRcm2 cm_1 cm_2 vss rhigh w=0.5u l=800u ; unit
+XRcm3 cm_2 cm_3 vss rhigh w=0.5u l=800u ; unit
+XRcm4 cm_3 cm_4 vss rhigh w=0.5u l=800u ; unit
+XRcm5 cm_4 vcm vss rhigh w=0.5u l=800u ; unit, five above the tap
+XRcm6 vcm cm_6 vss rhigh w=0.5u l=800u ; unit
+XRcm7 cm_6 cm_7 vss rhigh w=0.5u l=800u ; unit
+XRcm8 cm_7 cm_8 vss rhigh w=0.5u l=800u ; unit
+XRcm9 cm_8 vss vss rhigh w=0.5u l=800u ; unit, four below the tap
 XC_cm vcm vss cap_cmim w=30u l=30u ; 1.35 pF: settles in a few us, the pixels sample it in reset
 
 .ends

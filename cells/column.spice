@@ -1,20 +1,20 @@
 .subckt column pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 out trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst col_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bsel1 bsel2 bsel3 bsel4 iref vdd vdd_logic vss
 
 * LINE DRIVERS
-Xdrive_trk1 trk1_line trk1 vdd_logic vss sg13g2_buf_2
-Xdrive_trk2 trk2_line trk2 vdd_logic vss sg13g2_buf_2
-Xdrive_trk3 trk3_line trk3 vdd_logic vss sg13g2_buf_2
-Xdrive_trk4 trk4_line trk4 vdd_logic vss sg13g2_buf_2
-Xdrive_shr1 shr1_line shr1 vdd_logic vss sg13g2_buf_2
-Xdrive_shr2 shr2_line shr2 vdd_logic vss sg13g2_buf_2
-Xdrive_shr3 shr3_line shr3 vdd_logic vss sg13g2_buf_2
-Xdrive_shr4 shr4_line shr4 vdd_logic vss sg13g2_buf_2
-Xdrive_rst rst_line rst vdd_logic vss sg13g2_buf_2
-Xdrive_bsel1 bsel1_line bsel1 vdd_logic vss sg13g2_buf_2
-Xdrive_bsel2 bsel2_line bsel2 vdd_logic vss sg13g2_buf_2
-Xdrive_bsel3 bsel3_line bsel3 vdd_logic vss sg13g2_buf_2
-Xdrive_bsel4 bsel4_line bsel4 vdd_logic vss sg13g2_buf_2
-Xdrive_col_rst col_rst_line col_rst vdd_logic vss sg13g2_buf_2
+Xdrive_trk1 trk1_line trk1 vdd_logic vss sg13g2_buf_1
+Xdrive_trk2 trk2_line trk2 vdd_logic vss sg13g2_buf_1
+Xdrive_trk3 trk3_line trk3 vdd_logic vss sg13g2_buf_1
+Xdrive_trk4 trk4_line trk4 vdd_logic vss sg13g2_buf_1
+Xdrive_shr1 shr1_line shr1 vdd_logic vss sg13g2_buf_1
+Xdrive_shr2 shr2_line shr2 vdd_logic vss sg13g2_buf_1
+Xdrive_shr3 shr3_line shr3 vdd_logic vss sg13g2_buf_1
+Xdrive_shr4 shr4_line shr4 vdd_logic vss sg13g2_buf_1
+Xdrive_rst rst_line rst vdd_logic vss sg13g2_buf_1
+Xdrive_bsel1 bsel1_line bsel1 vdd_logic vss sg13g2_buf_1
+Xdrive_bsel2 bsel2_line bsel2 vdd_logic vss sg13g2_buf_1
+Xdrive_bsel3 bsel3_line bsel3 vdd_logic vss sg13g2_buf_1
+Xdrive_bsel4 bsel4_line bsel4 vdd_logic vss sg13g2_buf_1
+Xdrive_col_rst col_rst_line col_rst vdd_logic vss sg13g2_buf_1
 Xdrive_sel0 sel_n0 sel0 vdd_logic vss sg13g2_inv_1
 Xdrive_sel1 sel_n1 sel1 vdd_logic vss sg13g2_inv_1
 Xdrive_sel2 sel_n2 sel2 vdd_logic vss sg13g2_inv_1
