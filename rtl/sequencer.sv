@@ -68,6 +68,7 @@ module sequencer (
   // While rst_n is low the pixels are held in reset (rst and every trk and shr high), so
   // the buckets follow vamp from power-up and the first frame starts settled.
   logic [3:0] track_rise, share_rise;
+  logic [7:0] select_rise;
   logic       reset_rise, column_rise;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -77,7 +78,7 @@ module sequencer (
       share_rise  <= '0;
       reset_rise  <= 1'b1;
       column_rise <= 1'b0;
-      sel         <= '0;
+      select_rise <= '0;
       bsel        <= '0;
     end else begin
       period      <= next_period;
@@ -85,7 +86,7 @@ module sequencer (
       share_rise  <= share_of(next_period);
       reset_rise  <= next_period < RESET_PERIODS - 1;
       column_rise <= next_period >= READ_START && !next_period[0];
-      sel         <= pixel_of(next_period);
+      select_rise <= pixel_of(next_period);
       bsel        <= next_period[0] ? read_bucket_of(next_period) : 4'b0000;
     end
   end
@@ -93,8 +94,12 @@ module sequencer (
   // FALLING-EDGE LINES
   // A line that is high in the second half of a period is the AND of the period's
   // rising-edge copy and a falling-edge copy, so it rises at the middle of the period
-  // and falls at its end with no glitch. The column reset takes the first half instead.
+  // and falls at its end with no glitch. The column reset and a pixel's select rise in
+  // the middle of the read's first period, half a period after the last bucket select
+  // fell, so that a pixel is never joined to its follower while one of its buckets is
+  // on the bus.
   logic [3:0] track_fall, share_fall;
+  logic [7:0] select_fall;
   logic       reset_fall, column_fall;
 
   always_ff @(negedge clk or negedge rst_n) begin
@@ -103,11 +108,13 @@ module sequencer (
       share_fall <= '0;
       reset_fall  <= 1'b1;
       column_fall <= 1'b0;
+      select_fall <= '0;
     end else begin
       track_fall <= track_of(period);
       share_fall <= share_of(period);
       reset_fall  <= period < RESET_PERIODS - 1;
       column_fall <= column_rise;
+      select_fall <= select_rise;
     end
   end
 
@@ -115,6 +122,7 @@ module sequencer (
   assign rst  = reset_rise;
   assign trk  = (track_rise & track_fall) | {4{reset_fall}};
   assign shr  = (share_rise & share_fall) | {4{reset_fall}};
-  assign col_rst = column_rise & ~column_fall;
+  assign col_rst = column_rise & column_fall;
+  assign sel  = select_rise & select_fall;
 
 endmodule

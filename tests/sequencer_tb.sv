@@ -40,6 +40,16 @@ module sequencer_tb;
     end
   end
 
+  // A pixel joins its follower only while no bucket is on the bus, half a period after
+  // the last bucket select fell, since coincident edges would share a bucket with the gate
+  realtime bucket_released = 0;
+  always @(negedge bsel[0] or negedge bsel[1] or negedge bsel[2] or negedge bsel[3]) bucket_released = $realtime;
+  for (genvar p = 0; p < 8; p++) begin : g_pixel
+    always @(posedge sel[p]) #1
+      if (rst_n && (bsel != 0 || $realtime - 1 - bucket_released < PERIOD / 2 - 1))
+        fail($sformatf("pixel %0d selected within half a period of a bucket select", p));
+  end
+
   // HELD IN RESET
   always @(trk, shr, bsel, sel, rst, col_rst, rst_n) begin
     #1;
@@ -95,7 +105,7 @@ module sequencer_tb;
         if (read_order[r] != r) fail($sformatf("frame %0d read %0d out of order", frame, r));
   endtask
 
-  // The column reset takes the first half of the read's first period
+  // The column reset takes the second half of the read's first period
   realtime column_reset = 0;
   always @(posedge col_rst) column_reset = $realtime;
   always @(negedge col_rst) if (rst_n && $realtime - column_reset != PERIOD / 2) fail("column reset not half a period long");
@@ -122,7 +132,7 @@ module sequencer_tb;
       else begin
         reads[pixel][k]++;
         read_order.push_back(pixel * 4 + k);
-        if ($realtime - column_reset != PERIOD) fail("bucket select rose other than one period after the column reset");
+        if ($realtime - column_reset != PERIOD / 2) fail("bucket select rose other than half a period after the column reset");
       end
     end
   end
