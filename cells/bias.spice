@@ -7,7 +7,7 @@ XC_ota vbn_ota vss cap_cmim w=30u l=30u ; 1.35 pF
 
 * PHOTORECEPTOR SOURCE LINE
 XMn_pr pr_diode vbn_ota vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one finger, about 65 nA
-XMp_pr pr_diode pr_diode vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pixel source w=3u l=4u mirrors it about 6.5 times
+XMp_pr pr_diode pr_diode vdd vdd sg13_lv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pixel source w=2.7u l=4u mirrors it about 5.9 times
 * The lines are RC filtered rather than loaded with large capacitors alone. The diode
 * node charges at once, and the line then settles with the filter's time constant, with
 * the eight pixels' gates in parallel with the capacitor.

@@ -37,18 +37,35 @@ Photoreceptor
   94 us at ss_cold. Fix: Mi at 3/4 um, a quarter of the gate area of the 4.8/8 um
   tried before, the diode branch at 65 nA, and both photoreceptor filters at 1.5 MOhm: 29.9,
   41.0 and 19.9 us at tt, ss_cold and ff_hot.
-- **Mamp at 10 nA and ff_hot.** Mamp keeps 46.0 mV of VDS - VDSsat at ff_hot and 10 nA
-  (vpr at 0.17 V), under the 50 mV margin. At 50 nA it has 99 mV. Not yet mended.
+- **Mamp at 10 nA and ff_hot.** Mamp keeps 43.6 mV of VDS - VDSsat at ff_hot and 10 nA
+  (vpr at 0.17 V), under the 50 mV margin (46.0 mV before the source was cut to 2.7/4 um).
+  At 50 nA it has 99 mV. A narrower Mamp raises pd and vpr: 5/0.4 um gave 56.7 mV and
+  4.5/0.4 um 63.1 mV, but both raise vpr at ss_cold, where the source Mi then loses its
+  margin, and both cost noise at ff_hot. Not yet mended.
+- **Source current that carries no signal.** Mt carried 80 nA at tt only to hold t. The
+  source is now 2.7/4 um (about 382 nA), which leaves Mt 55 nA at tt and 22 nA at ss_cold and
+  10 nA. Mt's current does not fall one for one with the source, because t drops with
+  Mt's VSG and takes the amplifier current down (341 to 327 nA at tt). A lower Mt raises
+  the impedance at t, so more of Mi's noise reaches vpr (31 to 38 fA at tt).
+- **Degenerated source, vref_pr at half current.** The load reference at 36 nA
+  (XMp_ref 0.5/4 um) lowers vref_pr by 48 mV, and rhigh source resistors under Mi and its
+  bias diode cut Mi's noise (38 to 23 fA at ff_hot with 60 um). With RL at 950 to 1050 um,
+  Mamp at 5/0.4 um and Mi at 4/4 um this gave 1169 nA a pixel and 189.2, 195.0 and
+  198.2 fA/rtHz, but pr_loop fell to 42.4 degrees at ss_cold and 10 nA (Mt at 8 nA), start-up
+  took 52.0 us at ss_cold (vref_pr slews on half the current), and Mi kept only 46 to 52 mV
+  at ss_cold and 200 nA. A 0.7 pF vref_pr filter capacitor gave 50.6 us. Not kept.
 
 Loop figures with eight pixels on the bias lines (``pr_loop``, phase margin in degrees):
 
 ======== ===== ===== ======
 Corner   10 nA 50 nA 200 nA
 ======== ===== ===== ======
-tt       66.6  54.8  60.6
-ss_cold  65.7  52.4  50.4
-ff_hot   78.4  63.2  64.2
+tt       59.6  52.6  60.2
+ss_cold  51.5  49.0  60.7
+ff_hot   72.7  60.7  63.8
 ======== ===== ===== ======
+
+Start-up (``startup``, 10 nA) takes 30.4 us at tt, 41.7 us at ss_cold and 20.1 us at ff_hot.
 
 Gain stage
 ----------
@@ -72,6 +89,14 @@ Gain stage
   current noise through, and the vbn_ota line is common to every pixel: XMref gave 21.8 fA
   with the 800 um filter resistor. Fix: 2400 um (about 6.5 MOhm) into the same 1.35 pF,
   with the photoreceptor and column diodes kept on the filtered line: 7.3 fA.
+- **Input pair width.** A 3/1 um pair gives 1.3 to 1.7 fA/rtHz less noise than 2/1 um at
+  every corner and keeps the loop gain (2.42 at tt against 2.46). Longer pairs add input
+  capacitance and noise (3/1.5 um: 192.4 fA/rtHz at tt, 4/2 um: 195.9), and shorter ones
+  lower the loop gain (3/0.8 um: 2.27 at tt). The wider pair lowers the tail node, so its
+  VDS - VDSsat falls to 57 mV at ss_cold, and the tail at tt carries 688 nA instead of 680.
+- **Tail current at ss_cold.** The tail carries 597 nA at ss_cold against 688 at tt and
+  787 at ff_hot, because its drain sits 0.1 V below the bias diode's there. This is why the
+  pair gives 74 fA at ss_cold against 68 at tt.
 - **Loop figures from the bias block.** ``gain_loop`` now biases the stage from the bias
   block, drives it from a photoreceptor and hangs eight gain stages and photoreceptors on
   the lines. The DC loop gain is read at 10 kHz, above the pseudo-resistor's corner.
@@ -79,10 +104,13 @@ Gain stage
 ======== ========= ============= ========= ==========
 Corner   PM (deg)  loop gain     gain 10k  gain 500k
 ======== ========= ============= ========= ==========
-tt       120.4     2.46          5.20      4.31
-ss_cold  118.0     2.87          5.37      4.03
-ff_hot   127.4     2.78          4.22      4.57
+tt       121.3     2.42          4.95      6.58
+ss_cold  118.6     2.84          5.14      8.17
+ff_hot   128.4     2.73          4.06      5.05
 ======== ========= ============= ========= ==========
+
+  These are with the 3/1 um pair, on the bench as it now stands, which drives the stage from
+  a photoreceptor in integrate.
 
   The first cut's OTA read 4.25 at 500 kHz on the same bench at tt, so the mirror change
   costs no gain. The earlier 5.0 came from an ideal source behind rhigh in place of the
@@ -229,7 +257,19 @@ that the budget allows them. The vcm filter was left as it is, because a longer 
 constant would leave vcm settling into the second frame, where a drift reaches vamp
 multiplied by the noise gain of about 9.
 
+6. Source cut to 2.7/4 um and a 3/1 um input pair: 190.3 fA/rtHz at tt, 196.9 at ss_cold
+   and 196.8 at ff_hot. At tt the largest contributors are Mfb 124.8, Mamp 77.3, XM2 68.5,
+   XM1 68.2 and Mi 38.1. The pixel is still to be extracted, which adds a few fA, so the
+   schematic figure should reach about 190 at every corner. It does not yet at ss_cold
+   and ff_hot.
+7. Degenerated source with vref_pr at half current (see Photoreceptor): 189.2, 195.0 and
+   198.2 fA/rtHz at 1169 nA a pixel, with pr_loop and start-up missed at ss_cold. Not kept.
+   With 92 um source resistors, Mi at 2.75/4 um and RL at 1000 um it read 187.4, 193.6 and
+   195.4 fA/rtHz, but at 1195.8 nA a pixel and with 33.6 mV for Mi at ss_cold and 10 nA.
+
 Power (pixel's photoreceptor and OTA supply current plus an eighth of the bias block,
-iref included, tt, post-reset operating point): 1245.2 nA before this work (photoreceptor
-497.6, OTA 679.5, bias 544.6 over 8) and 1202.4 nA after (470.9, 680.1, 411.5 over 8).
+iref included, tt, post-reset operating point): 1245.2 nA before the first rework
+(photoreceptor 497.6, OTA 679.5, bias 544.6 over 8), 1202.4 nA after it (470.9, 680.1,
+411.5 over 8), and 1171.8 nA with the 2.7/4 um source (432.1, 688.3, 411.5 over 8). The
+column bench has not been rerun for this figure.
 
