@@ -11,3 +11,5 @@ Iidle vdd idle_replica {iidle}
 XMidle idle_replica idle_replica idle_source 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 Cidle idle_replica 0 1n
 Eidle idle 0 idle_replica 0 1
+* Starting guess: the replica carries only picoamperes, so Newton finds its level slowly
+.nodeset v(idle_replica)={4*vdd/9+0.15}

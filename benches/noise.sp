@@ -21,13 +21,6 @@ Voff off 0 0
 * vamp and vsum reach the DC point directly, and neither carries current at 500 kHz.
 .option rshunt=1e13
 .nodeset v(vcm)={4*vdd/9} v(xpixel0.vamp)={4*vdd/9} v(xpixel0.vsum)={4*vdd/9}
-.nodeset v(xpixel1.vamp)={4*vdd/9} v(xpixel1.vsum)={4*vdd/9}
-.nodeset v(xpixel2.vamp)={4*vdd/9} v(xpixel2.vsum)={4*vdd/9}
-.nodeset v(xpixel3.vamp)={4*vdd/9} v(xpixel3.vsum)={4*vdd/9}
-.nodeset v(xpixel4.vamp)={4*vdd/9} v(xpixel4.vsum)={4*vdd/9}
-.nodeset v(xpixel5.vamp)={4*vdd/9} v(xpixel5.vsum)={4*vdd/9}
-.nodeset v(xpixel6.vamp)={4*vdd/9} v(xpixel6.vsum)={4*vdd/9}
-.nodeset v(xpixel7.vamp)={4*vdd/9} v(xpixel7.vsum)={4*vdd/9}
 
 * PHOTODIODES
 * A plain current source is noiseless, so the photocurrent's own shot noise is left out.
@@ -49,20 +42,22 @@ Iph7 pd7 0 {iref}
 Cpd7 pd7 0 0.5p
 
 * COLUMN
-* Eight pixels load the bias lines as in the column. Pixel 0 is measured.
+* Eight pixels load the bias lines as in the column. Pixel 0 is measured. The seven
+* others are held in reset, which gives them the same DC point and gate loads, and keeps
+* the operating point of eight frozen pixels from defeating gmin stepping.
 Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 XWvcm vcm 0 cparasitic c=25f
 XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f
 XWvbn_ota vbn_ota 0 cparasitic c=25f
 Xpixel0 pd0 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel1 pd1 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel2 pd2 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel3 pd3 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel4 pd4 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel5 pd5 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel6 pd6 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel7 pd7 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel1 pd1 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel2 pd2 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel3 pd3 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel4 pd4 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel5 pd5 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel6 pd6 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel7 pd7 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
 Xreadout col out off vbp_col vdd 0 readout
 XCload out 0 cap_cmim w=11.5u l=11.5u
 

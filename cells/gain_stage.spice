@@ -1,17 +1,19 @@
 .subckt gain_stage vin vout vsum vinn vcm rst vbn_ota vdd vss
 
 * INPUT CAPACITOR, 8 UNITS
-XC1a vin vsum cap_cmim w=3.1u l=3.1u ; 15 fF unit, the least that holds the noise gain near 1.17
-XC1b vin vsum cap_cmim w=3.1u l=3.1u ; same unit
-XC1c vin vsum cap_cmim w=3.1u l=3.1u ; same unit
-XC1d vin vsum cap_cmim w=3.1u l=3.1u ; same unit
-XC1e vin vsum cap_cmim w=3.1u l=3.1u ; same unit
-XC1f vin vsum cap_cmim w=3.1u l=3.1u ; same unit
-XC1g vin vsum cap_cmim w=3.1u l=3.1u ; same unit
-XC1h vin vsum cap_cmim w=3.1u l=3.1u ; same unit
+* vsum is on the top plates of C1 and C2: on the Metal5 bottom plates its 20 fF of wiring
+* raised the noise gain and added about 7 fA/rtHz at ss_cold in the extracted pixel.
+XC1a vsum vin cap_cmim w=3.1u l=3.1u ; 15 fF unit, the least that holds the noise gain near 1.17
+XC1b vsum vin cap_cmim w=3.1u l=3.1u ; same unit
+XC1c vsum vin cap_cmim w=3.1u l=3.1u ; same unit
+XC1d vsum vin cap_cmim w=3.1u l=3.1u ; same unit
+XC1e vsum vin cap_cmim w=3.1u l=3.1u ; same unit
+XC1f vsum vin cap_cmim w=3.1u l=3.1u ; same unit
+XC1g vsum vin cap_cmim w=3.1u l=3.1u ; same unit
+XC1h vsum vin cap_cmim w=3.1u l=3.1u ; same unit
 
 * FEEDBACK CAPACITOR, 1 UNIT
-XC2 vout vsum cap_cmim w=3.1u l=3.1u ; same unit, so the ratio is exactly 8
+XC2 vsum vout cap_cmim w=3.1u l=3.1u ; same unit, so the ratio is exactly 8
 
 * PSEUDO-RESISTOR
 XM6 vout mid mid mid sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; L=2u: several GOhm at ff_hot, so the reset step decays slower than a frame, well on mid

@@ -174,8 +174,38 @@ Follower
   XMA gated by a per-pixel select sel, driven by a second kit inverter after sel_n, and
   a 4/0.5 um follower (VSG 0.41 V at ss_cold instead of 0.49 V).
 
+- **Bucket 1 read low in every pixel but the first.** The column bench at tt read the
+  unmodulated pixels with bucket 1 0.14 mV below the other three (unmodulated amplitude
+  0.14 mV, phase variation 5.7%), while the pixel bench read them flat. The bus of a
+  pixel that waits for its read floats through the integrate and drifts, and the first
+  read of the column (pixel 0, bucket 1) joins every pixel's bus to its bucket 1 through
+  the shared bsel1. Fix, first step: the column reset sets every pixel's bus to vcm, and
+  the selected pixel's gate through XMA.
+- **Then bucket 4 read low.** With the bus reset, bucket 4 of the unmodulated pixels read
+  0.23 mV low (phase variation 9.8% at tt, 14% at ff_hot). At the first read of a pixel
+  its select, the column reset and the fall of the previous read's bsel4 came on the same
+  clock edge, so bucket 4 of the next pixel shared charge with its own floating gate for
+  the length of the edge skew (waveforms of the buckets, bus and gate of pixel 4). Fix:
+  the column reset and the pixel select rise in the middle of the read's first period,
+  half a period after the last bucket select fell, and the sequencer testbench fails a
+  select that rises within half a period of a bucket select. The unmodulated amplitude
+  fell to 7 uV at tt and the phase variation to 0.15% (``signoff sim ... column``).
+
+Power
+-----
+
+- **Column power 1.505 uW against 1.5 uW** at tt after the vcm divider was added. Fix:
+  the divider's units doubled to 2.4 MOhm (it is only sampled in reset), the line drivers
+  are sg13g2_buf_1 instead of buf_2 (1.489 uW), and the photoreceptor source was cut by
+  39 nA (1.452 uW).
+
 Benches and tools
 -----------------
+
+- **Noise bench operating point lost at ss_cold.** With the follower reset moved to the
+  bus, the unselected follower gate had no DC path, gmin and source stepping failed, and
+  the transient fallback left vcm at 0.24 V. The bench's guard printed no figure. Fix:
+  the pixel select's access switch sits at the open-switch level too.
 
 - **d_cosim vector order.** The first column run held every line low because d_cosim
   takes the bits of a vector most significant first, so clk and rst_n were swapped. The
