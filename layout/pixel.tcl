@@ -85,6 +85,14 @@ proc ptap {x y} {
     rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
+# Well tie: one contact on n+ active in its own piece of n-well
+proc ntap {x y} {
+    rect nwell [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+    rect nsd [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect nsc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
 # Terminals of a minimum device drawn without vias: its contacts are pulled away from the
 # gate contact on Metal1 and taken to Metal2 there, since the generator's own vias on a
 # 0.15 um device break the Metal1, Metal2 and Via1 spacing rules. Returns where the
@@ -99,6 +107,7 @@ proc small_terms {instance gate_side} {
         rect m1 [expr {$x - 0.13}] [expr {$y - $away * 0.08}] [expr {$x + 0.13}] $end
         set via_y [snap [expr {$y + $away * 0.3}]]
         via via1 $x $via_y {0.26 0.3} {0.2 0.3}
+        rect m2 [expr {$x - 0.1}] [expr {$via_y - $away * 0.1}] [expr {$x + 0.1}] [expr {$via_y + $away * 0.62}]
         dict set result $name [list $x $via_y]
     }
     return $result
@@ -316,3 +325,324 @@ foreach bucket {1 2 3 4} {
 port_label vss m5 [expr {$edge + 1.5}] [expr {$ci_top + 0.5}]
 save demodulator
 gds write $out_dir/demodulator.gds
+
+# OTA
+# Input pair as A B B A around the centre of the tail, mirror beside it, tail of 13
+# fingers in one row below. Pair devices are split in two halves of w/2 each.
+set pair_w 2.0
+set pair_l 1.0
+set mirror_w 0.3
+set mirror_l 5.0
+set tail_finger_w 0.5
+set tail_l 2.0
+set tail_fingers 13
+
+set ota_vss_y 4.5
+set ota_tail_y 6.6
+set ota_vinn_y 9.6
+set ota_vcm_y 10.2
+set ota_mir_y 10.9
+set ota_out_y 12.9
+set ota_vdd_y 13.5
+
+new_cell ota
+
+# tail
+device m5 sg13_lv_nmos 18.8 4.9 w $tail_finger_w l $tail_l nf $tail_fingers conn_gates 1 viagate 0 topc 1 botc 0
+lassign [term m5 D0] first_x y
+for {set region 0} {$region <= $tail_fingers} {incr region} {
+    set x [snap [expr {$first_x + 2.38 * $region}]]
+    if {$region % 2} {
+        vwire m2 $x $y $ota_vss_y
+        via via2 $x $ota_vss_y {0.2 0.38}
+        lappend tail_sources $x
+    } else {
+        vwire m2 $x $y $ota_tail_y
+        via via2 $x $ota_tail_y {0.2 0.38}
+        lappend tail_drains $x
+    }
+}
+hwire m3 $ota_vss_y [lindex $tail_sources 0] [lindex $tail_sources end]
+hwire m3 $ota_tail_y [lindex $tail_drains 0] [lindex $tail_drains end]
+foreach index {0 3 6} {
+    set x [lindex $tail_sources $index]
+    ptap $x [expr {$ota_vss_y - 0.8}]
+    vwire m1 $x [expr {$ota_vss_y - 0.8}] $ota_vss_y 0.3
+    via via1 $x $ota_vss_y {0.3 0.3} {0.2 0.38}
+}
+lassign [term m5 G] x y
+set tail_gate [list [snap [expr {$x + 2.38 * 6}]] $y]
+via via1 {*}$tail_gate {0.3 0.3} {0.2 0.8}
+
+# input pair
+set half_w [expr {$pair_w / 2.0}]
+foreach name {m1a m2a m2b m1b} x {22.0 24.2 26.4 28.6} {
+    device $name sg13_lv_nmos $x 7.3 w $half_w l $pair_l nf 1 topc 1 botc 0
+    lassign [term $name S] sx sy
+    via via2 $sx $sy {0.2 0.38}
+    vwire m3 $sx $sy $ota_tail_y
+    lassign [term $name D] dx dy
+    lassign [term $name G] gx gy
+    if {[string match m1* $name]} {
+        via via2 $dx $dy {0.2 0.38}
+        via via3 $dx $dy
+        vwire m4 $dx $dy $ota_mir_y
+        lappend mir_x $dx
+        vwire m2 $gx $gy $ota_vcm_y
+        lappend vcm_x $gx
+    } else {
+        via via2 $dx $dy {0.2 0.38}
+        vwire m3 $dx $dy $ota_out_y
+        lappend out_x $dx
+        vwire m2 $gx $gy $ota_vinn_y
+        lappend vinn_x $gx
+    }
+}
+hwire m2 $ota_vcm_y [lindex $vcm_x 0] [lindex $vcm_x end]
+hwire m2 $ota_vinn_y [lindex $vinn_x 0] [lindex $vinn_x end]
+stack 25.6 $ota_vinn_y 2 4
+hwire m4 $ota_vinn_y 25.6 28.0
+
+# mirror, gates contacted below
+device m3 sg13_lv_pmos 21.8 11.5 w $mirror_w l $mirror_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+device m4 sg13_lv_pmos 28.9 11.5 w $mirror_w l $mirror_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+set diode [small_terms m3 s]
+set output [small_terms m4 s]
+foreach terms [list $diode $output] {
+    lassign [dict get $terms G] x y
+    vwire m2 $x $y $ota_mir_y
+    stack $x $ota_mir_y 2 4
+    lappend mir_x $x
+    lassign [dict get $terms S] x y
+    vwire m2 $x $y $ota_vdd_y
+    via via2 $x $ota_vdd_y {0.2 0.38}
+    lappend vdd_x $x
+}
+hwire m4 $ota_mir_y [lindex [lsort -real $mir_x] 0] [lindex [lsort -real $mir_x] end]
+lassign [dict get $diode D] x y
+vwire m2 $x $y 12.6
+stack $x 12.6 2 4
+vwire m4 [lindex $mir_x 0] $ota_mir_y 12.6
+hwire m4 12.6 [lindex $mir_x 0] $x
+lassign [dict get $output D] x y
+vwire m2 $x $y $ota_out_y
+via via2 $x $ota_out_y {0.2 0.38}
+lappend out_x $x
+hwire m3 $ota_out_y [lindex $out_x 0] [lindex $out_x end]
+hwire m3 $ota_vdd_y [lindex $vdd_x 0] [lindex $vdd_x end]
+rect nwell 21.5 11.2 36.6 12.8
+ntap 36.0 12.0
+vwire m1 36.0 12.0 $ota_vdd_y 0.3
+stack 36.0 $ota_vdd_y 1 3
+hwire m3 $ota_vdd_y [lindex $vdd_x end] 36.0
+
+port_label inp m2 [lindex $vcm_x 0] $ota_vcm_y
+port_label inn m4 28.0 $ota_vinn_y
+port_label out m3 [lindex $out_x end] $ota_out_y
+port_label vbn_ota m2 {*}$tail_gate
+port_label vdd m3 36.0 $ota_vdd_y
+port_label vss m3 [lindex $tail_sources 0] $ota_vss_y
+save ota
+gds write $out_dir/ota.gds
+
+# GAIN STAGE
+# C1 and C2 as a 3 x 3 array of units with C2 in the centre, inside a ring of dummy
+# units. Bottom plates share one Metal5 plate (vsum). Top plates go up through their own
+# TopVia2 to TopMetal2: vin as a U over the outer columns and the bottom row, vout from
+# the centre straight up. The top middle unit has no room for a via under the vout line
+# and joins its row neighbours in TopMetal1.
+set unit_w $unit_size
+set pseudo_w 0.5
+set pseudo_l 2.0
+set reset_w 0.3
+set reset_l 0.13
+set dummy_switch_w 0.15
+set inverter_n_w 0.15
+set inverter_p_w 0.3
+set drop_y [snap [expr {$edge + $array_plate + $strip_gap / 2.0}]]
+set vin_x [snap [expr {$array_x - $unit_pitch}]]
+set vout_x $array_x
+
+new_cell gain_stage
+getcell ota child 0 0 parent 0 0
+
+# unit array
+for {set column -2} {$column <= 2} {incr column} {
+    for {set row -2} {$row <= 2} {incr row} {
+        set x [snap [expr {$array_x + $column * $unit_pitch}]]
+        set y [snap [expr {$array_y + $row * $unit_pitch}]]
+        set unit_x($column,$row) $x
+        set unit_y($column,$row) $y
+        if {abs($column) == 2 || abs($row) == 2} {
+            set name dummy_${column}_$row
+        } elseif {$column == 0 && $row == 0} {
+            set name c2
+        } else {
+            set name c1_${column}_$row
+        }
+        device $name cap_cmim [expr {$x - $unit_w / 2.0 - 0.6}] [expr {$y - $unit_w / 2.0 - 0.6}] w $unit_w l $unit_w
+    }
+}
+set inner [expr {$unit_pitch + $unit_w / 2.0 + 0.6}]
+set outer [expr {2 * $unit_pitch + $unit_w / 2.0 + 0.6}]
+set hole [expr {$inner + 0.6}]
+rect m5 [expr {$array_x - $inner}] [expr {$array_y - $inner}] [expr {$array_x + $inner}] [expr {$array_y + $inner}]
+rect m5 [expr {$array_x - $outer}] [expr {$array_y - $outer}] [expr {$array_x + $outer}] [expr {$array_y - $hole}]
+rect m5 [expr {$array_x - $outer}] [expr {$array_y + $hole}] [expr {$array_x + $outer}] [expr {$array_y + $outer}]
+rect m5 [expr {$array_x - $outer}] [expr {$array_y - $outer}] [expr {$array_x - $hole}] [expr {$array_y + $outer}]
+rect m5 [expr {$array_x + $hole}] [expr {$array_y - $outer}] [expr {$array_x + $outer}] [expr {$array_y + $outer}]
+
+# dummy top plates in a TopMetal1 ring, tied to their bottom plates
+set ring [list]
+foreach column {-2 -1 0 1} { lappend ring [list $column -2 [expr {$column + 1}] -2] [list $column 2 [expr {$column + 1}] 2] }
+foreach row {-2 -1 0 1} { lappend ring [list -2 $row -2 [expr {$row + 1}]] [list 2 $row 2 [expr {$row + 1}]] }
+foreach link $ring {
+    lassign $link c1 r1 c2 r2
+    set x1 $unit_x($c1,$r1)
+    set y1 $unit_y($c1,$r1)
+    set x2 $unit_x($c2,$r2)
+    set y2 $unit_y($c2,$r2)
+    rect m6 [expr {min($x1, $x2) - 0.82}] [expr {min($y1, $y2) - 0.82}] [expr {max($x1, $x2) + 0.82}] [expr {max($y1, $y2) + 0.82}]
+}
+via via5 [expr {($unit_x(-2,-2) + $unit_x(-1,-2)) / 2.0}] $unit_y(-2,-2)
+
+# top row of C1 joined in TopMetal1
+rect m6 [expr {$unit_x(-1,1) - 0.82}] [expr {$unit_y(-1,1) - 0.82}] [expr {$unit_x(1,1) + 0.82}] [expr {$unit_y(1,1) + 0.82}]
+
+# TOP-PLATE VIAS
+foreach {column row} {-1 1  1 1  -1 0  1 0  -1 -1  0 -1  1 -1} {
+    via via6 $unit_x($column,$row) $unit_y($column,$row)
+}
+via via6 $unit_x(0,0) $unit_y(0,0)
+
+# vin and vout on TopMetal2, down to Metal2 in the gap above the array
+set spine_top [expr {$drop_y + 1.0}]
+rect m7 [expr {$unit_x(-1,0) - 1.0}] [expr {$unit_y(-1,-1) - 1.0}] [expr {$unit_x(-1,0) + 1.0}] $spine_top
+rect m7 [expr {$unit_x(1,0) - 1.0}] [expr {$unit_y(1,-1) - 1.0}] [expr {$unit_x(1,0) + 1.0}] [expr {$unit_y(1,1) + 1.0}]
+rect m7 [expr {$unit_x(-1,-1) - 1.0}] [expr {$unit_y(-1,-1) - 1.0}] [expr {$unit_x(1,-1) + 1.0}] [expr {$unit_y(1,-1) + 1.0}]
+rect m7 [expr {$vout_x - 1.0}] [expr {$unit_y(0,0) - 1.0}] [expr {$vout_x + 1.0}] $spine_top
+foreach x [list $vin_x $vout_x] {
+    stack $x $drop_y 2 7
+}
+
+# ring to the tail's ground line
+stack [expr {$array_x + 3.0}] $ota_vss_y 3 5
+
+# reset switch, its dummy and the local inverter, gates contacted above
+set switch_y 8.0
+device m8 sg13_lv_nmos 37.5 $switch_y w $reset_w l $reset_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+device m9 sg13_lv_nmos 39.0 $switch_y w $dummy_switch_w l $reset_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+device m10 sg13_lv_nmos 40.5 $switch_y w $inverter_n_w l $reset_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+device m11 sg13_lv_pmos 43.2 $switch_y w $inverter_p_w l $reset_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+foreach name {m8 m9 m10 m11} {
+    set pins($name) [small_terms $name n]
+}
+proc pin_end {name terminal} {
+    lassign [dict get $::pins($name) $terminal] x y
+    return [list $x [snap [expr {$y - 0.52}]]]
+}
+proc gate_end {name} {
+    lassign [dict get $::pins($name) G] x y
+    return [list $x [snap [expr {$y + 0.52}]]]
+}
+
+# vsum side to the plate
+lassign [pin_end m8 S] x1 low_y
+lassign [pin_end m9 S] x2
+foreach terminal {{m8 S} {m9 D} {m9 S}} {
+    lassign [pin_end {*}$terminal] x
+    via via2 $x $low_y {0.2 0.38} {0.2 0.38}
+}
+hwire m3 $low_y $x1 $x2
+stack [expr {($x1 + $x2) / 2.0}] $low_y 3 5
+
+# vout side to the OTA output
+lassign [pin_end m8 D] x
+via via2 $x $low_y {0.2 0.38} {0.2 0.38}
+vwire m3 $x $low_y $ota_out_y
+hwire m3 $ota_out_y 29.3 $x
+
+# inverter output and dummy gate
+lassign [pin_end m10 D] x1
+lassign [pin_end m11 D] x2
+via via2 $x1 $low_y {0.2 0.38} {0.2 0.38}
+via via2 $x2 $low_y {0.2 0.38} {0.2 0.38}
+hwire m3 $low_y $x1 $x2
+lassign [gate_end m9] x y
+set rst_n_y [expr {$y + 0.1}]
+vwire m2 $x $y $rst_n_y
+via via2 $x $rst_n_y
+hwire m3 $rst_n_y $x 41.3
+vwire m3 41.3 $rst_n_y $low_y
+
+# reset line
+set rst_y 10.3
+foreach name {m8 m10 m11} {
+    lassign [gate_end $name] x y
+    vwire m2 $x $y $rst_y
+    lappend rst_x $x
+}
+hwire m2 $rst_y [lindex $rst_x 0] [lindex $rst_x end]
+
+# inverter supplies
+lassign [pin_end m10 S] x
+vwire m2 $x $low_y $ota_vss_y
+via via2 $x $ota_vss_y {0.2 0.38}
+lassign [pin_end m11 S] x
+via via2 $x $low_y {0.2 0.38} {0.2 0.38}
+vwire m3 $x $low_y $ota_vdd_y
+hwire m3 $ota_vdd_y 36.0 $x
+rect nwell 42.6 6.6 45.6 9.6
+ntap $x 7.1
+vwire m1 $x 7.1 [expr {$low_y + 0.5}] 0.26
+
+# pseudo-resistor in its own well on mid
+set pseudo_y 15.5
+device m6 sg13_lv_pmos 36.8 $pseudo_y w $pseudo_w l $pseudo_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+device m7 sg13_lv_pmos 40.4 $pseudo_y w $pseudo_w l $pseudo_l nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0
+foreach name {m6 m7} {
+    set pins($name) [small_terms $name n]
+}
+lassign [pin_end m6 S] x1 mid_y
+via via2 $x1 $mid_y {0.2 0.38}
+hwire m3 $mid_y $x1 40.2
+lassign [gate_end m6] x1 gate_y
+hwire m2 $gate_y $x1 44.6
+vwire m2 40.2 $gate_y $mid_y
+via via2 40.2 $mid_y
+lassign [pin_end m7 S] x2
+hwire m2 $mid_y $x2 44.6
+vwire m2 44.6 $mid_y $gate_y
+rect nwell 36.5 15.0 46.2 17.6
+ntap 45.5 16.3
+hwire m1 16.3 45.5 44.6 0.3
+via via1 44.6 16.3
+lassign [pin_end m6 D] x
+via via2 $x $mid_y {0.2 0.38}
+via via3 $x $mid_y
+vwire m4 $x $mid_y $ota_out_y
+via via3 $x $ota_out_y
+rect m3 [expr {$x - 0.19}] [expr {$ota_out_y - 0.19}] 37.75 [expr {$ota_out_y + 0.1}]
+lassign [pin_end m7 D] x
+stack $x $mid_y 2 5
+
+# vout drop to the OTA output
+vwire m4 $vout_x $drop_y $ota_out_y
+via via3 $vout_x $ota_out_y
+
+# PORTS
+port_label vin m2 $vin_x $drop_y
+port_label vout m2 $vout_x $drop_y
+port_label vsum m5 $array_x $array_y
+rect m4 27.6 [expr {$ota_vinn_y - 0.1}] 28.0 [expr {$ota_vinn_y + 0.1}]
+port_label vinn m4 27.8 $ota_vinn_y
+rect m2 22.3 [expr {$ota_vcm_y - 0.1}] 22.9 [expr {$ota_vcm_y + 0.1}]
+port_label vcm m2 22.6 $ota_vcm_y
+port_label rst m2 [lindex $rst_x 0] $rst_y
+lassign $tail_gate x y
+rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.3}]
+port_label vbn_ota m2 $x [expr {$y + 0.2}]
+port_label vdd m3 40.0 $ota_vdd_y
+port_label vss m5 [expr {$array_x - $outer + 0.5}] $array_y
+save gain_stage
+gds write $out_dir/gain_stage.gds
