@@ -59,6 +59,14 @@ proc stack {x y from to} {
     }
 }
 
+# Vias onto a line of the global band, with pads drawn along the line
+proc line_via2 {x y} {
+    via via2 $x $y {0.2 0.38} {0.38 0.2}
+}
+proc line_via3 {x y} {
+    via via3 $x $y {0.38 0.2} {0.2 0.38}
+}
+
 proc device {name generator x y args} {
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sg13g2::$generator $name {*}$args
@@ -186,10 +194,11 @@ foreach net {col rst bsel1 bsel2 bsel3 bsel4 col_rst vcm vref_pr vbp_pr vbn_ota 
 set switch_w 0.15
 set switch_l 0.13
 set vamp_y 23.5
+array set reach_x {1 38.65 3 40.05 2 0 4 0}
 set bucket_y(1) 40.0
-set bucket_y(2) 40.5
-set bucket_y(3) 41.0
-set bucket_y(4) 41.5
+set bucket_y(2) 40.6
+set bucket_y(3) 41.2
+set bucket_y(4) 41.8
 
 new_cell demodulator
 
@@ -280,7 +289,7 @@ foreach bucket {1 2 3 4} {
     vwire m2 $x $via_y $bucket_y($bucket)
     via via2 $x $bucket_y($bucket)
     lassign $ci_exit($bucket) exit_x exit_y
-    hwire m3 $bucket_y($bucket) $x $exit_x
+    hwire m3 $bucket_y($bucket) $x [expr {max($exit_x, $reach_x($bucket))}]
     via via2 $exit_x $bucket_y($bucket)
     vwire m2 $exit_x $bucket_y($bucket) $exit_y
 
@@ -605,7 +614,7 @@ foreach name {m6 m7} {
 }
 lassign [pin_end m6 S] x1 mid_y
 via via2 $x1 $mid_y {0.2 0.38}
-hwire m3 $mid_y $x1 40.2
+hwire m3 $mid_y $x1 40.2 0.38
 lassign [gate_end m6] x1 gate_y
 hwire m2 $gate_y $x1 44.6
 vwire m2 40.2 $gate_y $mid_y
@@ -646,3 +655,140 @@ port_label vdd m3 40.0 $ota_vdd_y
 port_label vss m5 [expr {$array_x - $outer + 0.5}] $array_y
 save gain_stage
 gds write $out_dir/gain_stage.gds
+
+# FOLLOWER
+# One row of nMOS under the lower right integration capacitor: the four bucket selects,
+# the access switch and the gate reset. Gates go down to the column lines, buckets drop
+# on Metal4 to their lines from the demodulator.
+set select_w 0.15
+set select_l 0.13
+set follower_w 4.0
+set follower_l 0.5
+set pixel_select_w 0.5
+set pixel_select_l 0.13
+set row_y 43.0
+
+new_cell follower
+set names {mb1 mb3 mb2 mb4 ma mc}
+foreach name $names x {38.5 39.9 41.3 42.7 44.1 45.5} {
+    device $name sg13_lv_nmos $x $row_y w $select_w l $select_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+    set pins($name) [small_terms $name s]
+}
+proc pad_top {name terminal} {
+    lassign [dict get $::pins($name) $terminal] x y
+    return [list $x [snap [expr {$y + 0.5}]]]
+}
+set gate_line(mb1) bsel1
+set gate_line(mb2) bsel2
+set gate_line(mb3) bsel3
+set gate_line(mb4) bsel4
+set gate_line(mc) col_rst
+foreach name $names {
+    lassign [dict get $pins($name) G] x y
+    if {$name eq "ma"} {
+        vwire m2 $x $y 38.5
+        set sel_pin [list $x 38.5]
+    } else {
+        vwire m2 $x $y $hline($gate_line($name))
+        line_via2 $x $hline($gate_line($name))
+        set gate_pin($name) [list $x $hline($gate_line($name))]
+    }
+}
+
+# buckets down to their lines
+foreach bucket {1 2 3 4} {
+    lassign [dict get $pins(mb$bucket) D] x y
+    via via2 $x $y {0.2 0.38} {0.38 0.38}
+    via via3 $x $y {0.38 0.38} {0.2 0.38}
+    vwire m4 $x $y $bucket_y($bucket)
+    via via3 $x $bucket_y($bucket)
+    set bucket_pin($bucket) [list $x $bucket_y($bucket)]
+}
+
+# bus and gate node
+foreach name {mb1 mb3 mb2 mb4} {
+    lassign [pad_top $name S] x bus_y
+    via via2 $x $bus_y {0.2 0.38} {0.2 0.38}
+}
+lassign [pad_top ma D] x
+via via2 $x $bus_y {0.2 0.38} {0.2 0.38}
+hwire m3 $bus_y [lindex [pad_top mb1 S] 0] $x
+lassign [pad_top ma S] x1
+lassign [pad_top mc D] x2
+via via2 $x1 $bus_y {0.2 0.38} {0.2 0.38}
+via via2 $x2 $bus_y {0.2 0.38} {0.2 0.38}
+hwire m3 $bus_y $x1 47.5
+
+# gate reset level from vcm
+lassign [dict get $pins(mc) S] x y
+via via2 $x $y {0.2 0.38} {0.38 0.38}
+via via3 $x $y {0.38 0.38} {0.2 0.38}
+vwire m4 $x $y $hline(vcm)
+line_via3 $x $hline(vcm)
+set vcm_pin [list $x $hline(vcm)]
+
+# substrate tie
+ptap 45.2 41.9
+via via1 45.2 41.9
+vwire m2 45.2 41.9 $hline(vss)
+line_via2 45.2 $hline(vss)
+
+# source follower in its own well on its source
+device mf sg13_lv_pmos 48.0 42.6 w $follower_w l $follower_l nf 1 topc 1 botc 0
+lassign [term mf G] x y
+vwire m3 47.5 $bus_y $y
+hwire m3 $y 47.5 $x
+via via2 $x $y {0.4 0.4}
+lassign [term mf S] x y
+vwire m2 $x $y $hline(vss)
+line_via2 $x $hline(vss)
+hwire m3 $hline(vss) 45.2 $x
+set vss_pin [list $x $hline(vss)]
+select cell mf
+lassign [box values] well_left well_bottom well_right well_top
+rect nwell 46.8 [expr {$well_bottom - 0.31}] [expr {$well_right + 0.31}] [expr {$well_top + 0.31}]
+lassign [term mf D] source_x y
+set source_y 44.6
+via via2 $source_x $source_y {0.2 0.38}
+ntap 47.4 45.6
+hwire m1 45.6 47.4 $source_x 0.3
+
+# pixel select
+device ms sg13_lv_pmos 52.5 $row_y w $pixel_select_w l $pixel_select_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+set pins(ms) [small_terms ms s]
+lassign [pad_top ms D] x
+via via2 $x $source_y {0.2 0.38} {0.2 0.38}
+vwire m2 $x $source_y [lindex [pad_top ms D] 1]
+hwire m3 $source_y $source_x $x
+lassign [dict get $pins(ms) G] x y
+vwire m2 $x $y 38.5
+set sel_n_pin [list $x 38.5]
+lassign [dict get $pins(ms) S] x y
+via via2 $x $y {0.2 0.38} {0.38 0.38}
+via via3 $x $y {0.38 0.38} {0.2 0.38}
+vwire m4 $x $y $hline(col)
+line_via3 $x $hline(col)
+set col_pin [list $x $hline(col)]
+rect nwell 52.0 42.5 55.4 44.8
+ntap 54.6 43.4
+via via1 54.6 43.4
+vwire m2 54.6 43.4 $hline(vdd)
+line_via2 54.6 $hline(vdd)
+set vdd_pin [list 54.6 $hline(vdd)]
+
+# PORTS
+foreach bucket {1 2 3 4} {
+    port_label b$bucket m3 {*}$bucket_pin($bucket)
+}
+foreach bucket {1 2 3 4} {
+    port_label bsel$bucket m3 {*}$gate_pin(mb$bucket)
+}
+port_label sel m2 {*}$sel_pin
+port_label sel_n m2 {*}$sel_n_pin
+port_label col_rst m3 {*}$gate_pin(mc)
+port_label vcm m3 {*}$vcm_pin
+port_label col m3 {*}$col_pin
+port_label vdd m3 {*}$vdd_pin
+port_label vss m3 {*}$vss_pin
+save follower
+gds write $out_dir/follower.gds
