@@ -792,3 +792,163 @@ port_label vdd m3 {*}$vdd_pin
 port_label vss m3 {*}$vss_pin
 save follower
 gds write $out_dir/follower.gds
+
+# PHOTORECEPTOR
+# The load resistor is 40 straight rppd bars in series, joined in Metal1 (Metal3 between
+# the two groups), under the left integration capacitors and beside the follower. The
+# transistors sit in the strip left of the sampling capacitors.
+set feedback_w 0.8
+set feedback_l 0.2
+set amplifier_w 6.0
+set amplifier_l 0.4
+set follower_load_w 10.0
+set follower_load_l 0.5
+set source_w 2.0
+set source_l 8.0
+set load_w 0.5
+set load_l 1600.0
+set bar_count(left) 29
+set bar_count(right) 11
+set bar_l [snap [expr {$load_l / ($bar_count(left) + $bar_count(right))}]]
+set bar_y 50.5
+set pr_vin_y $drop_y
+
+new_cell photoreceptor
+
+# load resistor
+device rl_left rppd 1.0 $bar_y w $load_w l $bar_l nx $bar_count(left) bar 0 guard 0
+device rl_right rppd 38.6 $bar_y w $load_w l $bar_l nx $bar_count(right) bar 0 guard 0
+set bar 0
+foreach side {left right} {
+    for {set index 0} {$index < $bar_count($side)} {incr index} {
+        set top($bar) [term rl_$side R1_$index]
+        set bottom($bar) [term rl_$side R2_$index]
+        incr bar
+    }
+}
+set bars $bar
+for {set bar 0} {$bar < $bars} {incr bar} {
+    foreach head [list $top($bar) $bottom($bar)] {
+        lassign $head x y
+        rect m2 [expr {$x - 0.19}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+    }
+}
+for {set bar 0} {$bar < $bars - 1} {incr bar} {
+    set next [expr {$bar + 1}]
+    if {$bar % 2} {
+        lassign $bottom($bar) x1 y
+        lassign $bottom($next) x2
+    } else {
+        lassign $top($bar) x1 y
+        lassign $top($next) x2
+    }
+    if {$bar == $bar_count(left) - 1} {
+        stack $x1 $y 2 3
+        stack $x2 $y 2 3
+        hwire m3 $y $x1 $x2
+    } else {
+        rect m1 [expr {$x1 - 0.23}] [expr {$y - 0.145}] [expr {$x2 + 0.23}] [expr {$y + 0.145}]
+    }
+}
+
+# transistors
+device mt sg13_lv_pmos 1.0 4.6 w $follower_load_w l $follower_load_l nf 1 topc 1 botc 0
+device mi sg13_lv_pmos 5.3 4.6 w $source_w l $source_l nf 1 topc 1 botc 0
+select cell mi
+rotate 90
+device mamp sg13_lv_nmos 1.0 16.6 w $amplifier_w l $amplifier_l nf 1 topc 1 botc 0
+device mfb sg13_lv_nmos 4.5 16.6 w $feedback_w l $feedback_l nf 1 topc 1 botc 0
+
+# t: follower load source, current source drain, resistor foot
+lassign [term mt S] x1 y
+lassign [term mi D] x2 t_y
+via via2 $x1 $t_y {0.2 0.38}
+via via2 $x2 $t_y
+hwire m3 $t_y $x1 8.8
+via via3 8.8 $t_y
+lassign $bottom([expr {$bars - 1}]) x y
+stack $x $y 2 3
+vwire m3 $x $y 49.8
+hwire m3 49.8 8.8 $x
+via via3 8.8 49.8
+vwire m4 8.8 $t_y 49.8
+ntap $x1 4.1
+vwire m1 $x1 4.1 5.0 0.3
+
+# vpr: amplifier drain, resistor head, feedback gate
+lassign [term mamp D] x y
+set vpr_x $x
+via via2 $x 20.0 {0.2 0.38}
+via via3 $x 20.0
+lassign $bottom(0) x y
+stack $x $y 2 4
+vwire m4 $vpr_x 20.0 $y
+hwire m4 $y $vpr_x $x
+via via3 $vpr_x $pr_vin_y
+hwire m3 $pr_vin_y $vpr_x 10.0
+lassign [term mfb G] x y
+vwire m2 $x $y 25.6
+set fb_pin [list $x 25.6]
+
+# pd: feedback source, amplifier gate
+lassign [term mfb S] x1 y1
+lassign [term mamp G] x2 y2
+via via2 $x1 [expr {$y1 - 0.15}] {0.2 0.7} {0.2 0.38}
+set y1 [expr {$y1 - 0.15}]
+vwire m3 $x1 $y1 $y2
+via via2 $x2 $y2 {0.2 0.2}
+rect m2 [expr {$x2 - 0.15}] [expr {$y2 - 0.1}] [expr {$x2 + 0.15}] [expr {$y2 + 0.45}]
+hwire m3 $y2 $x2 $x1
+set pd_pin [list $x1 $y2]
+
+# supplies and bias gates to the global lines
+lassign [term mfb D] x y
+set y [expr {$y - 0.15}]
+via via2 $x $y {0.2 0.7}
+via via3 $x $y
+vwire m4 $x $y $hline(vdd)
+line_via3 $x $hline(vdd)
+set vdd_pin [list $x $hline(vdd)]
+lassign [term mamp S] x y
+ptap 3.3 18.0
+hwire m1 18.0 $x 3.3 0.3
+stack 3.3 18.0 1 4
+lassign [term mt D] x y
+via via2 $x 14.5 {0.2 0.38}
+hwire m3 14.5 $x 3.3
+via via3 3.3 14.5
+vwire m4 3.3 14.5 $hline(vss)
+line_via3 3.3 $hline(vss)
+set vss_pin [list 3.3 $hline(vss)]
+lassign [term mt G] x y
+via via2 $x $y {0.2 0.2}
+rect m2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.45}]
+via via3 $x $y
+vwire m4 $x $y $hline(vref_pr)
+line_via3 $x $hline(vref_pr)
+set vref_pin [list $x $hline(vref_pr)]
+lassign [term mi G] x y
+via via2 $x $y {0.2 0.2}
+via via3 $x $y
+vwire m4 $x $y $hline(vbp_pr)
+line_via3 $x $hline(vbp_pr)
+set vbp_pin [list $x $hline(vbp_pr)]
+lassign [term mi S] x y
+via via2 $x $y {0.2 0.2}
+hwire m3 $y $x 4.65
+lassign $vdd_pin vdd_x
+via via3 $vdd_x $y
+vwire m4 $vdd_x $y 17.0
+ntap $x 4.1
+vwire m1 $x 4.1 $y 0.3
+
+# PORTS
+port_label pd m3 {*}$pd_pin
+port_label vpr m3 10.0 $pr_vin_y
+port_label fb m2 {*}$fb_pin
+port_label vbp_pr m3 {*}$vbp_pin
+port_label vref_pr m3 {*}$vref_pin
+port_label vdd m3 {*}$vdd_pin
+port_label vss m3 {*}$vss_pin
+save photoreceptor
+gds write $out_dir/photoreceptor.gds
