@@ -1,6 +1,7 @@
 # Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pixel.tcl
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set top_cell [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "pixel"}]
 file mkdir $out_dir
 drc off
 crashbackups stop
@@ -119,6 +120,14 @@ proc small_terms {instance gate_side} {
         dict set result $name [list $x $via_y]
     }
     return $result
+}
+
+# Magic leaves pSD out of a cell that an earlier GDS write of the same session already
+# holds, so each run writes one top cell (LAYOUT_TOP, a block for checking it alone).
+proc write_top {name} {
+    if {$::top_cell eq $name} {
+        gds write $::out_dir/$name.gds
+    }
 }
 
 proc new_cell {name} {
@@ -332,8 +341,7 @@ foreach bucket {1 2 3 4} {
     port_label b$bucket m3 $bucket_x($bucket) $bucket_y($bucket)
 }
 port_label vss m5 [expr {$edge + 1.5}] [expr {$ci_top + 0.5}]
-save demodulator
-gds write $out_dir/demodulator.gds
+write_top demodulator
 
 # OTA
 # Input pair as A B B A around the centre of the tail, mirror beside it, tail of 13
@@ -380,7 +388,7 @@ foreach index {0 3 6} {
     via via1 $x $ota_vss_y {0.3 0.3} {0.2 0.38}
 }
 lassign [term m5 G] x y
-set tail_gate [list [snap [expr {$x + 2.38 * 6}]] $y]
+set tail_gate [list 36.5 $y]
 via via1 {*}$tail_gate {0.3 0.3} {0.2 0.8}
 
 # input pair
@@ -451,8 +459,7 @@ port_label out m3 [lindex $out_x end] $ota_out_y
 port_label vbn_ota m2 {*}$tail_gate
 port_label vdd m3 36.0 $ota_vdd_y
 port_label vss m3 [lindex $tail_sources 0] $ota_vss_y
-save ota
-gds write $out_dir/ota.gds
+write_top ota
 
 # GAIN STAGE
 # C1 and C2 as a 3 x 3 array of units with C2 in the centre, inside a ring of dummy
@@ -653,8 +660,7 @@ rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.3}]
 port_label vbn_ota m2 $x [expr {$y + 0.2}]
 port_label vdd m3 40.0 $ota_vdd_y
 port_label vss m5 [expr {$array_x - $outer + 0.5}] $array_y
-save gain_stage
-gds write $out_dir/gain_stage.gds
+write_top gain_stage
 
 # FOLLOWER
 # One row of nMOS under the lower right integration capacitor: the four bucket selects,
@@ -738,7 +744,8 @@ device mf sg13_lv_pmos 48.0 42.6 w $follower_w l $follower_l nf 1 topc 1 botc 0
 lassign [term mf G] x y
 vwire m3 47.5 $bus_y $y
 hwire m3 $y 47.5 $x
-via via2 $x $y {0.4 0.4}
+via via2 $x $y {0.2 0.2}
+rect m2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.45}]
 lassign [term mf S] x y
 vwire m2 $x $y $hline(vss)
 line_via2 $x $hline(vss)
@@ -790,8 +797,7 @@ port_label vcm m3 {*}$vcm_pin
 port_label col m3 {*}$col_pin
 port_label vdd m3 {*}$vdd_pin
 port_label vss m3 {*}$vss_pin
-save follower
-gds write $out_dir/follower.gds
+write_top follower
 
 # PHOTORECEPTOR
 # The load resistor is 40 straight rppd bars in series, joined in Metal1 (Metal3 between
@@ -950,5 +956,77 @@ port_label vbp_pr m3 {*}$vbp_pin
 port_label vref_pr m3 {*}$vref_pin
 port_label vdd m3 {*}$vdd_pin
 port_label vss m3 {*}$vss_pin
-save photoreceptor
-gds write $out_dir/photoreceptor.gds
+write_top photoreceptor
+
+# PIXEL
+new_cell pixel
+foreach block {demodulator gain_stage follower photoreceptor} {
+    getcell $block child 0 0 parent 0 0
+}
+
+# global lines
+foreach net $global_nets {
+    rect m3 0 [expr {$hline($net) - 0.1}] $pixel_width [expr {$hline($net) + 0.1}]
+    rect m4 [expr {$vline($net) - 0.1}] 0 [expr {$vline($net) + 0.1}] $pixel_height
+    via via3 $vline($net) $hline($net) {0.38 0.2} {0.2 0.38}
+}
+
+# bottom plates and the dummy ring to ground
+foreach x [list 19.5 [mirror_x 22.8]] {
+    rect m5 $x [expr {$array_y - 0.5}] [expr {$x + 3.3}] [expr {$array_y + 0.5}]
+}
+via via4 3.3 $hline(vss)
+via via4 $vline(vss) 45.0 {0.2 0.38}
+
+# column lines of the demodulator
+foreach bucket {1 2 3 4} {
+    line_via2 $gate_x(trk$bucket) $hline(trk$bucket)
+    line_via2 $gate_x(shr$bucket) $hline(shr$bucket)
+}
+
+# gain stage: inverting input on the array plate, output on vamp, bias and supplies
+via via4 28.0 $ota_vinn_y
+vwire m3 $vout_x $drop_y $vamp_y
+lassign $tail_gate x y
+stack $x [expr {$y + 0.1}] 2 4
+vwire m4 $x [expr {$y + 0.1}] $hline(vbn_ota)
+line_via3 $x $hline(vbn_ota)
+hwire m2 $ota_vcm_y 21.3 22.9
+vwire m2 21.3 $ota_vcm_y $hline(vcm)
+line_via2 21.3 $hline(vcm)
+set x 42.4
+stack $x $rst_y 2 4
+vwire m4 $x $rst_y $hline(rst)
+line_via3 $x $hline(rst)
+hwire m3 $ota_vdd_y 44.0 45.0
+via via3 45.0 $ota_vdd_y
+vwire m4 45.0 $ota_vdd_y $hline(vdd)
+line_via3 45.0 $hline(vdd)
+
+# photoreceptor output on the array input, feedback gate on vpr
+hwire m3 $pr_vin_y 10.0 $vin_x
+lassign $fb_pin x y
+vwire m2 $x $y $pr_vin_y
+via via2 $x $pr_vin_y
+
+# PORTS
+foreach net {pd sel sel_n} pin [list $pd_pin $sel_pin $sel_n_pin] layer {m3 m2 m2} {
+    lassign $pin x y
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+port_label pd m3 {*}$pd_pin
+port_label col m3 0.2 $hline(col)
+foreach net {trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst bsel1 bsel2 bsel3 bsel4} {
+    port_label $net m3 0.2 $hline($net)
+}
+port_label sel m2 {*}$sel_pin
+port_label sel_n m2 {*}$sel_n_pin
+foreach net {col_rst vcm vref_pr vbp_pr vbn_ota vdd vss} {
+    port_label $net m3 0.2 $hline($net)
+}
+box values 0 0 ${pixel_width}um ${pixel_height}um
+property FIXED_BBOX [box values]
+write_top pixel
+if {![info exists keep_open]} {
+    quit -noprompt
+}
