@@ -1,7 +1,7 @@
 CONFIG := signoff/golockin_column.toml
 BUILD := build
 
-.PHONY: all rtl sequencer tcl-test column test clean
+.PHONY: all rtl sequencer tcl-test column layout test clean
 
 all: rtl
 
@@ -23,6 +23,16 @@ tcl-test:
 column: rtl
 	signoff sim $(CONFIG) column --corner tt; status=$$?; \
 	tclsh tcl/iq_table.tcl $(BUILD)/signoff/golockin_column.sim.column/spec/column/tt_iref_5e-08/run.log && exit $$status
+
+# Pixel layout from its Magic script, with the rppd marker that Magic leaves out
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/pixel.gds
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/pixel.tcl < /dev/null
+	test -s $(BUILD)/layout/pixel.gds
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/pixel.gds
 
 test: rtl tcl-test sequencer
 	signoff run $(CONFIG)
