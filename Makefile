@@ -1,7 +1,7 @@
 CONFIG := signoff/golockin_column.toml
 BUILD := build
 
-.PHONY: all rtl sequencer tcl-test column layout test clean
+.PHONY: all rtl sequencer tcl-test column crossings layout test clean
 
 all: rtl
 
@@ -23,6 +23,12 @@ tcl-test:
 column: rtl
 	signoff sim $(CONFIG) column --corner tt; status=$$?; \
 	tclsh tcl/iq_table.tcl $(BUILD)/signoff/golockin_column.sim.column/spec/column/tt_iref_5e-08/run.log && exit $$status
+
+# Shortest bench of each block at the crossed corners, outside CI
+# Its table of results is recorded in doc/notes.rst, misses too.
+crossings: rtl
+	signoff run signoff/crossings.toml; status=$$?; \
+	cp build/signoff/crossings/spec/table.md $(BUILD)/crossings.md 2>/dev/null; exit $$status
 
 # Pixel layout from its Magic script, with the rppd marker that Magic leaves out
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
