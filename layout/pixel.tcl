@@ -344,8 +344,9 @@ port_label vss m5 [expr {$edge + 1.5}] [expr {$ci_top + 0.5}]
 write_top demodulator
 
 # OTA
-# Input pair as A B B A around the centre of the tail, mirror beside it, tail of 13
-# fingers in one row below. Pair devices are split in two halves of w/2 each.
+# Input pair as A B B A around the centre of the tail, mirror as a cross-quad above it,
+# tail of 13 fingers in one row below. Pair and mirror devices are split in two halves of
+# w/2 each.
 set pair_w 2.0
 set pair_l 1.0
 set mirror_w 0.3
@@ -357,7 +358,7 @@ set tail_fingers 13
 set ota_vss_y 4.5
 set ota_tail_y 6.6
 set ota_vinn_y 9.6
-set ota_vcm_y 10.2
+set ota_inp_y 10.2
 set ota_mir_y 10.9
 set ota_out_y 12.9
 set ota_vdd_y 13.5
@@ -405,8 +406,8 @@ foreach name {m1a m2a m2b m1b} x {22.0 24.2 26.4 28.6} {
         via via3 $dx $dy
         vwire m4 $dx $dy $ota_mir_y
         lappend mir_x $dx
-        vwire m2 $gx $gy $ota_vcm_y
-        lappend vcm_x $gx
+        vwire m2 $gx $gy $ota_inp_y
+        lappend inp_x $gx
     } else {
         via via2 $dx $dy {0.2 0.38}
         vwire m3 $dx $dy $ota_out_y
@@ -415,16 +416,20 @@ foreach name {m1a m2a m2b m1b} x {22.0 24.2 26.4 28.6} {
         lappend vinn_x $gx
     }
 }
-hwire m2 $ota_vcm_y [lindex $vcm_x 0] [lindex $vcm_x end]
+hwire m2 $ota_inp_y [lindex $inp_x 0] [lindex $inp_x end]
 hwire m2 $ota_vinn_y [lindex $vinn_x 0] [lindex $vinn_x end]
 stack 25.6 $ota_vinn_y 2 4
 hwire m4 $ota_vinn_y 25.6 28.0
 
-# mirror, gates contacted below
-device m3 sg13_lv_pmos 21.8 11.5 w $mirror_w l $mirror_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-device m4 sg13_lv_pmos 28.9 11.5 w $mirror_w l $mirror_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-set diode [small_terms m3 s]
-set output [small_terms m4 s]
+# mirror as a cross-quad of half-width units: XM3 lower left and upper right, XM4 lower
+# right and upper left, gates contacted below in both rows. The upper row sits 1 um to the
+# left, so that its well keeps NW.b1 from the pseudo-resistor's well.
+set mirror_half_w [expr {$mirror_w / 2.0}]
+foreach name {m3a m4a m4b m3b} x {21.8 28.9 20.8 27.9} y {11.5 11.5 15.0 15.0} {
+    device $name sg13_lv_pmos $x $y w $mirror_half_w l $mirror_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+}
+set diode [small_terms m3a s]
+set output [small_terms m4a s]
 foreach terms [list $diode $output] {
     lassign [dict get $terms G] x y
     vwire m2 $x $y $ota_mir_y
@@ -447,13 +452,43 @@ via via2 $x $ota_out_y {0.2 0.38}
 lappend out_x $x
 hwire m3 $ota_out_y [lindex $out_x 0] [lindex $out_x end]
 hwire m3 $ota_vdd_y [lindex $vdd_x 0] [lindex $vdd_x end]
+
+# upper row: gates joined below it and to the lower row's gate line, drain of XM3 on the
+# gates, other terminals up to Metal3 and across to the lower row's lines
+set upper_output [small_terms m4b s]
+set upper_diode [small_terms m3b s]
+set upper_gate_y 14.2
+set upper_drop_x 26.0
+lassign [dict get $upper_output G] x1 y
+vwire m2 $x1 $y $upper_gate_y
+lassign [dict get $upper_diode G] x2 y
+vwire m2 $x2 $y $upper_gate_y
+hwire m2 $upper_gate_y $x1 $x2
+stack $upper_drop_x $upper_gate_y 2 4
+vwire m4 $upper_drop_x $upper_gate_y $ota_mir_y
+lassign [dict get $upper_diode D] x y
+vwire m2 $x $upper_gate_y $y
+set upper_line_y [snap [expr {$y + 0.45}]]
+lassign [dict get $upper_output D] x
+via via2 $x $upper_line_y
+hwire m3 $upper_line_y $x [lindex $out_x 0]
+vwire m3 [lindex $out_x 0] $upper_line_y $ota_out_y
+lassign [dict get $upper_output S] x1
+lassign [dict get $upper_diode S] x2
+via via2 $x1 $upper_line_y
+via via2 $x2 $upper_line_y
+hwire m3 $upper_line_y $x1 $x2
+vwire m3 $x2 $upper_line_y $ota_vdd_y
+
+# well and its tie
+rect nwell 20.5 12.8 34.5 16.4
 rect nwell 21.5 11.2 36.6 12.8
 ntap 36.0 12.0
 vwire m1 36.0 12.0 $ota_vdd_y 0.3
 stack 36.0 $ota_vdd_y 1 3
 hwire m3 $ota_vdd_y [lindex $vdd_x end] 36.0
 
-port_label inp m2 [lindex $vcm_x 0] $ota_vcm_y
+port_label inp m2 [lindex $inp_x 0] $ota_inp_y
 port_label inn m4 28.0 $ota_vinn_y
 port_label out m3 [lindex $out_x end] $ota_out_y
 port_label vbn_ota m2 {*}$tail_gate
@@ -646,14 +681,50 @@ stack $x $mid_y 2 5
 vwire m4 $vout_x $drop_y $ota_out_y
 via via3 $vout_x $ota_out_y
 
+# COMMON-MODE SAMPLE
+# The switch sits left of the OTA between the two left sampling capacitors, the hold
+# capacitor in the upper left corner of the strip. vplus runs on Metal2 up to a Metal3 line
+# under the strip's top edge, and on Metal3 and Metal2 to the OTA's + input.
+set sample_w 0.15
+set sample_l 0.13
+set hold_size 8.16
+set hold_plate [expr {$hold_size + 1.2}]
+set hold_exit [list 6.2 [snap [expr {$edge + $array_plate + $exit_offset}]] n]
+set vplus_y [lindex $hold_exit 1]
+set vplus_branch_y 12.5
+set vplus_drop_x 21.0
+
+device m12 sg13_lv_nmos 18.4 11.6 w $sample_w l $sample_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
+set pins(m12) [small_terms m12 s]
+device c3 cap_cmim $edge [snap [expr {$edge + $array_plate - $hold_plate}]] w $hold_size l $hold_size
+top_plate_exit {*}$hold_exit
+
+lassign [dict get $pins(m12) S] x y
+vwire m2 $x $y $vplus_y
+via via2 $x $vplus_y
+hwire m3 $vplus_y [lindex $hold_exit 0] $x
+via via2 $x $vplus_branch_y
+hwire m3 $vplus_branch_y $x $vplus_drop_x
+via via2 $vplus_drop_x $vplus_branch_y
+vwire m2 $vplus_drop_x $vplus_branch_y $ota_inp_y
+hwire m2 $ota_inp_y $vplus_drop_x [lindex $inp_x 0]
+
+lassign [dict get $pins(m12) G] x y
+set sample_gate [list $x [snap [expr {$y - 0.5}]]]
+vwire m2 $x $y [lindex $sample_gate 1]
+stack {*}$sample_gate 2 4
+set sample_tap [list $x [snap [expr {[lindex $sample_gate 1] - 1.2}]]]
+ptap {*}$sample_tap
+stack {*}$sample_tap 1 5
+
 # PORTS
 port_label vin m2 $vin_x $drop_y
 port_label vout m2 $vout_x $drop_y
 port_label vsum m5 $array_x $array_y
 rect m4 27.6 [expr {$ota_vinn_y - 0.1}] 28.0 [expr {$ota_vinn_y + 0.1}]
 port_label vinn m4 27.8 $ota_vinn_y
-rect m2 22.3 [expr {$ota_vcm_y - 0.1}] 22.9 [expr {$ota_vcm_y + 0.1}]
-port_label vcm m2 22.6 $ota_vcm_y
+lassign [dict get $pins(m12) D] x y
+port_label vcm m2 $x $y
 port_label rst m2 [lindex $rst_x 0] $rst_y
 lassign $tail_gate x y
 rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.3}]
@@ -991,9 +1062,7 @@ lassign $tail_gate x y
 stack $x [expr {$y + 0.1}] 2 4
 vwire m4 $x [expr {$y + 0.1}] $hline(vbn_ota)
 line_via3 $x $hline(vbn_ota)
-hwire m2 $ota_vcm_y 21.3 22.9
-vwire m2 21.3 $ota_vcm_y $hline(vcm)
-line_via2 21.3 $hline(vcm)
+
 set x 42.4
 stack $x $rst_y 2 4
 vwire m4 $x $rst_y $hline(rst)
@@ -1002,6 +1071,15 @@ hwire m3 $ota_vdd_y 44.0 45.0
 via via3 45.0 $ota_vdd_y
 vwire m4 45.0 $ota_vdd_y $hline(vdd)
 line_via3 45.0 $hline(vdd)
+
+# common-mode sample: switch on vcm and rst, hold plate on the sampling capacitor's plate
+lassign [dict get $pins(m12) D] x y
+vwire m2 $x $y $hline(vcm)
+line_via2 $x $hline(vcm)
+lassign $sample_gate x y
+vwire m4 $x $y $hline(rst)
+line_via3 $x $hline(rst)
+rect m5 [expr {$edge + $hold_plate - 0.5}] 15.5 [expr {$cs_left + 0.5}] 16.5
 
 # photoreceptor output on the array input, feedback gate on vpr
 hwire m3 $pr_vin_y 10.0 $vin_x
