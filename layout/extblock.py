@@ -2,10 +2,13 @@ import sys
 
 import klayout.db as db
 
-# Magic writes rppd without the EXTBlock marker that the kit's decks use to find the
-# resistor, so it is added here as one box over the poly and body of every resistor cell.
+# Magic writes rppd and rhigh without the EXTBlock marker that the kit's decks use to find
+# the resistor, so it is added here as one box over the poly and body of every resistor
+# cell. rhigh also lacks its nSD, which the kit's cell draws over the same area as pSD.
 POLY = (5, 0)
 BODY = (128, 0)
+PSD = (14, 0)
+NSD = (7, 0)
 EXTBLOCK = (111, 0)
 MARGIN_UM = 0.2
 
@@ -15,10 +18,14 @@ for path in sys.argv[1:]:
     poly = layout.layer(*POLY)
     body = layout.layer(*BODY)
     marker = layout.layer(*EXTBLOCK)
+    psd = layout.layer(*PSD)
+    nsd = layout.layer(*NSD)
     margin = int(round(MARGIN_UM / layout.dbu))
     for cell in layout.each_cell():
         if not cell.name.startswith(("rppd", "rhigh")):
             continue
         region = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
         cell.shapes(marker).insert(region.bbox().enlarged(margin, margin))
+        if cell.name.startswith("rhigh"):
+            cell.shapes(nsd).insert(db.Region(cell.shapes(psd)))
     layout.write(path)

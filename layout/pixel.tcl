@@ -344,13 +344,13 @@ port_label vss m5 [expr {$edge + 1.5}] [expr {$ci_top + 0.5}]
 write_top demodulator
 
 # OTA
-# Input pair as A B B A around the centre of the tail, mirror as a cross-quad above it,
-# tail of 13 fingers in one row below. Pair and mirror devices are split in two halves of
-# w/2 each.
+# Input pair as A B B A around the centre of the tail, mirror as A B B A above it, tail
+# of 13 fingers in one row below. Pair and mirror devices are split in two halves of w/2
+# each.
 set pair_w 2.0
 set pair_l 1.0
-set mirror_w 0.3
-set mirror_l 5.0
+set mirror_w 4.0
+set mirror_l 1.0
 set tail_finger_w 0.5
 set tail_l 2.0
 set tail_fingers 13
@@ -421,72 +421,131 @@ hwire m2 $ota_vinn_y [lindex $vinn_x 0] [lindex $vinn_x end]
 stack 25.6 $ota_vinn_y 2 4
 hwire m4 $ota_vinn_y 25.6 28.0
 
-# mirror as a cross-quad of half-width units: XM3 lower left and upper right, XM4 lower
-# right and upper left, gates contacted below in both rows. The upper row sits 1 um to the
-# left, so that its well keeps NW.b1 from the pseudo-resistor's well.
-set mirror_half_w [expr {$mirror_w / 2.0}]
-foreach name {m3a m4a m4b m3b} x {21.8 28.9 20.8 27.9} y {11.5 11.5 15.0 15.0} {
-    device $name sg13_lv_pmos $x $y w $mirror_half_w l $mirror_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
-}
-set diode [small_terms m3a s]
-set output [small_terms m4a s]
-foreach terms [list $diode $output] {
-    lassign [dict get $terms G] x y
-    vwire m2 $x $y $ota_mir_y
-    stack $x $ota_mir_y 2 4
-    lappend mir_x $x
-    lassign [dict get $terms S] x y
-    vwire m2 $x $y $ota_vdd_y
-    via via2 $x $ota_vdd_y {0.2 0.38}
-    lappend vdd_x $x
+# mirror as A B B A in one row above the pair, gates contacted below on the mir line.
+# XM3's drains join their gates, XM4's meet the out line, and the sources rise to their
+# degeneration lines, which climb on Metal4 to the resistors under the upper right
+# integration capacitor.
+set mirror_y 11.3
+set deg_mir_y 15.0
+set deg_out_y 15.6
+set half_w [expr {$mirror_w / 2.0}]
+foreach name {m3a m4a m4b m3b} x {21.6 24.1 26.6 29.1} {
+    device $name sg13_lv_pmos $x $mirror_y w $half_w l $mirror_l nf 1 topc 0 botc 1
+    lassign [term $name G] gx gy
+    vwire m2 $gx $gy $ota_mir_y
+    stack $gx $ota_mir_y 2 4
+    lappend mir_x $gx
+    lassign [term $name D] dx dy
+    lassign [term $name S] sx sy
+    if {[string match m3* $name]} {
+        rect m2 [expr {$dx - 0.19}] [expr {$gy - 0.145}] $gx $dy
+        vwire m2 $sx $sy $deg_mir_y
+        via via2 $sx $deg_mir_y
+        lappend deg_mir_x $sx
+    } else {
+        via via2 $dx $ota_out_y
+        lappend out_x $dx
+        vwire m2 $sx $sy $deg_out_y
+        via via2 $sx $deg_out_y
+        lappend deg_out_x $sx
+    }
 }
 hwire m4 $ota_mir_y [lindex [lsort -real $mir_x] 0] [lindex [lsort -real $mir_x] end]
-lassign [dict get $diode D] x y
-vwire m2 $x $y 12.6
-stack $x 12.6 2 4
-vwire m4 [lindex $mir_x 0] $ota_mir_y 12.6
-hwire m4 12.6 [lindex $mir_x 0] $x
-lassign [dict get $output D] x y
-vwire m2 $x $y $ota_out_y
-via via2 $x $ota_out_y {0.2 0.38}
-lappend out_x $x
-hwire m3 $ota_out_y [lindex $out_x 0] [lindex $out_x end]
-hwire m3 $ota_vdd_y [lindex $vdd_x 0] [lindex $vdd_x end]
+hwire m3 $ota_out_y [lindex $out_x 0] 29.6
+hwire m3 $deg_mir_y [lindex $deg_mir_x 0] [lindex $deg_mir_x end]
+hwire m3 $deg_out_y [lindex $deg_out_x 0] [lindex $deg_out_x end]
+set deg_mir_pin [list [lindex $deg_mir_x 0] $deg_mir_y]
+set deg_out_pin [list [lindex $deg_out_x 0] $deg_out_y]
+foreach pin [list $deg_mir_pin $deg_out_pin] {
+    via via3 {*}$pin
+}
 
-# upper row: gates joined below it and to the lower row's gate line, drain of XM3 on the
-# gates, other terminals up to Metal3 and across to the lower row's lines
-set upper_output [small_terms m4b s]
-set upper_diode [small_terms m3b s]
-set upper_gate_y 14.2
-set upper_drop_x 26.0
-lassign [dict get $upper_output G] x1 y
-vwire m2 $x1 $y $upper_gate_y
-lassign [dict get $upper_diode G] x2 y
-vwire m2 $x2 $y $upper_gate_y
-hwire m2 $upper_gate_y $x1 $x2
-stack $upper_drop_x $upper_gate_y 2 4
-vwire m4 $upper_drop_x $upper_gate_y $ota_mir_y
-lassign [dict get $upper_diode D] x y
-vwire m2 $x $upper_gate_y $y
-set upper_line_y [snap [expr {$y + 0.45}]]
-lassign [dict get $upper_output D] x
-via via2 $x $upper_line_y
-hwire m3 $upper_line_y $x [lindex $out_x 0]
-vwire m3 [lindex $out_x 0] $upper_line_y $ota_out_y
-lassign [dict get $upper_output S] x1
-lassign [dict get $upper_diode S] x2
-via via2 $x1 $upper_line_y
-via via2 $x2 $upper_line_y
-hwire m3 $upper_line_y $x1 $x2
-vwire m3 $x2 $upper_line_y $ota_vdd_y
+# DEGENERATION RESISTORS
+# XR3 and XR4 as a cross-quad of five-bar groups under the upper right integration
+# capacitor, XR3 lower left and upper right. Each chain starts at a lower head on its
+# source line and ends at an upper head on vdd. The two chains cross between the rows,
+# XR3 on Metal2 and XR4 on Metal3.
+set deg_bar_w 0.5
+set deg_bar_l 22.0
+set deg_bars 5
+set deg_x(left) 48.8
+set deg_x(right) 54.2
+set deg_y(lower) 48.6
+set deg_y(upper) 72.6
+set deg_join_y 72.03
+set deg_vdd_x 59.6
+foreach name {r3a r4a r4b r3b} column {left right left right} row {lower lower upper upper} {
+    device $name rhigh $deg_x($column) $deg_y($row) w $deg_bar_w l $deg_bar_l nx $deg_bars bar 0 guard 0
+    for {set bar 0} {$bar < $deg_bars} {incr bar} {
+        set head_top($name,$bar) [term $name R1_$bar]
+        set head_bottom($name,$bar) [term $name R2_$bar]
+        foreach head [list $head_top($name,$bar) $head_bottom($name,$bar)] {
+            lassign $head x y
+            rect m2 [expr {$x - 0.19}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+        }
+    }
+    for {set bar 0} {$bar < $deg_bars - 1} {incr bar} {
+        set next [expr {$bar + 1}]
+        if {$bar % 2} {
+            lassign $head_bottom($name,$bar) x1 y
+            lassign $head_bottom($name,$next) x2
+        } else {
+            lassign $head_top($name,$bar) x1 y
+            lassign $head_top($name,$next) x2
+        }
+        rect m1 [expr {$x1 - 0.23}] [expr {$y - 0.145}] [expr {$x2 + 0.23}] [expr {$y + 0.145}]
+    }
+}
+set last [expr {$deg_bars - 1}]
+
+# lower row to upper row
+lassign $head_top(r3a,$last) x1 y1
+lassign $head_bottom(r3b,0) x2 y2
+vwire m2 $x1 $y1 $deg_join_y
+hwire m2 $deg_join_y $x1 $x2
+vwire m2 $x2 $deg_join_y $y2
+lassign $head_top(r4a,$last) x1 y1
+lassign $head_bottom(r4b,0) x2 y2
+via via2 $x1 $y1
+via via2 $x2 $y2
+vwire m3 $x1 $y1 $deg_join_y
+hwire m3 $deg_join_y $x1 $x2
+vwire m3 $x2 $deg_join_y $y2
+
+# upper ends on vdd
+lassign $head_top(r3b,$last) x1 vdd_y
+lassign $head_top(r4b,$last) x2
+via via2 $x1 $vdd_y
+via via2 $x2 $vdd_y
+hwire m3 $vdd_y $x2 $deg_vdd_x
+set deg_vdd_pin [list $deg_vdd_x $vdd_y]
+
+# lower ends down to the mirror's source lines: Metal3 to the right edge of the group,
+# Metal4 down, Metal3 across under the lower capacitors and Metal4 down to the mirror
+proc deg_return {head turn_y drop_x run_y pin} {
+    lassign $head x y
+    if {$turn_y != $y} {
+        vwire m2 $x $y $turn_y
+    }
+    via via2 $x $turn_y
+    hwire m3 $turn_y $x $drop_x
+    via via3 $drop_x $turn_y
+    vwire m4 $drop_x $turn_y $run_y
+    via via3 $drop_x $run_y
+    lassign $pin pin_x pin_y
+    hwire m3 $run_y $pin_x $drop_x
+    via via3 $pin_x $run_y
+    vwire m4 $pin_x $pin_y $run_y
+}
+deg_return $head_bottom(r3a,0) 48.0 58.0 35.5 $deg_mir_pin
+deg_return $head_bottom(r4a,0) [lindex $head_bottom(r4a,0) 1] 57.4 36.1 $deg_out_pin
 
 # well and its tie
-rect nwell 20.5 12.8 34.5 16.4
-rect nwell 21.5 11.2 36.6 12.8
+rect nwell 21.3 11.2 32.0 14.3
+rect nwell 21.3 11.2 36.6 12.8
 ntap 36.0 12.0
 vwire m1 36.0 12.0 $ota_vdd_y 0.3
 stack 36.0 $ota_vdd_y 1 3
-hwire m3 $ota_vdd_y [lindex $vdd_x end] 36.0
 
 port_label inp m2 [lindex $inp_x 0] $ota_inp_y
 port_label inn m4 28.0 $ota_vinn_y
@@ -880,12 +939,12 @@ set amplifier_w 6.0
 set amplifier_l 0.4
 set follower_load_w 10.0
 set follower_load_l 0.5
-set source_w 2.0
-set source_l 8.0
+set source_w 3.0
+set source_l 4.0
 set load_w 0.5
-set load_l 1600.0
-set bar_count(left) 29
-set bar_count(right) 11
+set load_l 1400.0
+set bar_count(left) 30
+set bar_count(right) 10
 set bar_l [snap [expr {$load_l / ($bar_count(left) + $bar_count(right))}]]
 set bar_y 50.5
 set pr_vin_y $drop_y
@@ -937,18 +996,19 @@ device mamp sg13_lv_nmos 1.0 16.6 w $amplifier_w l $amplifier_l nf 1 topc 1 botc
 device mfb sg13_lv_nmos 4.5 16.6 w $feedback_w l $feedback_l nf 1 topc 1 botc 0
 
 # t: follower load source, current source drain, resistor foot
+set t_x 9.7
 lassign [term mt S] x1 y
 lassign [term mi D] x2 t_y
 via via2 $x1 $t_y {0.2 0.38}
 via via2 $x2 $t_y
-hwire m3 $t_y $x1 8.8
-via via3 8.8 $t_y
+hwire m3 $t_y $x1 $t_x
+via via3 $t_x $t_y
 lassign $bottom([expr {$bars - 1}]) x y
 stack $x $y 2 3
 vwire m3 $x $y 49.8
-hwire m3 49.8 8.8 $x
-via via3 8.8 49.8
-vwire m4 8.8 $t_y 49.8
+hwire m3 49.8 $t_x $x
+via via3 $t_x 49.8
+vwire m4 $t_x $t_y 49.8
 ntap $x1 4.1
 vwire m1 $x1 4.1 5.0 0.3
 
@@ -1071,6 +1131,9 @@ hwire m3 $ota_vdd_y 44.0 45.0
 via via3 45.0 $ota_vdd_y
 vwire m4 45.0 $ota_vdd_y $hline(vdd)
 line_via3 45.0 $hline(vdd)
+
+# mirror degeneration on vdd
+line_via3 {*}$deg_vdd_pin
 
 # common-mode sample: switch on vcm and rst, hold plate on the sampling capacitor's plate
 lassign [dict get $pins(m12) D] x y
