@@ -794,7 +794,7 @@ write_top gain_stage
 
 # FOLLOWER
 # One row of nMOS under the lower right integration capacitor: the four bucket selects,
-# the access switch and the gate reset. Gates go down to the column lines, buckets drop
+# the bus reset and the access switch. Gates go down to the column lines, buckets drop
 # on Metal4 to their lines from the demodulator.
 set select_w 0.15
 set select_l 0.13
@@ -805,7 +805,7 @@ set pixel_select_l 0.13
 set row_y 43.0
 
 new_cell follower
-set names {mb1 mb3 mb2 mb4 ma mc}
+set names {mb1 mb3 mb2 mb4 mc ma}
 foreach name $names x {38.5 39.9 41.3 42.7 44.1 45.5} {
     device $name sg13_lv_nmos $x $row_y w $select_w l $select_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
     set pins($name) [small_terms $name s]
@@ -841,21 +841,17 @@ foreach bucket {1 2 3 4} {
     set bucket_pin($bucket) [list $x $bucket_y($bucket)]
 }
 
-# bus and gate node
-foreach name {mb1 mb3 mb2 mb4} {
-    lassign [pad_top $name S] x bus_y
+# bus with its reset switch, and the gate node
+foreach terminal {{mb1 S} {mb3 S} {mb2 S} {mb4 S} {mc D} {ma D}} {
+    lassign [pad_top {*}$terminal] x bus_y
     via via2 $x $bus_y {0.2 0.38} {0.2 0.38}
 }
-lassign [pad_top ma D] x
-via via2 $x $bus_y {0.2 0.38} {0.2 0.38}
 hwire m3 $bus_y [lindex [pad_top mb1 S] 0] $x
-lassign [pad_top ma S] x1
-lassign [pad_top mc D] x2
-via via2 $x1 $bus_y {0.2 0.38} {0.2 0.38}
-via via2 $x2 $bus_y {0.2 0.38} {0.2 0.38}
-hwire m3 $bus_y $x1 47.5
+lassign [pad_top ma S] x
+via via2 $x $bus_y {0.2 0.38} {0.2 0.38}
+hwire m3 $bus_y $x 47.5
 
-# gate reset level from vcm
+# bus reset level from vcm
 lassign [dict get $pins(mc) S] x y
 via via2 $x $y {0.2 0.38} {0.38 0.38}
 via via3 $x $y {0.38 0.38} {0.2 0.38}
@@ -1127,10 +1123,10 @@ set x 42.4
 stack $x $rst_y 2 4
 vwire m4 $x $rst_y $hline(rst)
 line_via3 $x $hline(rst)
-hwire m3 $ota_vdd_y 44.0 45.0
-via via3 45.0 $ota_vdd_y
-vwire m4 45.0 $ota_vdd_y $hline(vdd)
-line_via3 45.0 $hline(vdd)
+hwire m3 $ota_vdd_y 44.0 45.6
+via via3 45.6 $ota_vdd_y
+vwire m4 45.6 $ota_vdd_y $hline(vdd)
+line_via3 45.6 $hline(vdd)
 
 # mirror degeneration on vdd
 line_via3 {*}$deg_vdd_pin
