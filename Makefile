@@ -30,15 +30,17 @@ crossings: rtl
 	signoff run signoff/crossings.toml; status=$$?; \
 	cp build/signoff/crossings/spec/table.md $(BUILD)/crossings.md 2>/dev/null; exit $$status
 
-# Pixel layout from its Magic script, with the rppd marker that Magic leaves out
+# Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic leaves out
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
 	mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/pixel.gds
+	rm -f $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
 	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/pixel.tcl < /dev/null
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/tile.tcl < /dev/null
 	test -s $(BUILD)/layout/pixel.gds
-	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/pixel.gds
+	test -s $(BUILD)/layout/tile.gds
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
 
 test: rtl tcl-test sequencer
 	signoff run $(CONFIG)

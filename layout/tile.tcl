@@ -1,0 +1,60 @@
+# Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tile.tcl
+
+# The pixel is drawn in this session too, and only the tile is written, since a second
+# GDS write in one session loses pSD.
+set keep_open 1
+set env(LAYOUT_TOP) tile
+source [file join [file dirname [info script]] pixel.tcl]
+
+# TILE
+# Four pixels, 2 x 2, each neighbour mirrored about the edge it shares. The Metal3 lines
+# join across the vertical edge and the Metal4 lines across the horizontal one, so every
+# shared line of the four pixels is one net. pd, sel and sel_n stay each pixel's own.
+new_cell tile
+set tile_width [snap [expr {2 * $pixel_width}]]
+set tile_height [snap [expr {2 * $pixel_height}]]
+
+foreach index {0 1 2 3} {
+    set flip_x [expr {$index % 2}]
+    set flip_y [expr {$index / 2}]
+    set x [expr {$flip_x * $pixel_width}]
+    set y [expr {$flip_y * $pixel_height}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell pixel child 0 0 parent ${x}um ${y}um
+    if {$flip_x} {
+        sideways
+    }
+    if {$flip_y} {
+        upsidedown
+    }
+    select clear
+}
+
+proc tile_point {index x y} {
+    if {$index % 2} {
+        set x [expr {$::tile_width - $x}]
+    }
+    if {$index / 2} {
+        set y [expr {$::tile_height - $y}]
+    }
+    return [list [snap $x] [snap $y]]
+}
+
+# PORTS
+# Each pixel's own ports carry its index. The shared lines are labelled once, on the
+# lower left pixel's Metal3 at the tile's left edge.
+foreach index {0 1 2 3} {
+    foreach net {pd sel sel_n} pin [list $pd_pin $sel_pin $sel_n_pin] layer {m3 m2 m2} {
+        lassign [tile_point $index {*}$pin] x y
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        port_label $net$index $layer $x $y
+    }
+}
+foreach net $global_nets {
+    rect m3 0 [expr {$hline($net) - 0.1}] 0.4 [expr {$hline($net) + 0.1}]
+    port_label $net m3 0.2 $hline($net)
+}
+box values 0 0 ${tile_width}um ${tile_height}um
+property FIXED_BBOX [box values]
+write_top tile
+quit -noprompt
