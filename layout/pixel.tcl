@@ -423,8 +423,8 @@ hwire m4 $ota_vinn_y 25.6 28.0
 
 # mirror as A B B A in one row above the pair, gates contacted below on the mir line.
 # XM3's drains join their gates, XM4's meet the out line, and the sources rise to their
-# degeneration lines, which climb on Metal4 to the resistors under the upper right
-# integration capacitor.
+# degeneration lines, which climb on Metal4 to the resistors under the right integration
+# capacitors.
 set mirror_y 11.3
 set deg_mir_y 15.0
 set deg_out_y 15.6
@@ -461,8 +461,8 @@ foreach pin [list $deg_mir_pin $deg_out_pin] {
 }
 
 # DEGENERATION RESISTORS
-# XR3 and XR4 as a cross-quad of five-bar groups under the upper right integration
-# capacitor, XR3 lower left and upper right. Each chain starts at a lower head on its
+# XR3 and XR4 as a cross-quad of five-bar groups under the right integration capacitors,
+# XR3 lower left and upper right. Each chain starts at a lower head on its
 # source line and ends at an upper head on vdd. The two chains cross between the rows,
 # XR3 on Metal2 and XR4 on Metal3.
 set deg_bar_w 0.5
