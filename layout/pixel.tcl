@@ -347,7 +347,7 @@ write_top demodulator
 # Input pair as A B B A around the centre of the tail, mirror as A B B A above it, tail
 # of 13 fingers in one row below. Pair and mirror devices are split in two halves of w/2
 # each.
-set pair_w 2.0
+set pair_w 3.0
 set pair_l 1.0
 set mirror_w 4.0
 set mirror_l 1.0
@@ -395,7 +395,7 @@ via via1 {*}$tail_gate {0.3 0.3} {0.2 0.8}
 # input pair
 set half_w [expr {$pair_w / 2.0}]
 foreach name {m1a m2a m2b m1b} x {22.0 24.2 26.4 28.6} {
-    device $name sg13_lv_nmos $x 7.3 w $half_w l $pair_l nf 1 topc 1 botc 0
+    device $name sg13_lv_nmos $x 6.9 w $half_w l $pair_l nf 1 topc 1 botc 0
     lassign [term $name S] sx sy
     via via2 $sx $sy {0.2 0.38}
     vwire m3 $sx $sy $ota_tail_y
@@ -935,7 +935,7 @@ set amplifier_w 6.0
 set amplifier_l 0.4
 set follower_load_w 10.0
 set follower_load_l 0.5
-set source_w 3.0
+set source_w 2.7
 set source_l 4.0
 set load_w 0.5
 set load_l 1400.0
