@@ -16,7 +16,8 @@ Ibias vdd iref {ibias}
 
 * LINE LEVELS
 * The clocked pixel is frozen in the second half of quadrant 1: trk1 and shr3 closed,
-* every other switch open, rst open, each open gate at the level of idle_level.inc.
+* every other switch open, rst open, each open gate at the level of idle_level.inc. The
+* pixel select's access switch too, so that the follower gate keeps a DC path to the bus.
 Von on 0 {vdd_logic}
 Voff off 0 0
 .include idle_level.inc
@@ -26,7 +27,7 @@ Voff off 0 0
 * at ss_cold. A 10 TOhm shunt on every node and a starting guess at 4/9 vdd for each
 * vamp and vsum reach the DC point directly, and neither carries current at 500 kHz.
 .option rshunt=1e13
-.nodeset v(xpixel0.vamp)={4*vdd/9} v(xpixel0.vsum)={4*vdd/9}
+.nodeset v(vcm)={4*vdd/9} v(xpixel0.vamp)={4*vdd/9} v(xpixel0.vsum)={4*vdd/9}
 .nodeset v(xpixel1.vamp)={4*vdd/9} v(xpixel1.vsum)={4*vdd/9}
 .nodeset v(xpixel2.vamp)={4*vdd/9} v(xpixel2.vsum)={4*vdd/9}
 .nodeset v(xpixel3.vamp)={4*vdd/9} v(xpixel3.vsum)={4*vdd/9}
@@ -61,14 +62,14 @@ XWvcm vcm 0 cparasitic c=25f
 XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f
 XWvbn_ota vbn_ota 0 cparasitic c=25f
-Xpixel0 pd0 col on idle idle idle idle idle on idle idle idle idle idle idle off on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel1 pd1 col on idle idle idle idle idle on idle idle idle idle idle idle off on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel2 pd2 col on idle idle idle idle idle on idle idle idle idle idle idle off on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel3 pd3 col on idle idle idle idle idle on idle idle idle idle idle idle off on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel4 pd4 col on idle idle idle idle idle on idle idle idle idle idle idle off on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel5 pd5 col on idle idle idle idle idle on idle idle idle idle idle idle off on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel6 pd6 col on idle idle idle idle idle on idle idle idle idle idle idle off on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
-Xpixel7 pd7 col on idle idle idle idle idle on idle idle idle idle idle idle off on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel0 pd0 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel1 pd1 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel2 pd2 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel3 pd3 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel4 pd4 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel5 pd5 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel6 pd6 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
+Xpixel7 pd7 col on idle idle idle idle idle on idle idle idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
 Xreadout col out off vbp_col vdd 0 readout
 XCload out 0 cap_cmim w=11.5u l=11.5u
 
