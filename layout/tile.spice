@@ -1,5 +1,3 @@
-* Four pixels as layout/tile.tcl abuts them: every line of the column is shared, and each
-* pixel keeps its own photodiode input and selects.
 .subckt tile pd0 pd1 pd2 pd3 sel0 sel1 sel2 sel3 sel_n0 sel_n1 sel_n2 sel_n3 col trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst bsel1 bsel2 bsel3 bsel4 col_rst vcm vref_pr vbp_pr vbn_ota vdd vss
 Xpixel0 pd0 col trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst bsel1 bsel2 bsel3 bsel4 sel0 sel_n0 col_rst vcm vref_pr vbp_pr vbn_ota vdd vss pixel
 Xpixel1 pd1 col trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst bsel1 bsel2 bsel3 bsel4 sel1 sel_n1 col_rst vcm vref_pr vbp_pr vbn_ota vdd vss pixel
