@@ -1,6 +1,13 @@
 golockin-column: pixel noise at 500 kHz referred to the photodiode, bucket 1 tracking
 
 .param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n
+
+* CELLS
+* The pixel configuration lists the pixel alone, which signoff replaces by its
+* extraction, so the bias block and the readout come from their schematics here. The
+* column configuration lists them and supplies its own copies in their place.
+.include ../cells/bias.spice
+.include ../cells/readout.spice
 .param iidle=5p
 
 * SUPPLIES AND REFERENCE
