@@ -31,6 +31,7 @@ crossings: rtl
 	cp build/signoff/crossings/spec/table.md $(BUILD)/crossings.md 2>/dev/null; exit $$status
 
 # Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic leaves out
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout:
@@ -42,8 +43,9 @@ layout:
 	test -s $(BUILD)/layout/tile.gds
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
 
-test: rtl tcl-test sequencer
-	signoff run $(CONFIG)
+# Both configurations run, whatever the first one's verdict
+test: rtl layout tcl-test sequencer
+	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/pixel.toml || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)
