@@ -126,7 +126,9 @@ Demodulator and readout
   alpha, giving 0.17 mV.
 - **Bucket reset not settled at ss_cold from power-up.** Two minimum switches in series
   charge 1.6 pF with a time constant of 0.4 to 0.8 us at ss_cold, so the first frame
-  after power-up is not valid there. The column bench judges the second frame.
+  after power-up was not valid there. The sequencer now holds the pixels in reset while
+  rst_n is low (see Common-mode line), and the benches judge the first frame after a
+  50 us held reset.
 - **Follower charge into the first bucket read.** The residual of the pixel bench was
   37% at tt with a 2/0.5 um follower and 8.7% with a 0.5/0.3 um one, and every
   unmodulated pixel of the column read a 0.23 mV vector, which gave a phase variation of
@@ -247,6 +249,32 @@ extreme corners:
   15 us time constant. The buckets then averaged a decaying ramp at four phases, which
   gave a residual of 62% at 200 nA and a phase error of 178 degrees in the column.
 
+Crossed corners
+---------------
+
+``make crossings`` (``signoff run signoff/crossings.toml``, schematic, run once outside
+CI) reran the shortest bench of each block at ss, 1.08 V, 0 C (ss_cold), ff at 1.08 V and
+70 C, ss at 1.32 V and 70 C, ff at 1.32 V and 0 C, and tt with the resistors and
+capacitors at their slow and fast corners. It ended SIGNOFF FAIL with two rows missed:
+
+=========================== ======= ========== =========== ============ ======== ========
+Figure                      ss_cold ff 1.08 V  ss 1.32 V   ff 1.32 V    tt, R C  tt, R C
+                                    70 C       70 C        0 C          slow     fast
+=========================== ======= ========== =========== ============ ======== ========
+headroom (mV, worst)        57.3    45.5       133.3       129.8        91.1     132.8
+noise (fA/rtHz)             196.9   202.0      200.5       183.8        190.4    191.2
+pr_loop (deg, worst)        49.0    60.1       58.2        48.0         54.2     50.2
+gain_loop (deg)             118.6   127.8      124.3       121.0        120.8    122.0
+startup (us)                41.4    20.9       34.0        23.1         35.4     24.8
+pixel amplitude (mV per 1%) 2.25    2.64       2.52        2.46         2.48     2.54
+residual (%, worst)         0.11    2.38       0.13        0.28         0.05     0.17
+=========================== ======= ========== =========== ============ ======== ========
+
+The headroom miss at ff, 1.08 V, 70 C is the OTA input pair (45.7 mV at 50 nA): the low
+supply puts the mirror node low while the fast corner's threshold keeps the tail high.
+The noise misses are 1% over the limit at the two hot crossings. Both are listed in
+``signoff/pending``; the circuit is not changed for them yet.
+
 Recorded attempts at missed limits
 ----------------------------------
 
@@ -260,8 +288,10 @@ ff_hot):
    the pixel bench at ss_cold still read bucket 1 up to 50 mV high (residual 32%), and
    the column at tt lost its settling (amplitude 21 mV, unmodulated pixels 3.1 mV).
    Reverted.
-3. Not yet made: a bucket reference of its own, flatter over process than two stacked
-   diodes, for the OTA and the buckets, leaving vref to the photoreceptor.
+3. A common-mode line of its own, vcm = 4/9 vdd, sampled onto each OTA's + input in
+   reset, with vref_pr left to the photoreceptor (see Common-mode line). With it and the
+   follower and sequencer changes above, every column and pixel row is met at ss_cold and
+   ff_hot on the schematic. Kept.
 
 Noise (limit 200 fA/rtHz at 500 kHz):
 
@@ -281,11 +311,14 @@ Noise (limit 200 fA/rtHz at 500 kHz):
    at ss_cold and 196.2 at ff_hot. The row is met at every corner. At tt the largest
    contributors are Mfb 124.8, Mamp 76.1, XM2 72.6, XM1 70.6 and XR4 34.4.
 
-The shared lines together still give about 16 fA at tt (vcm divider 9.1, XMref 7.3,
-XR_ota 5.7, the vbp_pr chain about 7.7, the vref_pr chain about 4.5), above the 10 fA
-that the budget allows them. The vcm filter was left as it is, because a longer time
-constant would leave vcm settling into the second frame, where a drift reaches vamp
-multiplied by the noise gain of about 9.
+The shared lines together gave about 16 fA at tt (vcm divider 9.1, XMref 7.3, XR_ota
+5.7, the vbp_pr chain about 7.7, the vref_pr chain about 4.5), above the 10 fA that the
+budget allows them. Since the OTA samples vcm in reset, the vcm line no longer appears
+in the breakdown, and the rest still give about 13 fA (XMref 9.5, XR_ota 7.3, XR_pr 4.9,
+XMp_pr 4.2 at tt). The sample adds its own: the tail XM5 (23.6 fA, its noise now reaches
+the held + input through the pair) and XM12 (9.5 fA, the bench's GOhm open-switch path,
+which the circuit does not have in operation). A 400 fF hold capacitor took only 1.5 fA
+off the total, so it stays at 100 fF.
 
 6. Source cut to 2.7/4 um and a 3/1 um input pair: 190.3 fA/rtHz at tt, 196.9 at ss_cold
    and 196.8 at ff_hot. At tt the largest contributors are Mfb 124.8, Mamp 77.3, XM2 68.5,
@@ -296,6 +329,20 @@ multiplied by the noise gain of about 9.
    198.2 fA/rtHz at 1169 nA a pixel, with pr_loop and start-up missed at ss_cold. Not kept.
    With 92 um source resistors, Mi at 2.75/4 um and RL at 1000 um it read 187.4, 193.6 and
    195.4 fA/rtHz, but at 1195.8 nA a pixel and with 33.6 mV for Mi at ss_cold and 10 nA.
+
+Headroom (project row, at least 50 mV of VDS - VDSsat; the only case under it is Mamp at
+ff_hot and 10 nA, where vpr sits at 0.17 V):
+
+1. Mfb at 0.6/0.2 um instead of 0.8/0.2 um raises vpr by about 10 mV: 55.9 mV, but the
+   noise rose by 1.6 fA/rtHz at tt (193.1, 200.1 and 199.5 at tt, ss_cold and ff_hot,
+   with the 2/1 um input pair). Not kept.
+2. Mamp at 5/0.4 um: 56.7 mV, and 4.5/0.4 um: 63.1 mV. Both raise vpr at ss_cold, where
+   the source Mi then loses its margin, and both cost noise at ff_hot. Not kept.
+3. Mfb at 0.6 or 0.7 um with Mamp at 5 or 5.5 um, with the 3/1 um pair: 53.4 to 58.8 mV,
+   with 57.3 mV at ss_cold and pr_loop 49.9 to 51.0 degrees there, but 191.4 to 192.9
+   fA/rtHz at tt and 198.1 to 199.9 at ss_cold and ff_hot, against 190.3, 196.9 and 196.7
+   without the change. Not kept, since the noise row is the specification's and has the
+   extraction still to absorb. The headroom row stays open with 43.6 mV.
 
 Power (pixel's photoreceptor and OTA supply current plus an eighth of the bias block,
 iref included, tt, post-reset operating point): 1245.2 nA before the first rework

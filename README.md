@@ -22,30 +22,33 @@ not built yet (see `signoff/pending`).
  Iph || 0.5 pF
       │
  pd ──┴─> photoreceptor ── vpr ──> gain stage ── vamp ──> demodulator ── b1..b4 ──> follower ── col ──> readout ──> out
-          Mfb, Mamp,               C1 = 8 C2,            4 x (Cs, Ci)               bus, one pMOS      0.4 uA source,
-          rppd load                OTA, pseudo-R         trk k, shr k               source follower    col_rst pull-up
+          Mfb, Mamp,               C1 = 8 C2, OTA,       4 x (Cs, Ci)               bus, nMOS access,  0.4 uA source,
+          rppd load                pseudo-R, vcm hold    trk k, shr k               pMOS follower      col_rst pull-up
 
- bias:      iref (100 nA) ──> vbn_ota, vbp_col, vbp_pr and vref (both RC filtered)
- sequencer: clk (2 MHz) ──> rtl/sequencer.sv ──> kit buffers ──> trk1-4, shr1-4, rst, bsel1-4, col_rst, sel_n0-7
+ bias:      iref (100 nA) ──> vbn_ota, vbp_col, vbp_pr and vref_pr (RC filtered), vcm = 4/9 vdd
+ sequencer: clk (2 MHz) ──> rtl/sequencer.sv ──> kit buffers ──> trk1-4, shr1-4, rst, bsel1-4, col_rst, sel0-7
 ```
 
 | Block | File | Ports |
 |---|---|---|
-| photoreceptor | cells/photoreceptor.spice | pd vpr fb vbp_pr vref vdd vss |
+| photoreceptor | cells/photoreceptor.spice | pd vpr fb vbp_pr vref_pr vdd vss |
 | ota | cells/ota.spice | inp inn out vbn_ota vdd vss |
-| gain_stage | cells/gain_stage.spice | vin vout vsum vinn vref rst vbn_ota vdd vss |
+| gain_stage | cells/gain_stage.spice | vin vout vsum vinn vcm rst vbn_ota vdd vss |
 | demodulator | cells/demodulator.spice | vamp trk1-4 shr1-4 b1-4 vss |
-| follower | cells/follower.spice | b1-4 bsel1-4 sel_n col_rst vref col vdd vss |
-| pixel | cells/pixel.spice | pd col trk1-4 shr1-4 rst bsel1-4 sel_n col_rst vref vbp_pr vbn_ota vdd vss |
+| follower | cells/follower.spice | b1-4 bsel1-4 sel sel_n col_rst vcm col vdd vss |
+| pixel | cells/pixel.spice | pd col trk1-4 shr1-4 rst bsel1-4 sel sel_n col_rst vcm vref_pr vbp_pr vbn_ota vdd vss |
 | readout | cells/readout.spice | col out col_rst vbp_col vdd vss |
-| bias | cells/bias.spice | iref vbp_pr vbn_ota vbp_col vref vdd vss |
+| bias | cells/bias.spice | iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss |
 | column | cells/column.spice | pd0-7 out trk1-4 shr1-4 rst col_rst sel0-7 bsel1-4 iref vdd vdd_logic vss |
 
 The ports fb (photoreceptor) and vsum/vinn (gain stage) exist so that the loop benches can
 break the loops; the pixel ties them. The photoreceptor's load current comes from a pMOS
-source biased by vbp_pr through a follower held by vref, so the photoreceptor takes
-vbp_pr and vref instead of an nMOS bias line. The follower takes col_rst and vref because
-its gate is set to vref during each column reset.
+source biased by vbp_pr through a follower held by vref_pr, which tracks vpr. The OTA's
++ input holds vcm as sampled at the end of each reset, so the shared line's noise and
+drift never reach vamp during integrate. vcm is a ratio of like resistors, so the bucket
+level stays inside the window between the OTA tail and the follower at every corner.
+Each pixel gets sel and sel_n from two kit inverters: sel gates the nMOS access from the
+bucket bus to the follower gate, sel_n the follower's pMOS select.
 
 ## Results
 
@@ -95,10 +98,13 @@ corner, 50 nA, second frame):
 
 One frame is 202 periods of the 2 MHz clock (101 us): 8 periods of reset with every trk
 and shr high, 130 periods of integrate in which each bucket gets exactly 32 tracks and 32
-shares, and 64 periods of readout. Each read lasts two periods: sel_n of the pixel goes
-low and col_rst is high for the first half period, and bsel of the bucket is high for the
-whole second period. The column bench runs two frames from the supply ramp and judges the
-second.
+shares, and 64 periods of readout. Each read lasts two periods. The pixel's select and
+the column reset rise in the middle of the first period, half a period after the last
+bucket select fell, the column reset lasts half a period, and the bucket select is high
+for the whole second period. While rst_n is low the sequencer holds every pixel in
+reset, so the first frame after rst_n rises is valid once the photoreceptors have settled
+(the benches release rst_n 50 us after the supply ramp). The column bench judges that
+first frame.
 
 ## Running
 
