@@ -38,7 +38,6 @@ array set via_table {
     via3 {m3 m4 0.2 0.38 0.38}
     via4 {m4 m5 0.2 0.38 0.38}
     via5 {m5 m6 0.62 0.62 1.64}
-    via6 {m6 m7 1.9 1.9 2.0}
 }
 
 proc via {cut x y {lower_size {}} {upper_size {}}} {
@@ -53,7 +52,7 @@ proc via {cut x y {lower_size {}} {upper_size {}}} {
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vias from metal `from` up to metal `to` (6 is TopMetal1, 7 is TopMetal2)
+# Vias from metal `from` up to metal `to` (6 is TopMetal1)
 proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
         via via$level $x $y
@@ -154,7 +153,7 @@ set cs_plate [expr {$cs_size + 1.2}]
 set unit_size 3.1
 set unit_pitch 4.9
 set array_plate [expr {4 * $unit_pitch + $unit_size + 1.2}]
-set strip_gap 3.7               ;# holds the array's two TopMetal2 drops
+set strip_gap 3.7               ;# array to the integration capacitors
 
 set pixel_width [snap [expr {2 * $edge + 2 * $ci_plate + $channel}]]
 set ci_bottom [snap [expr {$edge + $array_plate + $strip_gap}]]
@@ -557,10 +556,9 @@ write_top ota
 
 # GAIN STAGE
 # C1 and C2 as a 3 x 3 array of units with C2 in the centre, inside a ring of dummy
-# units. Bottom plates share one Metal5 plate (vsum). Top plates go up through their own
-# TopVia2 to TopMetal2: vin as a U over the outer columns and the bottom row, vout from
-# the centre straight up. The top middle unit has no room for a via under the vout line
-# and joins its row neighbours in TopMetal1.
+# units. The eight C1 bottom plates share one Metal5 plate (vin) around the C2 plate
+# (vout). The top plates (vsum) are joined in TopMetal1 along each column and across the
+# middle row, and drop through TopVia1 on either side of C2 to the OTA and the switches.
 set unit_w $unit_size
 set pseudo_w 0.5
 set pseudo_l 2.0
@@ -570,7 +568,13 @@ set dummy_switch_w 0.15
 set inverter_n_w 0.15
 set inverter_p_w 0.3
 set drop_y [snap [expr {$edge + $array_plate + $strip_gap / 2.0}]]
-set vin_x [snap [expr {$array_x - $unit_pitch}]]
+
+# The inner columns are 5.36 um apart, so a Metal5 island for TopVia1 fits between C2 and
+# its row neighbours. The dummy columns sit 4.55 um out to keep the array within the
+# strip, which leaves 1.85 um between their TopMetal1 and that of the C1 units.
+array set column_offset {-2 -9.91 -1 -5.36 0 0 1 5.36 2 9.91}
+array set row_offset {-2 -9.8 -1 -4.9 0 0 1 4.9 2 9.8}
+set vin_x [snap [expr {$array_x + $column_offset(-1)}]]
 set vout_x $array_x
 
 new_cell gain_stage
@@ -579,8 +583,8 @@ getcell ota child 0 0 parent 0 0
 # unit array
 for {set column -2} {$column <= 2} {incr column} {
     for {set row -2} {$row <= 2} {incr row} {
-        set x [snap [expr {$array_x + $column * $unit_pitch}]]
-        set y [snap [expr {$array_y + $row * $unit_pitch}]]
+        set x [snap [expr {$array_x + $column_offset($column)}]]
+        set y [snap [expr {$array_y + $row_offset($row)}]]
         set unit_x($column,$row) $x
         set unit_y($column,$row) $y
         if {abs($column) == 2 || abs($row) == 2} {
@@ -593,47 +597,69 @@ for {set column -2} {$column <= 2} {incr column} {
         device $name cap_cmim [expr {$x - $unit_w / 2.0 - 0.6}] [expr {$y - $unit_w / 2.0 - 0.6}] w $unit_w l $unit_w
     }
 }
-set inner [expr {$unit_pitch + $unit_w / 2.0 + 0.6}]
-set outer [expr {2 * $unit_pitch + $unit_w / 2.0 + 0.6}]
-set hole [expr {$inner + 0.6}]
-rect m5 [expr {$array_x - $inner}] [expr {$array_y - $inner}] [expr {$array_x + $inner}] [expr {$array_y + $inner}]
-rect m5 [expr {$array_x - $outer}] [expr {$array_y - $outer}] [expr {$array_x + $outer}] [expr {$array_y - $hole}]
-rect m5 [expr {$array_x - $outer}] [expr {$array_y + $hole}] [expr {$array_x + $outer}] [expr {$array_y + $outer}]
-rect m5 [expr {$array_x - $outer}] [expr {$array_y - $outer}] [expr {$array_x - $hole}] [expr {$array_y + $outer}]
-rect m5 [expr {$array_x + $hole}] [expr {$array_y - $outer}] [expr {$array_x + $outer}] [expr {$array_y + $outer}]
+set unit_half [expr {$unit_w / 2.0 + 0.6}]
 
-# dummy top plates in a TopMetal1 ring, tied to their bottom plates
+# The lower row of dummies lies over the column lines and stays on vss as their shield.
+# The other eleven share the vin plate, so the top plates of the C1 units face vin on
+# every side but the lower one.
+set outer_x [expr {$column_offset(2) + $unit_half}]
+set outer_y [expr {$row_offset(2) + $unit_half}]
+set lower_top [expr {$row_offset(-2) + $unit_half}]
+
+# lower dummy row on vss
+rect m5 [expr {$array_x - $outer_x}] [expr {$array_y - $outer_y}] [expr {$array_x + $outer_x}] [expr {$array_y + $lower_top}]
+
+# vin plate around C2, 1.06 um from it in x and 0.6 um in y
+set vin_bottom [expr {$row_offset(-1) - $unit_half}]
+set c2_gap_x [expr {$column_offset(1) - $unit_half}]
+set c2_gap_y [expr {$unit_half + 0.6}]
+rect m5 [expr {$array_x - $outer_x}] [expr {$array_y + $vin_bottom}] [expr {$array_x + $outer_x}] [expr {$array_y - $c2_gap_y}]
+rect m5 [expr {$array_x - $outer_x}] [expr {$array_y + $c2_gap_y}] [expr {$array_x + $outer_x}] [expr {$array_y + $outer_y}]
+rect m5 [expr {$array_x - $outer_x}] [expr {$array_y + $vin_bottom}] [expr {$array_x - $c2_gap_x}] [expr {$array_y + $outer_y}]
+rect m5 [expr {$array_x + $c2_gap_x}] [expr {$array_y + $vin_bottom}] [expr {$array_x + $outer_x}] [expr {$array_y + $outer_y}]
+
+proc top_link {layer link} {
+    lassign $link c1 r1 c2 r2
+    set x1 $::unit_x($c1,$r1)
+    set y1 $::unit_y($c1,$r1)
+    set x2 $::unit_x($c2,$r2)
+    set y2 $::unit_y($c2,$r2)
+    rect $layer [expr {min($x1, $x2) - 0.82}] [expr {min($y1, $y2) - 0.82}] [expr {max($x1, $x2) + 0.82}] [expr {max($y1, $y2) + 0.82}]
+}
+
+# dummy top plates joined in TopMetal1 and tied to their bottom plates
 set ring [list]
 foreach column {-2 -1 0 1} { lappend ring [list $column -2 [expr {$column + 1}] -2] [list $column 2 [expr {$column + 1}] 2] }
-foreach row {-2 -1 0 1} { lappend ring [list -2 $row -2 [expr {$row + 1}]] [list 2 $row 2 [expr {$row + 1}]] }
+foreach row {-1 0 1} { lappend ring [list -2 $row -2 [expr {$row + 1}]] [list 2 $row 2 [expr {$row + 1}]] }
 foreach link $ring {
-    lassign $link c1 r1 c2 r2
-    set x1 $unit_x($c1,$r1)
-    set y1 $unit_y($c1,$r1)
-    set x2 $unit_x($c2,$r2)
-    set y2 $unit_y($c2,$r2)
-    rect m6 [expr {min($x1, $x2) - 0.82}] [expr {min($y1, $y2) - 0.82}] [expr {max($x1, $x2) + 0.82}] [expr {max($y1, $y2) + 0.82}]
+    top_link m6 $link
 }
 via via5 [expr {($unit_x(-2,-2) + $unit_x(-1,-2)) / 2.0}] $unit_y(-2,-2)
+via via5 $unit_x(-2,1) [expr {($unit_y(-2,1) + $unit_y(-2,2)) / 2.0}]
 
-# top row of C1 joined in TopMetal1
-rect m6 [expr {$unit_x(-1,1) - 0.82}] [expr {$unit_y(-1,1) - 0.82}] [expr {$unit_x(1,1) + 0.82}] [expr {$unit_y(1,1) + 0.82}]
-
-# TOP-PLATE VIAS
-foreach {column row} {-1 1  1 1  -1 0  1 0  -1 -1  0 -1  1 -1} {
-    via via6 $unit_x($column,$row) $unit_y($column,$row)
+# TOP-PLATE LINKS
+foreach link {{-1 -1 -1 0} {-1 0 -1 1} {0 -1 0 0} {0 0 0 1} {1 -1 1 0} {1 0 1 1} {-1 0 0 0} {0 0 1 0}} {
+    top_link m6 $link
 }
-via via6 $unit_x(0,0) $unit_y(0,0)
 
-# vin and vout on TopMetal2, down to Metal2 in the gap above the array
-set spine_top [expr {$drop_y + 1.0}]
-rect m7 [expr {$unit_x(-1,0) - 1.0}] [expr {$unit_y(-1,-1) - 1.0}] [expr {$unit_x(-1,0) + 1.0}] $spine_top
-rect m7 [expr {$unit_x(1,0) - 1.0}] [expr {$unit_y(1,-1) - 1.0}] [expr {$unit_x(1,0) + 1.0}] [expr {$unit_y(1,1) + 1.0}]
-rect m7 [expr {$unit_x(-1,-1) - 1.0}] [expr {$unit_y(-1,-1) - 1.0}] [expr {$unit_x(1,-1) + 1.0}] [expr {$unit_y(1,-1) + 1.0}]
-rect m7 [expr {$vout_x - 1.0}] [expr {$unit_y(0,0) - 1.0}] [expr {$vout_x + 1.0}] $spine_top
-foreach x [list $vin_x $vout_x] {
-    stack $x $drop_y 2 7
+# vsum drops beside C2: TopVia1 on a Metal5 island, Metal3 to the OTA on the left,
+# Metal4 to the switches on the right
+set vsum_left_x [snap [expr {$array_x - $column_offset(1) / 2.0}]]
+set vsum_right_x [snap [expr {$array_x + $column_offset(1) / 2.0}]]
+foreach x [list $vsum_left_x $vsum_right_x] {
+    via via5 $x $array_y
+    via via4 $x $array_y
 }
+via via3 $vsum_left_x $array_y
+vwire m3 $vsum_left_x $array_y $ota_vinn_y
+
+# vin from the plate and vout from C2 down to Metal4
+stack $vin_x $unit_y(-1,1) 4 5
+vwire m4 $vin_x $unit_y(-1,1) $drop_y
+via via3 $vin_x $drop_y
+stack $vout_x $ota_out_y 3 5
+vwire m4 $vout_x $ota_out_y $vamp_y
+via via3 $vout_x $vamp_y
 
 # ring to the tail's ground line
 stack [expr {$array_x + 3.0}] $ota_vss_y 3 5
@@ -656,7 +682,7 @@ proc gate_end {name} {
     return [list $x [snap [expr {$y + 0.52}]]]
 }
 
-# vsum side to the plate
+# vsum side up to Metal4
 lassign [pin_end m8 S] x1 low_y
 lassign [pin_end m9 S] x2
 foreach terminal {{m8 S} {m9 D} {m9 S}} {
@@ -664,7 +690,8 @@ foreach terminal {{m8 S} {m9 D} {m9 S}} {
     via via2 $x $low_y {0.2 0.38} {0.2 0.38}
 }
 hwire m3 $low_y $x1 $x2
-stack [expr {($x1 + $x2) / 2.0}] $low_y 3 5
+set vsum_switch_x [snap [expr {($x1 + $x2) / 2.0}]]
+via via3 $vsum_switch_x $low_y
 
 # vout side to the OTA output
 lassign [pin_end m8 D] x
@@ -734,11 +761,12 @@ vwire m4 $x $mid_y $ota_out_y
 via via3 $x $ota_out_y
 rect m3 [expr {$x - 0.19}] [expr {$ota_out_y - 0.19}] 37.75 [expr {$ota_out_y + 0.1}]
 lassign [pin_end m7 D] x
-stack $x $mid_y 2 5
+stack $x $mid_y 2 4
 
-# vout drop to the OTA output
-vwire m4 $vout_x $drop_y $ota_out_y
-via via3 $vout_x $ota_out_y
+# vsum on Metal4 from the right drop to the switches and the pseudo-resistor
+vwire m4 $vsum_switch_x $low_y $array_y
+hwire m4 $array_y $vsum_right_x $x
+vwire m4 $x $array_y $mid_y
 
 # COMMON-MODE SAMPLE
 # The switch sits left of the OTA between the two left sampling capacitors, the hold
@@ -777,9 +805,9 @@ ptap {*}$sample_tap
 stack {*}$sample_tap 1 5
 
 # PORTS
-port_label vin m2 $vin_x $drop_y
-port_label vout m2 $vout_x $drop_y
-port_label vsum m5 $array_x $array_y
+port_label vin m3 $vin_x $drop_y
+port_label vout m4 $vout_x $vamp_y
+port_label vsum m6 $array_x $array_y
 rect m4 27.6 [expr {$ota_vinn_y - 0.1}] 28.0 [expr {$ota_vinn_y + 0.1}]
 port_label vinn m4 27.8 $ota_vinn_y
 lassign [dict get $pins(m12) D] x y
@@ -789,7 +817,7 @@ lassign $tail_gate x y
 rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 0.3}]
 port_label vbn_ota m2 $x [expr {$y + 0.2}]
 port_label vdd m3 40.0 $ota_vdd_y
-port_label vss m5 [expr {$array_x - $outer + 0.5}] $array_y
+port_label vss m5 [expr {$array_x - $outer_x + 0.5}] $unit_y(-2,-2)
 write_top gain_stage
 
 # FOLLOWER
@@ -1098,9 +1126,10 @@ foreach net $global_nets {
     via via3 $vline($net) $hline($net) {0.38 0.2} {0.2 0.38}
 }
 
-# bottom plates and the dummy ring to ground
+# bottom plates and the lower dummy row to ground
+set bridge_y [snap [expr {$array_y + $row_offset(-2) + 1.05}]]
 foreach x [list 19.5 [mirror_x 22.8]] {
-    rect m5 $x [expr {$array_y - 0.5}] [expr {$x + 3.3}] [expr {$array_y + 0.5}]
+    rect m5 $x [expr {$bridge_y - 0.5}] [expr {$x + 3.3}] [expr {$bridge_y + 0.5}]
 }
 via via4 3.3 $hline(vss)
 via via4 $vline(vss) 45.0 {0.2 0.38}
@@ -1111,9 +1140,9 @@ foreach bucket {1 2 3 4} {
     line_via2 $gate_x(shr$bucket) $hline(shr$bucket)
 }
 
-# gain stage: inverting input on the array plate, output on vamp, bias and supplies
-via via4 28.0 $ota_vinn_y
-vwire m3 $vout_x $drop_y $vamp_y
+# gain stage: inverting input on the left vsum drop, bias and supplies
+via via3 28.0 $ota_vinn_y
+hwire m3 $ota_vinn_y 28.0 $vsum_left_x
 lassign $tail_gate x y
 stack $x [expr {$y + 0.1}] 2 4
 vwire m4 $x [expr {$y + 0.1}] $hline(vbn_ota)
