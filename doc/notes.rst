@@ -201,8 +201,36 @@ Power
   are sg13g2_buf_1 instead of buf_2 (1.489 uW), and the photoreceptor source was cut by
   39 nA (1.452 uW).
 
+Layout
+------
+
+- **vsum on the MIM bottom plates.** The first drawing put vsum on the Metal5 bottom
+  plates of C1 and C2, next to the vss dummy ring: 19.9 fF of wiring, 7.8 fF of it to
+  vss. The extracted pixel read 196.7, 203.6 and 203.7 fA/rtHz at tt, ss_cold and ff_hot
+  against 200, while the schematic read 190.3, 196.9 and 196.7 (``signoff run
+  signoff/pixel.toml``). Fix: C1 and C2 take vsum on their top plates, joined in
+  TopMetal1, with vin and vout on the bottom plates. The lower row of dummies stays on vss
+  to shield vpr from the clock lines under it, the rest of the ring joins vin. vsum now
+  carries 15.1 fF (8.3 fF to vpr, 2.5 fF to vss, 1.8 fF to vamp) and the extracted
+  pixel reads 192.2, 199.2 and 198.5 fA/rtHz.
+- **Magic's netlist writer hung** for more than 19 minutes on a layout with a Metal2
+  spacing error. Once the error was mended, extraction took under a second.
+- **A second ``gds write`` in one Magic session drops pSD** from cells already written, so
+  each Magic run writes one top cell.
+- **Generator vias on 0.15 um devices break M1.b, M2.b and V1.b**, so the script draws
+  those devices without vias and adds its own. A cap_cmim over 30 um needs ``wmax 40 lmax
+  40`` in the generator. Magic writes rppd and rhigh without EXTBlock and rhigh without
+  nSD; ``layout/extblock.py`` adds them to the GDS.
+
 Benches and tools
 -----------------
+
+- **Extracted pixel bench too slow for the mismatch runs.** One run of the pixel bench on
+  the extracted pixel took 4 min 13 s at tt against about 1.5 min on the schematic, so
+  the 57 runs of the gain_sigma, residual and residual_mismatch rows would take about
+  240 CPU-minutes. The pixel bench instantiates the pixel's blocks one by one, with the
+  wire loads that the extraction shows on vpr, vsum and vamp. The column and noise
+  benches simulate the extraction.
 
 - **Noise bench operating point lost at ss_cold.** With the follower reset moved to the
   bus, the unselected follower gate had no DC path, gmin and source stepping failed, and
