@@ -9,6 +9,7 @@ golockin-column: whole column with its sequencer, one frame after a held reset f
 
 .include sequencer_drive.inc
 
+.include pixel_blocks.inc
 .include ../cells/column.spice
 
 * PHOTODIODES

@@ -8,6 +8,7 @@ golockin-column: one pixel with readout and bias, an unmodulated frame and a 1% 
 .param tstop={start+frame+148*period+50n}
 
 .include sequencer_drive.inc
+.include pixel_blocks.inc
 
 * LINE DRIVERS AND LOADS
 Xdrive_trk1 trk1_line trk1 vdd_logic 0 sg13g2_buf_1
@@ -48,21 +49,7 @@ Bph pd 0 I={iref}*(1+{depth}*u(time-{t0})*cos(2*pi*5e5*(time-{t0})))
 Cpd pd 0 0.5p
 
 Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
-* PIXEL BLOCKS
-* The blocks are instantiated one by one, wired as in the pixel, with the wire loads that
-* the extracted pixel shows on vpr, vsum and vamp. The 16-sample mismatch runs at three
-* corners and three references then take a third of the CPU time of the extraction, which
-* the column and noise benches simulate.
-Xphotoreceptor pd vpr vpr vbp_pr vref_pr vdd 0 photoreceptor
-Xgain vpr vamp vsum vsum vcm rst_line vbn_ota vdd 0 gain_stage
-Xdemodulator vamp trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line b1 b2 b3 b4 0 demodulator
-Xfollower b1 b2 b3 b4 bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm col vdd 0 follower
-XWvsum_vpr vsum vpr cparasitic c=8f
-XWvsum_vamp vsum vamp cparasitic c=2f
-XWvsum vsum 0 cparasitic c=5f
-XWvpr vpr 0 cparasitic c=26f
-XWvamp_vpr vamp vpr cparasitic c=4f
-XWvamp vamp 0 cparasitic c=13f
+Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd 0 pixel_blocks
 Xreadout col out col_rst_line vbp_col vdd 0 readout
 XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 

@@ -225,12 +225,17 @@ Layout
 Benches and tools
 -----------------
 
-- **Extracted pixel bench too slow for the mismatch runs.** One run of the pixel bench on
-  the extracted pixel took 4 min 13 s at tt against about 1.5 min on the schematic, so
-  the 57 runs of the gain_sigma, residual and residual_mismatch rows would take about
-  240 CPU-minutes. The pixel bench instantiates the pixel's blocks one by one, with the
-  wire loads that the extraction shows on vpr, vsum and vamp. The column and noise
-  benches simulate the extraction.
+- **Extracted pixel too slow for the column and mismatch runs.** With the pixel's layout
+  key in the column configuration, one run of the pixel bench took 4 min 13 s at tt
+  against about 1.5 min on the schematic, and the column bench with eight extracted pixels
+  (about 1230 capacitors each) had not finished after 40 minutes at any corner, against
+  5.5 minutes on the schematic (``signoff sim signoff/golockin_column.toml column``). The
+  column and pixel benches now use ``pixel_blocks`` (``benches/pixel_blocks.inc``), the
+  pixel's blocks with the wire loads that the extraction shows on vpr, vsum and vamp. The
+  noise bench and ``signoff/pixel.toml`` simulate the extraction. The amplitude row is
+  therefore judged on the blocks, not on the extracted pixel, and ``pixel_layout`` stays
+  in ``signoff/pending``. A reduced extraction without the couplings under 50 aF (721 of
+  the 1229 capacitors, 1.1% of the capacitance) was not tried.
 
 - **Noise bench operating point lost at ss_cold.** With the follower reset moved to the
   bus, the unselected follower gate had no DC path, gmin and source stepping failed, and

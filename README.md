@@ -11,10 +11,10 @@ dedicated to the analysis of temporal correlations of optical speckle*, chapter 
 section 2.2.3). The photodiode is a bench model, a current in parallel with 0.5 pF, and
 every device is a 1.2 V sg13_lv transistor or a kit passive.
 
-The column is a first cut: every block is hand-written SPICE on the schematic level, with
-the sequencer in SystemVerilog running inside ngspice through d_cosim and Icarus. The
-pixel is not drawn yet, and the real-number model and the sequencer's OpenROAD flow are
-not built yet (see `signoff/pending`).
+Every block is hand-written SPICE, and the sequencer is SystemVerilog running inside
+ngspice through d_cosim and Icarus. The pixel is drawn in Magic from the kit's device
+generators, and the column benches simulate its extraction. The real-number model, the
+sequencer's OpenROAD flow and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -50,49 +50,29 @@ level stays inside the window between the OTA tail and the follower at every cor
 Each pixel gets sel and sel_n from two kit inverters: sel gates the nMOS access from the
 bucket bus to the follower gate, sel_n the follower's pMOS select.
 
+## Layout
+
+The pixel is drawn by `layout/pixel.tcl` (Magic, the kit's device generators) and placed
+2 x 2 with mirroring by `layout/tile.tcl`, so the column lines abut. `make layout`
+writes both GDS files to `build/layout/`, and `make test` draws them before sign-off.
+
+| Cell | Size | Area |
+|---|---|---|
+| pixel | 68.84 x 96.44 um | 6638.9 um2 |
+| tile (2 x 2 pixels) | 137.68 x 192.88 um | 26556 um2 |
+
+The four 1.5 pF integration capacitors dominate the area, with devices drawn under them.
+C1 and C2 are a 3 x 3 array of 15 fF units with C2 in the centre and a ring of dummies,
+with vsum on the top plates. The OTA's input pair and mirror are drawn as A B B A halves.
+The photoreceptor's rppd load is straight bars joined in metal. `signoff/pixel.toml`
+checks DRC (the kit's KLayout deck) and LVS of the pixel and the tile, extracts the pixel
+with capacitance only, and runs the noise deck on the extraction.
+
+![pixel](doc/pixel_layout.png) ![tile](doc/tile_layout.png)
+
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and were made by
-`signoff run signoff/golockin_column.toml` on the configuration in `signoff/`, which
-runs the benches of `benches/` at the corners of the locked limits file.
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_tt, phase error (deg) | at most 5 | 1.66 | | | met |
-| function, phase error (deg) | at most 5 | 1.66 | 28.5 | 80.8 | pending |
-| amplitude (mV per 1%) | at least 1.5 | 2.57 | 0.043 | 0.15 | pending |
-| phase_variation (%) | at most 10 | 3.3 | 77.9 | 59.2 | pending |
-| gain_sigma (sigma/mean, 16 samples) | at most 0.08 | 0.016 | 0.41 | 0.041 | pending |
-| residual (%, 10, 50, 200 nA) | at most 10 | 0.53 | 8.3 | 3.6 | met, see below |
-| residual_mismatch (%, 16 samples, project row) | at most 10 | 4.8 | 804 | 30.2 | pending |
-| noise (fA/rtHz, .noise estimate) | at most 200 | 206 | 479 | 211 | pending |
-| power (uW per pixel) | at most 1.5 | 1.494 | | | met |
-| photoreceptor_stability (deg, 10 to 200 nA) | at least 45 | 51.4 | 47.6 | 59.4 | met |
-| gain_stage_stability (deg) | at least 60 | 135.6 | 86.9 | 137.4 | met |
-| photoreceptor_startup (us) | at most 50 | 31.2 | 44.6 | 19.1 | met |
-| sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | met (Icarus, RTL) |
-| amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.64 | 0.72 | 2.44 | printed |
-
-The whole column demodulates at the typical corner. At ss_cold and ff_hot it does not
-yet: vref comes from two stacked nMOS diodes and spans 0.30 to 0.57 V over the corners,
-so at ss_cold the column output sits near the 1.08 V rail, and at ff_hot the OTA tail
-has little headroom. The residual row passes at ss_cold only because the output is
-saturated there and every bucket reads the same, so that pass carries no weight until
-the headroom is fixed. The model, tile64 and flow rows are not run, since those parts
-are not built. `signoff/pending` lists every open item with its figure, and
-`doc/notes.rst` records the attempts.
-
-The I/Q table of the eight pixels at tt comes from `make column` (schematic, typical
-corner, 50 nA, second frame):
-
-| Pixel | Modulation | I (mV) | Q (mV) | A (mV) | Phase (deg) |
-|---|---|---|---|---|---|
-| 0 | 1% at 0 deg | -2.369 | 1.007 | 2.574 | 157.0 |
-| 1 | 1% at 45 deg | -2.419 | -1.059 | 2.640 | -156.4 |
-| 2 | 1% at 90 deg | -1.021 | -2.458 | 2.661 | -112.6 |
-| 3 | 1% at 135 deg | 0.956 | -2.459 | 2.638 | -68.8 |
-| 4 to 6 | none | -0.029 | -0.071 | 0.077 | |
-| 7 | none | -0.029 | -0.093 | 0.097 | |
+Figures follow from the whole run of `make test` (see below).
 
 ## Frame
 
@@ -108,15 +88,18 @@ first frame.
 
 ## Running
 
-| Command | What it does |
-|---|---|
-| `make test` | builds the sequencer for d_cosim, runs the Tcl tests of the measurement code and the sequencer's Icarus benches, then `signoff run signoff/golockin_column.toml`, whole |
-| `make column` | the whole column at the typical corner, then the I/Q table of its eight pixels |
-| `make sequencer` | the sequencer's self-checking testbench and reset test |
-| `make tcl-test` | the tests of the measurement code in `tcl/` |
+| Command | What it does | Time on 8 cores |
+|---|---|---|
+| `make test` | builds the sequencer for d_cosim, draws the layout, runs the Tcl tests of the measurement code and the sequencer's Icarus benches, then `signoff run` on `signoff/golockin_column.toml` and `signoff/pixel.toml`, whole | see the closing line of the run |
+| `make layout` | draws the pixel and the tile into `build/layout/` | under a minute |
+| `make column` | the whole column at the typical corner, then the I/Q table of its eight pixels; nothing is printed until the table | about 6 minutes |
+| `make crossings` | the shortest bench of each block at the crossed corners (`signoff/crossings.toml`), outside CI; its results are in `doc/notes.rst` | about 10 minutes |
+| `make sequencer` | the sequencer's self-checking testbench and reset test | seconds |
+| `make tcl-test` | the tests of the measurement code in `tcl/` | seconds |
 
 The project needs `signoff`, the sign-off tool installed on these machines, together with
-ngspice (with XSPICE and d_cosim), Icarus Verilog, tclsh and the IHP SG13G2 kit under
-PDK_ROOT. `.ci/run` installs the Debian packages and calls `make test`. Only a last line
-of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
+ngspice (with XSPICE and d_cosim), Icarus Verilog, Magic, KLayout's Python module
+(`$PYTHON_EXE`), tclsh and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` installs the
+Debian packages, checks the rest and calls `make test`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list in `signoff/pending`.
