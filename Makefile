@@ -1,7 +1,7 @@
 CONFIG := signoff/golockin_column.toml
 BUILD := build
 
-.PHONY: all rtl sequencer tcl-test column test clean
+.PHONY: all rtl sequencer tcl-test column crossings layout test clean
 
 all: rtl
 
@@ -24,8 +24,28 @@ column: rtl
 	signoff sim $(CONFIG) column --corner tt; status=$$?; \
 	tclsh tcl/iq_table.tcl $(BUILD)/signoff/golockin_column.sim.column/spec/column/tt_iref_5e-08/run.log && exit $$status
 
-test: rtl tcl-test sequencer
-	signoff run $(CONFIG)
+# Shortest bench of each block at the crossed corners, outside CI
+# Its table of results is recorded in doc/notes.rst, misses too.
+crossings: rtl
+	signoff run signoff/crossings.toml; status=$$?; \
+	cp build/signoff/crossings/spec/table.md $(BUILD)/crossings.md 2>/dev/null; exit $$status
+
+# Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic leaves out
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/pixel.tcl < /dev/null
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/tile.tcl < /dev/null
+	test -s $(BUILD)/layout/pixel.gds
+	test -s $(BUILD)/layout/tile.gds
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
+
+# Both configurations run, whatever the first one's verdict
+test: rtl layout tcl-test sequencer
+	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/pixel.toml || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -1,29 +1,32 @@
 golockin-column: one pixel with readout and bias, an unmodulated frame and a 1% frame
 
 .param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n depth=0.01
-.param period=500n start=2u frame={202*period}
-* Frame 0 settles, frame 1 is unmodulated, frame 2 carries the modulation from its first integrated quadrant.
-.param t0={start+2*frame+8*period}
-.param tstop={start+2*frame+148*period+50n}
+.param period=500n start=50u frame={202*period}
+* The sequencer holds the pixel in reset until start, while the photoreceptor settles.
+* Frame 0 is unmodulated, frame 1 carries the modulation from its first integrated quadrant.
+.param t0={start+frame+8*period}
+.param tstop={start+frame+148*period+50n}
 
 .include sequencer_drive.inc
+.include pixel_blocks.inc
 
 * LINE DRIVERS AND LOADS
-Xdrive_trk1 trk1_line trk1 vdd_logic 0 sg13g2_buf_2
-Xdrive_trk2 trk2_line trk2 vdd_logic 0 sg13g2_buf_2
-Xdrive_trk3 trk3_line trk3 vdd_logic 0 sg13g2_buf_2
-Xdrive_trk4 trk4_line trk4 vdd_logic 0 sg13g2_buf_2
-Xdrive_shr1 shr1_line shr1 vdd_logic 0 sg13g2_buf_2
-Xdrive_shr2 shr2_line shr2 vdd_logic 0 sg13g2_buf_2
-Xdrive_shr3 shr3_line shr3 vdd_logic 0 sg13g2_buf_2
-Xdrive_shr4 shr4_line shr4 vdd_logic 0 sg13g2_buf_2
-Xdrive_rst rst_line rst vdd_logic 0 sg13g2_buf_2
-Xdrive_bsel1 bsel1_line bsel1 vdd_logic 0 sg13g2_buf_2
-Xdrive_bsel2 bsel2_line bsel2 vdd_logic 0 sg13g2_buf_2
-Xdrive_bsel3 bsel3_line bsel3 vdd_logic 0 sg13g2_buf_2
-Xdrive_bsel4 bsel4_line bsel4 vdd_logic 0 sg13g2_buf_2
-Xdrive_col_rst col_rst_line col_rst vdd_logic 0 sg13g2_buf_2
+Xdrive_trk1 trk1_line trk1 vdd_logic 0 sg13g2_buf_1
+Xdrive_trk2 trk2_line trk2 vdd_logic 0 sg13g2_buf_1
+Xdrive_trk3 trk3_line trk3 vdd_logic 0 sg13g2_buf_1
+Xdrive_trk4 trk4_line trk4 vdd_logic 0 sg13g2_buf_1
+Xdrive_shr1 shr1_line shr1 vdd_logic 0 sg13g2_buf_1
+Xdrive_shr2 shr2_line shr2 vdd_logic 0 sg13g2_buf_1
+Xdrive_shr3 shr3_line shr3 vdd_logic 0 sg13g2_buf_1
+Xdrive_shr4 shr4_line shr4 vdd_logic 0 sg13g2_buf_1
+Xdrive_rst rst_line rst vdd_logic 0 sg13g2_buf_1
+Xdrive_bsel1 bsel1_line bsel1 vdd_logic 0 sg13g2_buf_1
+Xdrive_bsel2 bsel2_line bsel2 vdd_logic 0 sg13g2_buf_1
+Xdrive_bsel3 bsel3_line bsel3 vdd_logic 0 sg13g2_buf_1
+Xdrive_bsel4 bsel4_line bsel4 vdd_logic 0 sg13g2_buf_1
+Xdrive_col_rst col_rst_line col_rst vdd_logic 0 sg13g2_buf_1
 Xdrive_sel0 sel_n0 sel0 vdd_logic 0 sg13g2_inv_1
+Xdrive_sel_p0 sel_p0 sel_n0 vdd_logic 0 sg13g2_inv_1
 XWtrk1 trk1_line 0 cparasitic c=25f
 XWtrk2 trk2_line 0 cparasitic c=25f
 XWtrk3 trk3_line 0 cparasitic c=25f
@@ -45,8 +48,8 @@ XWcol col 0 cparasitic c=20f
 Bph pd 0 I={iref}*(1+{depth}*u(time-{t0})*cos(2*pi*5e5*(time-{t0})))
 Cpd pd 0 0.5p
 
-Xbias iref vbp_pr vbn_ota vbp_col vref vdd 0 bias
-Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_n0 col_rst_line vref vbp_pr vbn_ota vdd 0 pixel
+Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd 0 pixel_blocks
 Xreadout col out col_rst_line vbp_col vdd 0 readout
 XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 
@@ -55,13 +58,13 @@ XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 
 * READINGS
 * Bucket k of pixel 0 is read from period 138+2(k-1) and ends two periods later.
-.meas tran u_1 find v(out) at={start+1*frame+140*period-10n}
-.meas tran u_2 find v(out) at={start+1*frame+142*period-10n}
-.meas tran u_3 find v(out) at={start+1*frame+144*period-10n}
-.meas tran u_4 find v(out) at={start+1*frame+146*period-10n}
-.meas tran m_1 find v(out) at={start+2*frame+140*period-10n}
-.meas tran m_2 find v(out) at={start+2*frame+142*period-10n}
-.meas tran m_3 find v(out) at={start+2*frame+144*period-10n}
-.meas tran m_4 find v(out) at={start+2*frame+146*period-10n}
+.meas tran u_1 find v(out) at={start+140*period-10n}
+.meas tran u_2 find v(out) at={start+142*period-10n}
+.meas tran u_3 find v(out) at={start+144*period-10n}
+.meas tran u_4 find v(out) at={start+146*period-10n}
+.meas tran m_1 find v(out) at={start+frame+140*period-10n}
+.meas tran m_2 find v(out) at={start+frame+142*period-10n}
+.meas tran m_3 find v(out) at={start+frame+144*period-10n}
+.meas tran m_4 find v(out) at={start+frame+146*period-10n}
 
 .end

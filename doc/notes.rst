@@ -26,6 +26,46 @@ Photoreceptor
   150 nA into the vref diodes it gave 39.4 us at tt but 54.8 us at ss_cold. Fix: 3 MOhm
   of rhigh into 1.35 pF on both lines, vref branch 100 nA, giving 31.2 us at tt,
   44.6 us at ss_cold and 18.8 us at ff_hot.
+- **Source starved of headroom at ss_cold.** In the post-reset operating point the
+  source Mi (2/8 um, VDSsat 183 mV) had -13 mV of VDS - VDSsat at ss_cold, because vref_pr
+  reads 0.586 V there and t sits one pMOS VSG above it. Fix: Mi at 3/4 um (same area, W/L
+  0.75) and the vref_pr diodes at 1.4/4 um for 70 nA, which leave Mi 80 mV at ss_cold.
+  RL went to 1400 um to hold the amplifier near 340 nA at tt.
+- **Start-up 88 us with eight pixels on the bias lines.** Once the start-up bench carried
+  eight photoreceptors and gain stages, vbp_pr carried eight source gates beside its
+  filter capacitor and slewed from the supply on the diode current alone: 88 us at tt and
+  94 us at ss_cold. Fix: Mi at 3/4 um, a quarter of the gate area of the 4.8/8 um
+  tried before, the diode branch at 65 nA, and both photoreceptor filters at 1.5 MOhm: 29.9,
+  41.0 and 19.9 us at tt, ss_cold and ff_hot.
+- **Mamp at 10 nA and ff_hot.** Mamp keeps 43.6 mV of VDS - VDSsat at ff_hot and 10 nA
+  (vpr at 0.17 V), under the 50 mV margin (46.0 mV before the source was cut to 2.7/4 um).
+  At 50 nA it has 99 mV. A narrower Mamp raises pd and vpr: 5/0.4 um gave 56.7 mV and
+  4.5/0.4 um 63.1 mV, but both raise vpr at ss_cold, where the source Mi then loses its
+  margin, and both cost noise at ff_hot. Not yet mended.
+- **Source current that carries no signal.** Mt carried 80 nA at tt only to hold t. The
+  source is now 2.7/4 um (about 382 nA), which leaves Mt 55 nA at tt and 22 nA at ss_cold and
+  10 nA. Mt's current does not fall one for one with the source, because t drops with
+  Mt's VSG and takes the amplifier current down (341 to 327 nA at tt). A lower Mt raises
+  the impedance at t, so more of Mi's noise reaches vpr (31 to 38 fA at tt).
+- **Degenerated source, vref_pr at half current.** The load reference at 36 nA
+  (XMp_ref 0.5/4 um) lowers vref_pr by 48 mV, and rhigh source resistors under Mi and its
+  bias diode cut Mi's noise (38 to 23 fA at ff_hot with 60 um). With RL at 950 to 1050 um,
+  Mamp at 5/0.4 um and Mi at 4/4 um this gave 1169 nA a pixel and 189.2, 195.0 and
+  198.2 fA/rtHz, but pr_loop fell to 42.4 degrees at ss_cold and 10 nA (Mt at 8 nA), start-up
+  took 52.0 us at ss_cold (vref_pr slews on half the current), and Mi kept only 46 to 52 mV
+  at ss_cold and 200 nA. A 0.7 pF vref_pr filter capacitor gave 50.6 us. Not kept.
+
+Loop figures with eight pixels on the bias lines (``pr_loop``, phase margin in degrees):
+
+======== ===== ===== ======
+Corner   10 nA 50 nA 200 nA
+======== ===== ===== ======
+tt       59.6  52.6  60.2
+ss_cold  51.5  49.0  60.7
+ff_hot   72.7  60.7  63.8
+======== ===== ===== ======
+
+Start-up (``startup``, 10 nA) takes 30.4 us at tt, 41.7 us at ss_cold and 20.1 us at ff_hot.
 
 Gain stage
 ----------
@@ -39,6 +79,43 @@ Gain stage
   30 at these currents, so the OTA's DC gain is about 22 and the loop gain only about
   2.7. Longer pairs did not help. The amplitude row still holds with margin (2.55 mV
   against 1.5 mV at tt), so no change was made in the first cut.
+- **Mirror noise.** The strong-inversion mirror (0.3/5 um, gm 2 uS) gave 56 and 45 fA at
+  tt. The mirror is now 4/1 um near weak inversion over rhigh source resistors of about
+  600 kOhm, so its noise current is mostly the resistors' 4kT/R: 34 and 23 fA from the
+  resistors and 14 and 10 fA from the devices. A 680 kOhm version left XM1 at -17 mV of
+  VDS - VDSsat at ss_cold, and its tail noise no longer cancelled (45 fA from XM5), so the
+  resistors stop at 220 um, which leaves XM1 78 mV there.
+- **Tail noise through the degenerated mirror.** The slower mirror lets part of the tail
+  current noise through, and the vbn_ota line is common to every pixel: XMref gave 21.8 fA
+  with the 800 um filter resistor. Fix: 2400 um (about 6.5 MOhm) into the same 1.35 pF,
+  with the photoreceptor and column diodes kept on the filtered line: 7.3 fA.
+- **Input pair width.** A 3/1 um pair gives 1.3 to 1.7 fA/rtHz less noise than 2/1 um at
+  every corner and keeps the loop gain (2.42 at tt against 2.46). Longer pairs add input
+  capacitance and noise (3/1.5 um: 192.4 fA/rtHz at tt, 4/2 um: 195.9), and shorter ones
+  lower the loop gain (3/0.8 um: 2.27 at tt). The wider pair lowers the tail node, so its
+  VDS - VDSsat falls to 57 mV at ss_cold, and the tail at tt carries 688 nA instead of 680.
+- **Tail current at ss_cold.** The tail carries 597 nA at ss_cold against 688 at tt and
+  787 at ff_hot, because its drain sits 0.1 V below the bias diode's there. This is why the
+  pair gives 74 fA at ss_cold against 68 at tt.
+- **Loop figures from the bias block.** ``gain_loop`` now biases the stage from the bias
+  block, drives it from a photoreceptor and hangs eight gain stages and photoreceptors on
+  the lines. The DC loop gain is read at 10 kHz, above the pseudo-resistor's corner.
+
+======== ========= ============= ========= ==========
+Corner   PM (deg)  loop gain     gain 10k  gain 500k
+======== ========= ============= ========= ==========
+tt       121.3     2.42          4.95      6.58
+ss_cold  118.6     2.84          5.14      8.17
+ff_hot   128.4     2.73          4.06      5.05
+======== ========= ============= ========= ==========
+
+  These are with the 3/1 um pair, on the bench as it now stands, which drives the stage from
+  a photoreceptor in integrate.
+
+  The first cut's OTA read 4.25 at 500 kHz on the same bench at tt, so the mirror change
+  costs no gain. The earlier 5.0 came from an ideal source behind rhigh in place of the
+  photoreceptor. The loop gain stays near 2.5 because the lv nMOS intrinsic gain is low;
+  no size tried here raised it without headroom at ss_cold.
 
 Demodulator and readout
 -----------------------
@@ -49,7 +126,9 @@ Demodulator and readout
   alpha, giving 0.17 mV.
 - **Bucket reset not settled at ss_cold from power-up.** Two minimum switches in series
   charge 1.6 pF with a time constant of 0.4 to 0.8 us at ss_cold, so the first frame
-  after power-up is not valid there. The column bench judges the second frame.
+  after power-up was not valid there. The sequencer now holds the pixels in reset while
+  rst_n is low (see Common-mode line), and the benches judge the first frame after a
+  50 us held reset.
 - **Follower charge into the first bucket read.** The residual of the pixel bench was
   37% at tt with a 2/0.5 um follower and 8.7% with a 0.5/0.3 um one, and every
   unmodulated pixel of the column read a 0.23 mV vector, which gave a phase variation of
@@ -65,8 +144,103 @@ Demodulator and readout
   been raised for start-up. Fix: the column reset lasts half a period, the vref branch
   is 100 nA and the column source 0.4 uA.
 
+Common-mode line
+----------------
+
+- **Two stacked diodes left no window at ss_cold.** The shared vref read 0.45 V at tt,
+  0.57 V at ss_cold and 0.30 V at ff_hot, while the OTA tail and the follower's ceiling
+  leave 0.40 to 0.55 V at ss_cold. Fix: vref_pr keeps the two diodes for the
+  photoreceptor load, and a new line vcm = 4/9 vdd from nine equal rhigh units serves the
+  OTA's + input and the follower's gate reset. It reads 0.48 V at ss_cold, 0.53 V at tt
+  and 0.59 V at ff_hot, and the headroom bench puts the OTA tail at 64 mV of margin at
+  ss_cold.
+- **A heavily filtered vcm settled too slowly.** With the divider's 2.6 MOhm into 5.4 pF
+  (chosen for about 8 fA/rtHz at 500 kHz), vcm still moved 7 mV at 100 us at ss_cold.
+  Frame 0 of the pixel bench ran with vamp railed low, the 4 us reset of frame 1 could
+  not bring the four buckets back (the OTA slews 0.1 V/us into 6.4 pF), vamp railed at
+  0.98 V for the whole frame, and the unmodulated reading sat at the column source's
+  ceiling (``signoff sim ... pixel --corner ss_cold``, waveforms of vcm, vamp, vsum and
+  the buckets). Fix: each gain stage samples vcm onto a 100 fF hold capacitor at its
+  OTA's + input during reset (XM12, XC3), so the line's noise and drift never reach vamp
+  during integrate, and vcm keeps a single 1.35 pF capacitor.
+- **Buckets from power-up.** The sequencer now holds the pixels in reset while rst_n is
+  low, so the buckets follow vamp from power-up and the first frame after the release is
+  valid. The pixel bench releases rst_n at 50 us and judges frames 0 and 1, a third less
+  simulated time than the three frames of the first cut.
+
+Follower
+--------
+
+- **pMOS gate access could not pass the bucket level.** With the bucket level inside the
+  window at ss_cold, the 0.15/0.13 um pMOS access measured 121 MOhm. Fix: an nMOS access
+  XMA gated by a per-pixel select sel, driven by a second kit inverter after sel_n, and
+  a 4/0.5 um follower (VSG 0.41 V at ss_cold instead of 0.49 V).
+
+- **Bucket 1 read low in every pixel but the first.** The column bench at tt read the
+  unmodulated pixels with bucket 1 0.14 mV below the other three (unmodulated amplitude
+  0.14 mV, phase variation 5.7%), while the pixel bench read them flat. The bus of a
+  pixel that waits for its read floats through the integrate and drifts, and the first
+  read of the column (pixel 0, bucket 1) joins every pixel's bus to its bucket 1 through
+  the shared bsel1. Fix, first step: the column reset sets every pixel's bus to vcm, and
+  the selected pixel's gate through XMA.
+- **Then bucket 4 read low.** With the bus reset, bucket 4 of the unmodulated pixels read
+  0.23 mV low (phase variation 9.8% at tt, 14% at ff_hot). At the first read of a pixel
+  its select, the column reset and the fall of the previous read's bsel4 came on the same
+  clock edge, so bucket 4 of the next pixel shared charge with its own floating gate for
+  the length of the edge skew (waveforms of the buckets, bus and gate of pixel 4). Fix:
+  the column reset and the pixel select rise in the middle of the read's first period,
+  half a period after the last bucket select fell, and the sequencer testbench fails a
+  select that rises within half a period of a bucket select. The unmodulated amplitude
+  fell to 7 uV at tt and the phase variation to 0.15% (``signoff sim ... column``).
+
+Power
+-----
+
+- **Column power 1.505 uW against 1.5 uW** at tt after the vcm divider was added. Fix:
+  the divider's units doubled to 2.4 MOhm (it is only sampled in reset), the line drivers
+  are sg13g2_buf_1 instead of buf_2 (1.489 uW), and the photoreceptor source was cut by
+  39 nA (1.452 uW).
+
+Layout
+------
+
+- **vsum on the MIM bottom plates.** The first drawing put vsum on the Metal5 bottom
+  plates of C1 and C2, next to the vss dummy ring: 19.9 fF of wiring, 7.8 fF of it to
+  vss. The extracted pixel read 196.7, 203.6 and 203.7 fA/rtHz at tt, ss_cold and ff_hot
+  against 200, while the schematic read 190.3, 196.9 and 196.7 (``signoff run
+  signoff/pixel.toml``). Fix: C1 and C2 take vsum on their top plates, joined in
+  TopMetal1, with vin and vout on the bottom plates. The lower row of dummies stays on vss
+  to shield vpr from the clock lines under it, the rest of the ring joins vin. vsum now
+  carries 15.1 fF (8.3 fF to vpr, 2.5 fF to vss, 1.8 fF to vamp) and the extracted
+  pixel reads 192.2, 199.2 and 198.5 fA/rtHz.
+- **Magic's netlist writer hung** for more than 19 minutes on a layout with a Metal2
+  spacing error. Once the error was mended, extraction took under a second.
+- **A second ``gds write`` in one Magic session drops pSD** from cells already written, so
+  each Magic run writes one top cell.
+- **Generator vias on 0.15 um devices break M1.b, M2.b and V1.b**, so the script draws
+  those devices without vias and adds its own. A cap_cmim over 30 um needs ``wmax 40 lmax
+  40`` in the generator. Magic writes rppd and rhigh without EXTBlock and rhigh without
+  nSD; ``layout/extblock.py`` adds them to the GDS.
+
 Benches and tools
 -----------------
+
+- **Extracted pixel too slow for the column and mismatch runs.** With the pixel's layout
+  key in the column configuration, one run of the pixel bench took 4 min 13 s at tt
+  against about 1.5 min on the schematic, and the column bench with eight extracted pixels
+  (about 1230 capacitors each) had not finished after 40 minutes at any corner, against
+  5.5 minutes on the schematic (``signoff sim signoff/golockin_column.toml column``). The
+  column and pixel benches now use ``pixel_blocks`` (``benches/pixel_blocks.inc``), the
+  pixel's blocks with the wire loads that the extraction shows on vpr, vsum and vamp. The
+  noise bench and ``signoff/pixel.toml`` simulate the extraction. The amplitude row is
+  therefore judged on the blocks, not on the extracted pixel, and ``pixel_layout`` stays
+  in ``signoff/pending``. A reduced extraction without the couplings under 50 aF (721 of
+  the 1229 capacitors, 1.1% of the capacitance) was not tried.
+
+- **Noise bench operating point lost at ss_cold.** With the follower reset moved to the
+  bus, the unselected follower gate had no DC path, gmin and source stepping failed, and
+  the transient fallback left vcm at 0.24 V. The bench's guard printed no figure. Fix:
+  the pixel select's access switch sits at the open-switch level too.
 
 - **d_cosim vector order.** The first column run held every line low because d_cosim
   takes the bits of a vector most significant first, so clk and rst_n were swapped. The
@@ -75,6 +249,20 @@ Benches and tools
   buckets stopped the operating point, ngspice fell back to a short transient, and
   .noise ran with vamp railed at 1.16 V (318 fA/rtHz). Fix: the bench closes every track
   and share switch, so each node has a DC path.
+- **Noise bench railed with one bucket tracking.** With only trk1 closed and the other
+  switches at 0 V, the bucket nodes and vsum hung on picoampere leakage and on gmin, so the
+  operating point failed and vamp railed. Fix: every open switch (and rst) is held at the
+  level where a replica switch with its source at 4/9 vdd conducts 5 pA, about 5 GOhm of
+  channel. The replica is decoupled, since its noise otherwise reached vsum through the
+  gain stage's local inverter (117 fA at ff_hot). The reset switch's channel adds 7.6 fA
+  at tt, which the figure keeps. The bench prints vamp, vsum and vcm and gives no noise
+  figure unless vamp and vsum sit within 30 mV of vcm.
+- **Operating point with eight pixels at ss_cold.** With eight full pixels on the bias
+  lines, gmin stepping failed at ss_cold although one, two or four pixels converged.
+  ``.option rshunt=1e13`` with a starting guess at 4/9 vdd on every vamp and vsum
+  converges at every corner and at 10, 50 and 200 nA. pr_loop and gain_loop use the same
+  means. In gain_loop and noise the gain stage's local inverter sits near its trip point
+  with rst at the replica level and draws crowbar current, so neither bench measures power.
 - **column.spice not included.** The column deck must include cells/column.spice
   itself, since the column is not a listed cell.
 
@@ -94,6 +282,32 @@ extreme corners:
   15 us time constant. The buckets then averaged a decaying ramp at four phases, which
   gave a residual of 62% at 200 nA and a phase error of 178 degrees in the column.
 
+Crossed corners
+---------------
+
+``make crossings`` (``signoff run signoff/crossings.toml``, schematic, run once outside
+CI) reran the shortest bench of each block at ss, 1.08 V, 0 C (ss_cold), ff at 1.08 V and
+70 C, ss at 1.32 V and 70 C, ff at 1.32 V and 0 C, and tt with the resistors and
+capacitors at their slow and fast corners. It ended SIGNOFF FAIL with two rows missed:
+
+=========================== ======= ========== =========== ============ ======== ========
+Figure                      ss_cold ff 1.08 V  ss 1.32 V   ff 1.32 V    tt, R C  tt, R C
+                                    70 C       70 C        0 C          slow     fast
+=========================== ======= ========== =========== ============ ======== ========
+headroom (mV, worst)        57.3    45.5       133.3       129.8        91.1     132.8
+noise (fA/rtHz)             196.9   202.0      200.5       183.8        190.4    191.2
+pr_loop (deg, worst)        49.0    60.1       58.2        48.0         54.2     50.2
+gain_loop (deg)             118.6   127.8      124.3       121.0        120.8    122.0
+startup (us)                41.4    20.9       34.0        23.1         35.4     24.8
+pixel amplitude (mV per 1%) 2.25    2.64       2.52        2.46         2.48     2.54
+residual (%, worst)         0.11    2.38       0.13        0.28         0.05     0.17
+=========================== ======= ========== =========== ============ ======== ========
+
+The headroom miss at ff, 1.08 V, 70 C is the OTA input pair (45.7 mV at 50 nA): the low
+supply puts the mirror node low while the fast corner's threshold keeps the tail high.
+The noise misses are 1% over the limit at the two hot crossings. Both are listed in
+``signoff/pending``; the circuit is not changed for them yet.
+
 Recorded attempts at missed limits
 ----------------------------------
 
@@ -107,8 +321,10 @@ ff_hot):
    the pixel bench at ss_cold still read bucket 1 up to 50 mV high (residual 32%), and
    the column at tt lost its settling (amplitude 21 mV, unmodulated pixels 3.1 mV).
    Reverted.
-3. Not yet made: a bucket reference of its own, flatter over process than two stacked
-   diodes, for the OTA and the buckets, leaving vref to the photoreceptor.
+3. A common-mode line of its own, vcm = 4/9 vdd, sampled onto each OTA's + input in
+   reset, with vref_pr left to the photoreceptor (see Common-mode line). With it and the
+   follower and sequencer changes above, every column and pixel row is met at ss_cold and
+   ff_hot on the schematic. Kept.
 
 Noise (limit 200 fA/rtHz at 500 kHz):
 
@@ -120,3 +336,50 @@ Noise (limit 200 fA/rtHz at 500 kHz):
 3. Bias filters moved to 3 MOhm into 1.35 pF for the start-up row: 206.2 fA at tt,
    204.1 at ss_cold, 212.7 at ff_hot. The row stays open. The next step is an OTA with
    a lower-noise load, since the pair and its mirror carry 135 fA of the total.
+4. Noise bench reworked (one bucket tracking, eight pixels on the lines, post-reset DC
+   point): 194.2 fA/rtHz at tt, 203.3 at ss_cold and 196.6 at ff_hot with the first cut's
+   blocks. Per device at tt: Mfb 124.8, Mamp 74.2, OTA pair 71.8 and 70.1, mirror 55.5
+   and 44.9, Mi 21.6, RL 20.9, Mt 15.7, XMref 9.1, vcm divider 9.0.
+5. Degenerated mirror, leaner bias branches, source at 3/4 um: 189.9 fA/rtHz at tt, 196.5
+   at ss_cold and 196.2 at ff_hot. The row is met at every corner. At tt the largest
+   contributors are Mfb 124.8, Mamp 76.1, XM2 72.6, XM1 70.6 and XR4 34.4.
+
+The shared lines together gave about 16 fA at tt (vcm divider 9.1, XMref 7.3, XR_ota
+5.7, the vbp_pr chain about 7.7, the vref_pr chain about 4.5), above the 10 fA that the
+budget allows them. Since the OTA samples vcm in reset, the vcm line no longer appears
+in the breakdown, and the rest still give about 13 fA (XMref 9.5, XR_ota 7.3, XR_pr 4.9,
+XMp_pr 4.2 at tt). The sample adds its own: the tail XM5 (23.6 fA, its noise now reaches
+the held + input through the pair) and XM12 (9.5 fA, the bench's GOhm open-switch path,
+which the circuit does not have in operation). A 400 fF hold capacitor took only 1.5 fA
+off the total, so it stays at 100 fF.
+
+6. Source cut to 2.7/4 um and a 3/1 um input pair: 190.3 fA/rtHz at tt, 196.9 at ss_cold
+   and 196.8 at ff_hot. At tt the largest contributors are Mfb 124.8, Mamp 77.3, XM2 68.5,
+   XM1 68.2 and Mi 38.1. The pixel is still to be extracted, which adds a few fA, so the
+   schematic figure should reach about 190 at every corner. It does not yet at ss_cold
+   and ff_hot.
+7. Degenerated source with vref_pr at half current (see Photoreceptor): 189.2, 195.0 and
+   198.2 fA/rtHz at 1169 nA a pixel, with pr_loop and start-up missed at ss_cold. Not kept.
+   With 92 um source resistors, Mi at 2.75/4 um and RL at 1000 um it read 187.4, 193.6 and
+   195.4 fA/rtHz, but at 1195.8 nA a pixel and with 33.6 mV for Mi at ss_cold and 10 nA.
+
+Headroom (project row, at least 50 mV of VDS - VDSsat; the only case under it is Mamp at
+ff_hot and 10 nA, where vpr sits at 0.17 V):
+
+1. Mfb at 0.6/0.2 um instead of 0.8/0.2 um raises vpr by about 10 mV: 55.9 mV, but the
+   noise rose by 1.6 fA/rtHz at tt (193.1, 200.1 and 199.5 at tt, ss_cold and ff_hot,
+   with the 2/1 um input pair). Not kept.
+2. Mamp at 5/0.4 um: 56.7 mV, and 4.5/0.4 um: 63.1 mV. Both raise vpr at ss_cold, where
+   the source Mi then loses its margin, and both cost noise at ff_hot. Not kept.
+3. Mfb at 0.6 or 0.7 um with Mamp at 5 or 5.5 um, with the 3/1 um pair: 53.4 to 58.8 mV,
+   with 57.3 mV at ss_cold and pr_loop 49.9 to 51.0 degrees there, but 191.4 to 192.9
+   fA/rtHz at tt and 198.1 to 199.9 at ss_cold and ff_hot, against 190.3, 196.9 and 196.7
+   without the change. Not kept, since the noise row is the specification's and has the
+   extraction still to absorb. The headroom row stays open with 43.6 mV.
+
+Power (pixel's photoreceptor and OTA supply current plus an eighth of the bias block,
+iref included, tt, post-reset operating point): 1245.2 nA before the first rework
+(photoreceptor 497.6, OTA 679.5, bias 544.6 over 8), 1202.4 nA after it (470.9, 680.1,
+411.5 over 8), and 1171.8 nA with the 2.7/4 um source (432.1, 688.3, 411.5 over 8). The
+column bench has not been rerun for this figure.
+
