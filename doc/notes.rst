@@ -362,6 +362,11 @@ off the total, so it stays at 100 fF.
    198.2 fA/rtHz at 1169 nA a pixel, with pr_loop and start-up missed at ss_cold. Not kept.
    With 92 um source resistors, Mi at 2.75/4 um and RL at 1000 um it read 187.4, 193.6 and
    195.4 fA/rtHz, but at 1195.8 nA a pixel and with 33.6 mV for Mi at ss_cold and 10 nA.
+8. The drawn pixel, extracted (``signoff run signoff/pixel.toml``, and the column
+   configuration's noise bench on the same extraction): 196.7, 203.6 and 203.7 fA/rtHz
+   with vsum on the bottom plates of C1 and C2, then 192.2, 199.2 and 198.5 with vsum on
+   the top plates (see Layout). The row is met at every corner, with under 1 fA/rtHz of
+   margin at ss_cold.
 
 Headroom (project row, at least 50 mV of VDS - VDSsat; the only case under it is Mamp at
 ff_hot and 10 nA, where vpr sits at 0.17 V):
