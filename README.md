@@ -72,7 +72,50 @@ with capacitance only, and runs the noise deck on the extraction.
 
 ## Results
 
-Figures follow from the whole run of `make test` (see below).
+All figures come from one whole run of `make test` (`.ci/run` on a clean clone:
+`signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`, 17.5
+minutes on 8 cores, 130 CPU-minutes). The column and pixel benches simulate the pixel's
+blocks with the wire loads of its extraction (`benches/pixel_blocks.inc`), because the
+column with eight extracted pixels did not finish within the bench's 40 minutes. The
+noise rows simulate the extracted pixel. Everything else is on the schematic.
+
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| function_tt, function, phase error (deg) | at most 5 | 0.19 | 0.41 | 2.68 | blocks, extraction's loads | met |
+| amplitude (mV per 1%) | at least 1.5 | 2.42 | 2.18 | 2.51 | blocks, extraction's loads | met, open until judged on the extraction |
+| phase_variation (%) | at most 10 | 0.16 | 0.24 | 1.75 | blocks, extraction's loads | met |
+| gain_sigma (sigma/mean, 16 samples) | at most 0.08 | 0.021 | 0.031 | 0.021 | blocks, extraction's loads | met |
+| residual (%, worst of 10, 50, 200 nA) | at most 10 | 0.14 | 0.12 | 3.18 | blocks, extraction's loads | met |
+| residual_mismatch (%, worst of 16 samples, project row) | at most 10 | 5.32 | 4.54 | 5.67 | blocks, extraction's loads | met |
+| noise (fA/rtHz at 500 kHz, .noise estimate) | at most 200 | 192.2 | 199.2 | 198.5 | extracted pixel | met |
+| power (uW per pixel) | at most 1.5 | 1.452 | | | blocks, extraction's loads | met |
+| photoreceptor_stability (deg, worst of 10 to 200 nA) | at least 45 | 52.6 | 49.0 | 60.7 | schematic | met |
+| gain_stage_stability (deg) | at least 60 | 121.2 | 118.6 | 128.4 | schematic | met |
+| photoreceptor_startup (us) | at most 50 | 30.0 | 41.4 | 19.6 | schematic | met |
+| headroom (mV, worst of 10 to 200 nA, project row) | at least 50 | 132.4 | 57.3 | 43.6 | schematic | open (Mamp at 10 nA) |
+| sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | Icarus, RTL | met |
+| amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.72 | 2.56 | 2.57 | blocks, extraction's loads | printed |
+| pixel area (um2, `signoff/pixel.toml`) | at most 6700 | 6638.9 | | | layout | met |
+
+The I/Q table of the eight pixels at tt, from the same run (column bench, 50 nA, the
+first frame after a 50 us held reset, `tclsh tcl/iq_table.tcl` on its log):
+
+| Pixel | Modulation | I (mV) | Q (mV) | A (mV) | Phase (deg) |
+|---|---|---|---|---|---|
+| 0 | 1% at 0 deg | -2.180 | 1.054 | 2.422 | 154.2 |
+| 1 | 1% at 45 deg | -2.290 | -0.797 | 2.425 | -160.8 |
+| 2 | 1% at 90 deg | -1.059 | -2.182 | 2.426 | -115.9 |
+| 3 | 1% at 135 deg | 0.789 | -2.290 | 2.422 | -71.0 |
+| 4 to 7 | none | -0.004 to -0.006 | -0.005 to -0.006 | 0.006 to 0.008 | |
+
+The pixel's DRC (the kit's KLayout deck) is clean and its LVS matches, for the pixel and
+the tile, and the three planted faults are caught: the trk2/trk4 swap by the sequencer
+bench, the weak photoreceptor mirror by the noise row at every corner, and the missing
+C1 link by the pixel's LVS. The gain stage's loop gain is 2.4 to 2.8 at 10 kHz
+(`gain_loop`), so C1/C2 = 8 gives a closed-loop gain of 4.1 to 5.1 there. The model,
+the sequencer's flow and the datasheet are not built. `make crossings` found two rows
+missed at crossed corners (headroom and noise at ff, 1.08 V, 70 C, and noise at ss,
+1.32 V, 70 C); `doc/notes.rst` has its table and `signoff/pending` the open items.
 
 ## Frame
 
