@@ -225,6 +225,15 @@ Layout
 Benches and tools
 -----------------
 
+- **Pixel bench with one pixel on the bias lines.** The pixel bench hung one pixel on the
+  shared bias lines, so they settled after power-up faster than in the column. It now
+  carries the seven other pixels' photoreceptors, OTA tails and common-mode samples on
+  vbp_pr, vref_pr, vbn_ota, vcm and rst, and each pixel line carries the switch gates of
+  the seven (run with seven full photoreceptors and gain stages). At ss_cold frame 0 then
+  reads 24 mV lower at out than frame 1, so a shared line still settles into frame 0
+  there, and the residual at 10 nA rose from 0.12% to 0.53%. The I/Q figures hold. The
+  line that settles was not identified.
+
 - **Extracted pixel too slow for the column and mismatch runs.** With the pixel's layout
   key in the column configuration, one run of the pixel bench took 4 min 13 s at tt
   against about 1.5 min on the schematic, and the column bench with eight extracted pixels
