@@ -129,8 +129,9 @@ the last column.
        start-up at ss_cold reached 88 to 94 us.
      - serious
      - The start-up, pr_loop, noise and gain_loop benches hang eight photoreceptors and
-       gain stages on the bias lines. The photoreceptor filters are 1.5 MOhm into
-       1.35 pF.
+       gain stages on the bias lines, and the pixel bench the seven other pixels'
+       photoreceptors, tails and common-mode samples. The photoreceptor filters are
+       1.5 MOhm into 1.35 pF.
      - ``photoreceptor_startup`` row at every corner
    * - R13
      - gain_loop biased the OTA from ideal sources into its own diodes.
