@@ -73,8 +73,8 @@ with capacitance only, and runs the noise deck on the extraction.
 ## Results
 
 All figures come from one whole run of `make test` (`.ci/run` on a clean clone:
-`signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`, 17.5
-minutes on 8 cores, 130 CPU-minutes). The column and pixel benches simulate the pixel's
+`signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`, 24
+minutes on 8 cores, 177 CPU-minutes). The column and pixel benches simulate the pixel's
 blocks with the wire loads of its extraction (`benches/pixel_blocks.inc`), because the
 column with eight extracted pixels did not finish within the bench's 40 minutes. The
 noise rows simulate the extracted pixel. Everything else is on the schematic.
@@ -84,9 +84,9 @@ noise rows simulate the extracted pixel. Everything else is on the schematic.
 | function_tt, function, phase error (deg) | at most 5 | 0.19 | 0.41 | 2.68 | blocks, extraction's loads | met |
 | amplitude (mV per 1%) | at least 1.5 | 2.42 | 2.18 | 2.51 | blocks, extraction's loads | met, open until judged on the extraction |
 | phase_variation (%) | at most 10 | 0.16 | 0.24 | 1.75 | blocks, extraction's loads | met |
-| gain_sigma (sigma/mean, 16 samples) | at most 0.08 | 0.021 | 0.031 | 0.021 | blocks, extraction's loads | met |
-| residual (%, worst of 10, 50, 200 nA) | at most 10 | 0.14 | 0.12 | 3.18 | blocks, extraction's loads | met |
-| residual_mismatch (%, worst of 16 samples, project row) | at most 10 | 5.32 | 4.54 | 5.67 | blocks, extraction's loads | met |
+| gain_sigma (sigma/mean, 16 samples) | at most 0.08 | 0.021 | 0.045 | 0.021 | blocks, extraction's loads | met |
+| residual (%, worst of 10, 50, 200 nA) | at most 10 | 0.03 | 0.53 | 2.95 | blocks, extraction's loads | met |
+| residual_mismatch (%, worst of 16 samples, project row) | at most 10 | 5.37 | 5.37 | 5.44 | blocks, extraction's loads | met |
 | noise (fA/rtHz at 500 kHz, .noise estimate) | at most 200 | 192.2 | 199.2 | 198.5 | extracted pixel | met |
 | power (uW per pixel) | at most 1.5 | 1.452 | | | blocks, extraction's loads | met |
 | photoreceptor_stability (deg, worst of 10 to 200 nA) | at least 45 | 52.6 | 49.0 | 60.7 | schematic | met |
@@ -94,7 +94,7 @@ noise rows simulate the extracted pixel. Everything else is on the schematic.
 | photoreceptor_startup (us) | at most 50 | 30.0 | 41.4 | 19.6 | schematic | met |
 | headroom (mV, worst of 10 to 200 nA, project row) | at least 50 | 132.4 | 57.3 | 43.6 | schematic | open (Mamp at 10 nA) |
 | sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | Icarus, RTL | met |
-| amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.72 | 2.56 | 2.57 | blocks, extraction's loads | printed |
+| amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.73 | 2.56 | 2.57 | blocks, extraction's loads | printed |
 | pixel area (um2, `signoff/pixel.toml`) | at most 6700 | 6638.9 | | | layout | met |
 
 The I/Q table of the eight pixels at tt, from the same run (column bench, 50 nA, the
