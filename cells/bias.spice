@@ -16,7 +16,7 @@ XC_pr vdd vbp_pr cap_cmim w=30u l=30u ; 1.35 pF to vdd
 
 * COLUMN SOURCE LINE
 XMn_col vbp_col vbn_ota vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 50 nA
-XMp_col vbp_col vbp_col vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode of the column source, which is ten times wider
+XMp_col vbp_col vbp_col vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; diode of the column source, which is eight times wider
 
 * PHOTORECEPTOR LOAD REFERENCE
 XMp_ref ref_diode vbp_col vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 70 nA from the column diode
@@ -38,6 +38,6 @@ XRcm6 vcm cm_6 vss rhigh w=0.5u l=800u ; unit
 XRcm7 cm_6 cm_7 vss rhigh w=0.5u l=800u ; unit
 XRcm8 cm_7 cm_8 vss rhigh w=0.5u l=800u ; unit
 XRcm9 cm_8 vss vss rhigh w=0.5u l=800u ; unit, four below the tap
-XC_cm vcm vss cap_cmim w=30u l=30u ; 1.35 pF: settles in a few us, the pixels sample it in reset
+XC_cm vcm vss cap_cmim w=30u l=30u ; 1.35 pF: about 7 us with the divider's 5.3 MOhm, settled within the held reset, and the pixels sample it
 
 .ends

@@ -33,7 +33,7 @@ XM11 rst_n rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * and drift then never reach vamp during integrate, and the step that the sample leaves is
 * common to the four buckets.
 XM12 vcm rst vplus vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum, both ends at vcm when open, so no channel leakage
-XC3 vplus vss cap_cmim w=8.16u l=8.16u ; 100 fF hold: junction leakage droops it by well under 1 mV a frame
+XC3 vplus vss cap_cmim w=8.16u l=8.16u ; 100 fF hold, as Cs: 400 fF took only 1.5 fA/rtHz off the noise
 
 * AMPLIFIER
 Xota vplus vinn vout vbn_ota vdd vss ota
