@@ -38,6 +38,6 @@ XRcm6 vcm cm_6 vss rhigh w=0.5u l=800u ; unit
 XRcm7 cm_6 cm_7 vss rhigh w=0.5u l=800u ; unit
 XRcm8 cm_7 cm_8 vss rhigh w=0.5u l=800u ; unit
 XRcm9 cm_8 vss vss rhigh w=0.5u l=800u ; unit, four below the tap
-XC_cm vcm vss cap_cmim w=30u l=30u ; 1.35 pF: about 7 us with the divider's 5.3 MOhm, settled within the held reset, and the pixels sample it
+XC_cm vcm vss cap_cmim w=30u l=30u ; 1.35 pF: about 7 us with the divider's 5.3 MOhm alone, and the pixels sample it in reset
 
 .ends
