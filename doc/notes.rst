@@ -213,6 +213,35 @@ Layout
   to shield vpr from the clock lines under it, the rest of the ring joins vin. vsum now
   carries 15.1 fF (8.3 fF to vpr, 2.5 fF to vss, 1.8 fF to vamp) and the extracted
   pixel reads 192.2, 199.2 and 198.5 fA/rtHz.
+- **Residual of 32 to 45% on the extracted pixel.** The pixel bench run on the
+  extraction (``benches/pixel.sp`` with the ``pixel`` instance in place of
+  ``pixel_blocks``, ``signoff sim signoff/golockin_column.toml pixel --corner tt
+  --samples 0``) read 31.9, 42.6 and 44.5% at 10, 50 and 200 nA against 0.03 to 0.1% on
+  the blocks. The unmodulated buckets differed by up to 1.2 mV at out. Moving groups of
+  the extraction's couplings to ground, one group a run, traced it to three causes:
+
+  - Buckets 1 and 3 were drawn on the left, one above the other, and 2 and 4 on the
+    right, so each pair that I or Q subtracts was an upper and a lower bucket. The lower
+    sampling node crossed the upper bucket's gate lines (up to 155 aF to trk1 or trk2,
+    55 aF to shr1). Fix: buckets 1 and 2 are on the left and 3 and 4 their mirror
+    images on the right, so bucket k+2 sees the lines of phase k+2 as bucket k sees
+    those of phase k, two quadrants later.
+  - The top line of the demodulator's column bundle (shr4) coupled 78 and 91 aF to both
+    lower sampling nodes, 4 um above it. Fix: a Metal3 vss strip between the bundle and
+    the switches.
+  - The OTA's held + input (vplus, on a 100 fF hold) coupled 28 aF to shr1. Each shr1
+    pulse stepped vplus by about 0.3 mV, which the stage's noise gain of 9 put on vamp
+    for the second half of quadrant 3, the window in which bucket 3 tracks. Fix: a Metal2
+    vss strip between bucket 1's share gate line and the vplus riser (1.9 aF left). rst
+    now climbs left of bucket 1's sampling node instead of crossing it.
+
+  With the three fixes the extraction reads 8.9, 9.8 and 13.5% at tt (10, 50 and 200 nA),
+  7.5, 7.6 and 10.8% at ss_cold and 12.1, 12.1 and 15.7% at ff_hot against 10%, and DRC, LVS and the
+  extracted noise row still pass (``signoff run signoff/pixel.toml``). The remaining
+  part has no single cause: grounding the couplings of vplus gives 6.4% at tt, of the
+  bucket 3 nodes 4.1%, of the read lines to the buckets 8.7%. The residual and
+  phase_variation rows are judged on ``pixel_blocks``, and ``pixel_layout`` stays in
+  ``signoff/pending`` with these figures.
 - **Magic's netlist writer hung** for more than 19 minutes on a layout with a Metal2
   spacing error. Once the error was mended, extraction took under a second.
 - **A second ``gds write`` in one Magic session drops pSD** from cells already written, so
@@ -243,8 +272,17 @@ Benches and tools
   pixel's blocks with the wire loads that the extraction shows on vpr, vsum and vamp. The
   noise bench and ``signoff/pixel.toml`` simulate the extraction. The amplitude row is
   therefore judged on the blocks, not on the extracted pixel, and ``pixel_layout`` stays
-  in ``signoff/pending``. A reduced extraction without the couplings under 50 aF (721 of
-  the 1229 capacitors, 1.1% of the capacitance) was not tried.
+  in ``signoff/pending``. Most of the time goes to factoring the matrix: the first 80 us of the
+  pixel deck took 86.7 s on Magic's netlist (20.9 s of it factoring) against 42.5 s on
+  the blocks (1.1 s), with the same number of time points. Moving the couplings under
+  50 aF or under 200 aF to ground cut the run (253 s against 382 s for Magic's netlist,
+  three runs sharing the machine) but moved the residual of the first drawing from 32 to 45% to 46 to 77%
+  (under 50 aF) and 2.6 to 5.0% (under 200 aF), since it comes from couplings of 20 to
+  200 aF to the switched lines. ``layout/reduce_pex.py`` keeps every coupling between a signal net and
+  a switched line and those of 50 aF and more between signal nets, and moves the rest to
+  ground on both nets (383 of 1228 capacitors stay couplings). One pixel bench run on it
+  took 196 s against about 370 s on Magic's netlist, and read 11.3% residual at tt and
+  50 nA against 9.8%.
 
 - **Noise bench operating point lost at ss_cold.** With the follower reset moved to the
   bus, the unselected follower gate had no DC path, gmin and source stepping failed, and
@@ -390,6 +428,20 @@ ff_hot and 10 nA, where vpr sits at 0.17 V):
    fA/rtHz at tt and 198.1 to 199.9 at ss_cold and ff_hot, against 190.3, 196.9 and 196.7
    without the change. Not kept, since the noise row is the specification's and has the
    extraction still to absorb. The headroom row stays open with 43.6 mV.
+
+Residual on the extracted pixel (``pixel_layout``; pixel bench on Magic's netlist, tt,
+50 nA unless stated):
+
+1. Buckets redrawn as mirror pairs, 1 and 2 left and 3 and 4 right (see Layout): 31.9 to
+   44.5% over 10 to 200 nA became 35.8 to 49.0%. Bucket 3 still read about 1.5 mV high
+   although it had moved from the lower left to the upper right, so the step followed
+   the phase and not the place. Kept for the symmetry.
+2. Ground strip above the column bundle and rst rerouted around bucket 1's sampling
+   node: shr4 to the lower sampling nodes fell from 78 and 91 aF to 6 and 17 aF, rst to
+   bucket 1's from 70 to 27 aF. Kept.
+3. Ground strip between shr1 and the held + input: 9.8% (8.9% at 10 nA, 13.5% at
+   200 nA), 7.6% at ss_cold (10.8% at 200 nA), 12.1% at ff_hot (15.7% at 200 nA). Kept.
+   The row is still missed on the extraction at 200 nA and at ff_hot.
 
 Power (pixel's photoreceptor and OTA supply current plus an eighth of the bias block,
 iref included, tt, post-reset operating point): 1245.2 nA before the first rework

@@ -197,26 +197,28 @@ foreach net {col rst bsel1 bsel2 bsel3 bsel4 col_rst vcm vref_pr vbp_pr vbn_ota 
 }
 
 # DEMODULATOR
-# Buckets 1 and 3 on the left, 2 and 4 mirrored on the right. Each bucket's switches sit
-# under its sampling capacitor, next to the capacitor's top plate drop.
+# Buckets 1 and 2 on the left, 3 and 4 mirrored on the right, so the two buckets that I
+# or Q subtracts are mirror images and see the same edges two quadrants apart. Each
+# bucket's switches sit under its sampling capacitor, next to the capacitor's top plate
+# drop.
 set switch_w 0.15
 set switch_l 0.13
 set vamp_y 23.5
-array set reach_x {1 38.65 3 40.05 2 0 4 0}
+array set reach_x {1 38.65 2 40.05 3 0 4 0}
 set bucket_y(1) 40.0
-set bucket_y(2) 40.6
-set bucket_y(3) 41.2
+set bucket_y(3) 40.6
+set bucket_y(2) 41.2
 set bucket_y(4) 41.8
 
 new_cell demodulator
 
 set ci_x(1) $edge
 set ci_y(1) $ci_top
-set ci_x(2) [snap [expr {$edge + $ci_plate + $channel}]]
-set ci_y(2) $ci_top
-set ci_x(3) $edge
-set ci_y(3) $ci_bottom
-set ci_x(4) $ci_x(2)
+set ci_x(3) [snap [expr {$edge + $ci_plate + $channel}]]
+set ci_y(3) $ci_top
+set ci_x(2) $edge
+set ci_y(2) $ci_bottom
+set ci_x(4) $ci_x(3)
 set ci_y(4) $ci_bottom
 
 # Integration capacitors, drops in a pinwheel around the channel cross
@@ -226,36 +228,36 @@ foreach bucket {1 2 3 4} {
 set ci_exit_step 2.0
 set ci_exit(1) [list [snap [expr {$cross_x - $channel / 2.0 - $ci_exit_step}]] [snap [expr {$ci_top - $exit_offset}]] s]
 set ci_exit(4) [list [snap [expr {$cross_x + $channel / 2.0 + $ci_exit_step}]] [snap [expr {$ci_top - $channel + $exit_offset}]] n]
-set ci_exit(3) [list [snap [expr {$cross_x - $channel / 2.0 + $exit_offset}]] [snap [expr {$cross_y - $channel / 2.0 - $ci_exit_step}]] e]
-set ci_exit(2) [list [snap [expr {$cross_x + $channel / 2.0 - $exit_offset}]] [snap [expr {$cross_y + $channel / 2.0 + $ci_exit_step}]] w]
+set ci_exit(2) [list [snap [expr {$cross_x - $channel / 2.0 + $exit_offset}]] [snap [expr {$cross_y - $channel / 2.0 - $ci_exit_step}]] e]
+set ci_exit(3) [list [snap [expr {$cross_x + $channel / 2.0 - $exit_offset}]] [snap [expr {$cross_y + $channel / 2.0 + $ci_exit_step}]] w]
 foreach bucket {1 2 3 4} {
     top_plate_exit {*}$ci_exit($bucket)
 }
 
 # Sampling capacitors, drops toward the array
 set cs_y(1) $cs_upper_y
-set cs_y(3) $cs_lower_y
-set cs_y(2) $cs_upper_y
+set cs_y(2) $cs_lower_y
+set cs_y(3) $cs_upper_y
 set cs_y(4) $cs_lower_y
 set cs_exit_x(left) [snap [expr {$cs_left + $cs_plate + $exit_offset}]]
 set cs_exit_x(right) [mirror_x $cs_exit_x(left)]
-foreach bucket {1 3} {
+foreach bucket {1 2} {
     device cs$bucket cap_cmim $cs_left [snap [expr {$cs_y($bucket) - $cs_plate / 2.0}]] w $cs_size l $cs_size
     top_plate_exit $cs_exit_x(left) $cs_y($bucket) e
 }
-foreach bucket {2 4} {
+foreach bucket {3 4} {
     device cs$bucket cap_cmim [snap [expr {$pixel_width - $cs_left - $cs_plate}]] [snap [expr {$cs_y($bucket) - $cs_plate / 2.0}]] w $cs_size l $cs_size
     top_plate_exit $cs_exit_x(right) $cs_y($bucket) w
 }
 
 # Switches: track switch outside, share switch inside, gates contacted below
 set group_x(1) 15.0
-set group_x(3) 10.0
-set group_x(2) [mirror_x [expr {15.0 + 2.87}]]
+set group_x(2) 10.0
+set group_x(3) [mirror_x [expr {15.0 + 2.87}]]
 set group_x(4) [mirror_x [expr {10.0 + 2.87}]]
 foreach bucket {1 2 3 4} {
     set y [snap [expr {$cs_y($bucket) - 0.255}]]
-    if {$bucket % 2} {
+    if {$bucket <= 2} {
         device mt$bucket sg13_lv_nmos $group_x($bucket) $y w $switch_w l $switch_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
         device ms$bucket sg13_lv_nmos [expr {$group_x($bucket) + 2.0}] $y w $switch_w l $switch_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
         set track [small_terms mt$bucket s]
@@ -274,7 +276,7 @@ foreach bucket {1 2 3 4} {
         set share_s [dict get $share S]
         set share_b [dict get $share D]
     }
-    set cs_exit [expr {$bucket % 2 ? $cs_exit_x(left) : $cs_exit_x(right)}]
+    set cs_exit [expr {$bucket <= 2 ? $cs_exit_x(left) : $cs_exit_x(right)}]
 
     # sampling node on Metal3 to the capacitor drop
     lassign $inner_s x1 via_y
@@ -317,7 +319,7 @@ foreach bucket {1 2 3 4} {
 }
 
 # vamp across the strip
-hwire m3 $vamp_y $vamp_x(3) $vamp_x(4)
+hwire m3 $vamp_y $vamp_x(2) $vamp_x(4)
 
 # Bottom plates joined on Metal5
 set bridge 1.0
@@ -833,7 +835,7 @@ set pixel_select_l 0.13
 set row_y 43.0
 
 new_cell follower
-set names {mb1 mb3 mb2 mb4 mc ma}
+set names {mb1 mb2 mb3 mb4 mc ma}
 foreach name $names x {38.5 39.9 41.3 42.7 44.1 45.5} {
     device $name sg13_lv_nmos $x $row_y w $select_w l $select_l nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0
     set pins($name) [small_terms $name s]
@@ -1119,6 +1121,14 @@ foreach block {demodulator gain_stage follower photoreceptor} {
     getcell $block child 0 0 parent 0 0
 }
 
+# ground shield above the demodulator's column lines, between them and the lower sampling
+# nodes, which run 4 um above and would see the top line alone
+rect m3 8.0 4.31 [mirror_x 8.0] 4.69
+
+# ground shield between bucket 1's share gate line and the held + input of the OTA
+rect m2 17.95 4.31 18.15 16.5
+via via2 18.05 4.5
+
 # global lines
 foreach net $global_nets {
     rect m3 0 [expr {$hline($net) - 0.1}] $pixel_width [expr {$hline($net) + 0.1}]
@@ -1164,9 +1174,15 @@ line_via3 {*}$deg_vdd_pin
 lassign [dict get $pins(m12) D] x y
 vwire m2 $x $y $hline(vcm)
 line_via2 $x $hline(vcm)
+# rst climbs left of bucket 1's sampling node, which it would otherwise cross; the kick of
+# its falling edge onto that node alone is a residual in Q
 lassign $sample_gate x y
-vwire m4 $x $y $hline(rst)
-line_via3 $x $hline(rst)
+set rst_jog_y 13.8
+set rst_climb_x 14.6
+vwire m4 $x $y $rst_jog_y
+hwire m4 $rst_jog_y $rst_climb_x $x
+vwire m4 $rst_climb_x $rst_jog_y $hline(rst)
+line_via3 $rst_climb_x $hline(rst)
 rect m5 [expr {$edge + $hold_plate - 0.5}] 15.5 [expr {$cs_left + 0.5}] 16.5
 
 # photoreceptor output on the array input, feedback gate on vpr

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+"""Reduce the pixel's Magic extraction for the column and pixel benches.
+
+usage: reduce_pex.py IN.spice OUT.spice
+
+Writes a reduced copy of build/extracted/pixel.spice for a faster column run. No bench
+uses it yet; the runs made with it are recorded in doc/notes.rst (Benches and tools).
+Device lines are kept as Magic wrote them. Every capacitor keeps its value; only where
+it ends changes:
+- a coupling between a signal net and a switched line is kept, whatever its size;
+- a coupling between two signal nets is kept from 50 aF up;
+- a coupling to a supply or bias line, one between two switched lines, and a smaller
+  one between signal nets go to ground on both of their nets.
+Then the capacitors from each net to ground are merged. Supplies and bias lines are
+held by their filter capacitors and switched lines by their drivers, so their couplings
+load the nets about as ground does.
+"""
+import sys
+from collections import defaultdict
+
+GROUND = {"vss", "0"}
+QUIET = GROUND | {"vdd", "vcm", "vref_pr", "vbp_pr", "vbn_ota"}
+SWITCHED = {"trk1", "trk2", "trk3", "trk4", "shr1", "shr2", "shr3", "shr4",
+            "bsel1", "bsel2", "bsel3", "bsel4", "rst", "sel", "sel_n", "col_rst"}
+SIGNAL_THRESHOLD = 50e-18
+
+
+def main(src, dst):
+    lines = open(src).read().splitlines()
+    body, caps = [], []
+    for line in lines:
+        fields = line.split()
+        if len(fields) == 4 and fields[0][0] in "Cc":
+            caps.append((fields[1], fields[2], float(fields[3])))
+        else:
+            body.append(line)
+
+    kept, grounded = [], defaultdict(float)
+    total = moved = 0.0
+    for a, b, c in caps:
+        total += c
+        if a in GROUND or b in GROUND:
+            grounded[b if a in GROUND else a] += c
+            continue
+        switched = (a in SWITCHED) + (b in SWITCHED)
+        if a in QUIET or b in QUIET or switched == 2 or (switched == 0 and c < SIGNAL_THRESHOLD):
+            grounded[a] += c
+            grounded[b] += c
+            moved += c
+        else:
+            kept.append((a, b, c))
+
+    end = next(i for i, line in enumerate(body) if line.lower().startswith(".ends"))
+    out = ["* reduced by layout/reduce_pex.py: %d of %d capacitors kept as couplings, "
+           "%.4g fF of %.4g fF moved to ground" % (len(kept), len(caps), moved * 1e15, total * 1e15)]
+    out += ["Ck%d %s %s %.6g" % (i, a, b, c) for i, (a, b, c) in enumerate(kept)]
+    out += ["Cg%d %s vss %.6g" % (i, net, c) for i, (net, c) in enumerate(sorted(grounded.items()))]
+    body[end:end] = out
+    open(dst, "w").write("\n".join(body) + "\n")
+    print(out[0][2:])
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: reduce_pex.py IN.spice OUT.spice")
+    main(sys.argv[1], sys.argv[2])

@@ -13,7 +13,8 @@ every device is a 1.2 V sg13_lv transistor or a kit passive.
 
 Every block is hand-written SPICE, and the sequencer is SystemVerilog running inside
 ngspice through d_cosim and Icarus. The pixel is drawn in Magic from the kit's device
-generators, and the column benches simulate its extraction. The real-number model, the
+generators. The noise rows simulate its extraction, and the column and pixel benches its
+blocks with the extraction's wire loads. The real-number model, the
 sequencer's OpenROAD flow and the datasheet are not built yet (see `signoff/pending`).
 
 ## Block diagram
@@ -64,7 +65,9 @@ writes both GDS files to `build/layout/`, and `make test` draws them before sign
 The four 1.5 pF integration capacitors dominate the area, with devices drawn under them.
 C1 and C2 are a 3 x 3 array of 15 fF units with C2 in the centre and a ring of dummies,
 with vsum on the top plates. The OTA's input pair and mirror are drawn as A B B A halves.
-The photoreceptor's rppd load is straight bars joined in metal. `signoff/pixel.toml`
+The photoreceptor's rppd load is straight bars joined in metal. Buckets 1 and 2 are
+drawn on the left and 3 and 4 as their mirror images on the right, so the two buckets
+that I or Q subtracts see the same couplings two quadrants apart. `signoff/pixel.toml`
 checks DRC (the kit's KLayout deck) and LVS of the pixel and the tile, extracts the pixel
 with capacitance only, and runs the noise deck on the extraction.
 
@@ -78,6 +81,13 @@ minutes on 8 cores, 177 CPU-minutes). The column and pixel benches simulate the 
 blocks with the wire loads of its extraction (`benches/pixel_blocks.inc`), because the
 column with eight extracted pixels did not finish within the bench's 40 minutes. The
 noise rows simulate the extracted pixel. Everything else is on the schematic.
+
+The pixel bench run once on the extraction (the `pixel` instance in place of
+`pixel_blocks`, `signoff sim signoff/golockin_column.toml pixel --corner CORNER
+--samples 0`) reads a residual of 8.9, 9.8 and 13.5% at tt (10, 50 and 200 nA), 7.5, 7.6 and 10.8% at
+ss_cold and 12.1, 12.1 and 15.7% at ff_hot, against 10%. These
+runs are outside CI, and `pixel_layout` stays in `signoff/pending` until the column rows
+are judged on the extraction.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
