@@ -242,6 +242,21 @@ Layout
   bucket 3 nodes 4.1%, of the read lines to the buckets 8.7%. The residual and
   phase_variation rows are judged on ``pixel_blocks``, and ``pixel_layout`` stays in
   ``signoff/pending`` with these figures.
+- **Column lines of the drawn pixel carry 65 fF each.** Every shared net has a Metal3
+  line across the pixel and a Metal4 line from bottom to top at a pitch of 0.46 um, and
+  Magic gives each switched line 30 fF to each neighbour (its sidewall rule at 0.26 um
+  spacing) and about 5 fF to ground, 57 to 71 fF a pixel. The schematic benches put
+  25 fF on each line for the whole column. The column bench on eight pixels of the
+  reduced extraction (``layout/reduce_pex.py``, ``extracted`` set in a copy of the
+  configuration, 715 s at tt) read a line-driver supply current of 2.08 uA against
+  0.14 uA on the blocks, so 1.733 uW per pixel against the power row's 1.5 uW. It also
+  read 2.23 mV per 1% (amplitude met), a phase error of 4.95 degrees, a phase variation
+  of 24.0% and 0.33 mV on the unmodulated pixels, the residual above. The power row leaves
+  48 nW a pixel for the lines beyond the schematic's estimate, so the switched lines
+  may carry about 14 fF a pixel on average. Not fixed: it needs fewer or wider
+  spaced column lines, for example one line for trk k and shr k-2, which have the same
+  pulses apart from the first and last of a frame, and that changes the sequencer and
+  the pixel's ports.
 - **Magic's netlist writer hung** for more than 19 minutes on a layout with a Metal2
   spacing error. Once the error was mended, extraction took under a second.
 - **A second ``gds write`` in one Magic session drops pSD** from cells already written, so

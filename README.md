@@ -85,9 +85,13 @@ noise rows simulate the extracted pixel. Everything else is on the schematic.
 The pixel bench run once on the extraction (the `pixel` instance in place of
 `pixel_blocks`, `signoff sim signoff/golockin_column.toml pixel --corner CORNER
 --samples 0`) reads a residual of 8.9, 9.8 and 13.5% at tt (10, 50 and 200 nA), 7.5, 7.6 and 10.8% at
-ss_cold and 12.1, 12.1 and 15.7% at ff_hot, against 10%. These
-runs are outside CI, and `pixel_layout` stays in `signoff/pending` until the column rows
-are judged on the extraction.
+ss_cold and 12.1, 12.1 and 15.7% at ff_hot, against 10%. The column
+bench on eight pixels of a reduced extraction (`layout/reduce_pex.py`) read 2.23 mV per
+1% at tt, but 1.733 uW per pixel against 1.5, since the drawn column lines carry about
+65 fF a pixel each against the 25 fF a column that the schematic benches assume, and a
+phase variation of 24%. These runs are outside CI (`doc/notes.rst`, Layout), and
+`pixel_layout` stays in `signoff/pending` until the column rows are judged on the
+extraction.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
