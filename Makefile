@@ -16,7 +16,7 @@ sequencer:
 	tclsh benches/sequencer.tcl
 
 tcl-test:
-	tclsh tests/test_lockin.tcl
+	status=0; for suite in tests/test_lockin.tcl tests/test_demod_noise.tcl; do tclsh $$suite || status=1; done; exit $$status
 
 # Main job: the whole column at the typical corner, with its I/Q table
 # A missed row still prints the table, and then fails the target.
