@@ -464,3 +464,123 @@ iref included, tt, post-reset operating point): 1245.2 nA before the first rewor
 411.5 over 8), and 1171.8 nA with the 2.7/4 um source (432.1, 688.3, 411.5 over 8). The
 column bench has not been rerun for this figure.
 
+
+Supply rejection and demodulated noise
+--------------------------------------
+
+Two benches look at the pixel beyond the noise row. Neither has a row, so their figures
+gate nothing. Both freeze pixel 0 as the noise bench does (trk1 and shr3 closed, the other
+lines at the open-switch level of ``benches/idle_level.inc``, a 10 TOhm ``rshunt``, a
+starting guess at 4/9 vdd), hang the seven other pixels in reset on the bias lines, run
+at 50 nA on the extracted pixel, and give figures only when vamp and vsum sit within
+30 mV of vcm.
+
+**Supply rejection** (``benches/psrr.sp``, AC at 500 kHz on transistors). We run the
+photocurrent at 1% of its DC value, then a 1 V AC source on vdd alone, then on vdd_logic
+alone. The figure is the ripple amplitude that moves vamp as much as a 1% modulation::
+
+    psrr.SUPPLY_mv_per_pct = 1000 |vamp(1%)| / |vamp per volt of ripple|
+
+The supply paths are modelled as follows:
+
+- vdd feeds the photoreceptor, the OTA, the bias block, the readout and the gain stage's
+  local inverter (XM10, XM11), which runs from vdd and not from vdd_logic.
+- vdd_logic reaches the pixel only through the lines that are high. They are driven by a
+  kit ``sg13g2_buf_1`` on vdd_logic and carry 0.9998 V/V of its ripple. The open lines,
+  which the column holds at vss, stay at the ripple-free replica level. Only the lines that
+  are high in the second half of quadrant 1 are covered, and the other phases were not run.
+- The bias reference is the bench's ideal current source and carries no ripple.
+
+At the open-switch level the local inverter can sit near its trip point, where it passes
+the vdd ripple to the dummy switch on vsum with a gain of up to 5.7 (ff_hot), while in
+integrate rst is low and rst_n follows vdd one to one. The bench therefore runs a second
+pass with rst of pixel 0 at 0 V and the post-reset DC point held by two 1 GH inductors
+(vcm to the held + input, vamp to vsum), which are open at 500 kHz. This pass is the
+better model of integrate, and it differs from the first by 2% or less at tt and
+ss_cold and by 9% at ff_hot.
+
+========= ============ ========== =========== ============ ============ ===============
+Corner    vamp, 1%     vdd        vdd         vdd, rst low vdd_logic    vdd_logic
+          (uV)         (mV/V)     (mV per 1%) (mV per 1%)  (mV/V)       (mV per 1%)
+========= ============ ========== =========== ============ ============ ===============
+tt        1481.9       558.5      2.65        2.61         3.93         377
+ss_cold   1316.6       546.5      2.41        2.36         4.61         286
+ff_hot    1579.2       594.5      2.66        2.88         2.62         602
+========= ============ ========== =========== ============ ============ ===============
+
+The pixel rejects vdd poorly at 500 kHz. About 2.4 to 2.9 mV of ripple on vdd at the
+modulation frequency equals a 1% modulation, while vdd_logic needs 0.29 to 0.60 V. A run
+at tt with extra probes (not kept in the bench) traced most of it to the photoreceptor:
+vpr carries 70 mV/V, because vbp_pr follows vdd at only 0.79 V/V and the source Mi's VSG
+takes the rest, and t carries 0.45 V/V. vbn_ota carries 0.19 V/V, vref_pr 0.11 V/V and vsum
+29 mV/V. No limit of the specification covers supply rejection, and the circuit was not
+changed for it.
+
+**Demodulated noise** (``benches/noise_iq.tcl``, a model estimate from .noise on
+transistors). ngspice's .noise cannot see the sampler, so we take the spectrum S(f) of
+bucket 1's sampling node s1 with its track switch closed, from 500 Hz to 5 GHz at 20 points
+a decade, and fold it with the sampler's weights in ``tcl/demod_noise.tcl``. The spectrum
+holds vamp's noise filtered by the track switch and the switch's own kT/Cs.
+
+Bucket k samples s_k at the end of quadrant k, and each share sets b = (1 - alpha) b +
+alpha s. After N = 32 cycles the sample of cycle n weighs alpha r^(N-n), with r = 1 - alpha
+and w_n = r^(N-n). I = b4 - b2 subtracts samples half a modulation period apart, so its
+transfer from s1 is::
+
+    |H(f)|^2 = alpha^2 (2 - 2 cos(pi f/f0)) (1 - 2 r^N cos(2 pi N f/f0) + r^2N) / (1 - 2 r cos(2 pi f/f0) + r^2)
+
+The first bracket blocks even harmonics of f0 = 500 kHz and passes odd ones, and the
+second is a comb with a peak of (sum w)^2 at every harmonic. Q has the same transfer. The
+estimate is::
+
+    G = 2 alpha sum(w)                               I per volt of an in-phase sinusoid at f0
+    B = f0 sum(w^2) / (sum w)^2                      noise bandwidth, both sidebands
+    channel = integral of S(f) |H(f)|^2 df           500 Hz to 5 GHz
+    kT/C = 2 (r^2N kT/Ci + alpha sum(w^2) kT/Ci)     reset and share, buckets 4 and 2
+    i_n = sqrt((channel + kT/C) / (G^2 B)) / Zt      Zt = |vamp / Iph| at f0
+
+B is 20.9 kHz, against f0/N = 15.6 kHz for a plain average of 32 cycles. Together with the
+track's kT/Cs, the reset and share parts give exactly kT/Ci on every bucket, whatever N.
+Above 32 MHz the code takes the density as straight over each 1 MHz period of |H|^2. Cs
+and Ci come from AC probes of the kit's cap_cmim at the drawn sizes at each corner (101,
+111 and 91 fF, alpha 0.063). The estimate assumes that:
+
+- the frozen pixel's noise is stationary, although the track load moves between buckets
+  and vamp is unloaded for half of every quadrant;
+- each bucket samples at the end of its track, with the track switch's settling in S(f);
+- the buckets' parasitic capacitance does not change alpha or kT/C.
+
+It leaves out the follower and readout noise of the reads, switch charge and the
+photocurrent's shot noise. The kT/C that the end of reset leaves on the held + input and
+on vsum is common to the four buckets and cancels in I and Q. The bench's GOhm open-switch
+paths stay in S(f), as they do in the noise row.
+
+======== =========== ======== ========= ========= ============== ============
+Corner   Spot        Folding  Channel   kT/C      Total (model)  I at vamp
+         (fA/rtHz)            (fA/rtHz) (fA/rtHz) (fA/rtHz)      (uV rms)
+======== =========== ======== ========= ========= ============== ============
+tt       192.3       2.76     319.1     71.6      327.1          140.1
+ss_cold  199.5       2.37     306.9     73.4      315.5          120.1
+ff_hot   198.5       2.87     336.1     75.7      344.5          157.3
+======== =========== ======== ========= ========= ============== ============
+
+The spot column is S(f0) referred to the photodiode straight from .noise, and it reads up
+to 0.15% above the noise row because s1 adds the track switch's noise. The channel, kT/C
+and total columns are the model estimate, printed as ``noise_iq.channel_fa_rthz_model``,
+``noise_iq.ktc_fa_rthz_model`` and ``noise_iq.in_fa_rthz_model``. Folding is the channel part's power
+over the spot's, which the odd harmonics at 1.5 and 2.5 MHz raise because the pixel keeps
+its noise nearly flat to about 1.5 MHz. "I at vamp" is the noise of I (or Q) divided by G,
+to compare with a 1% modulation of 1.48 mV at vamp (tt), so a single frame resolves about
+0.09% of depth. The top decade of the sweep carries 0.06 to 0.6% of the channel variance,
+and a direct sum over the sampling instants, run once outside the bench on the tt
+spectrum, gave 319.12 fA/rtHz against 319.13.
+
+The figures came from ``signoff sim signoff/golockin_column.toml psrr --corner CORNER``
+(14.1, 15.5 and 10.3 s at tt, ss_cold and ff_hot) and ``signoff sim
+signoff/golockin_column.toml noise_iq --corner CORNER`` (7.5, 7.5 and 5.9 s).
+``make tcl-test`` runs ``tests/test_demod_noise.tcl``, which checks the gain against a
+sinusoid sampled in the time domain, the closed form of |H|^2 against a direct sum, white
+spectra whose folded answer is known (ten odd harmonics to 10 MHz, one between 1 and 2 MHz,
+a hundred to 100 MHz), the kT/C sum, and records that are missing, garbled, unordered or
+empty. Not run: other frozen phases, 10 and 200 nA, mismatch samples, the crossed corners,
+and the whole configuration with ``signoff run``.
