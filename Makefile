@@ -1,7 +1,7 @@
 CONFIG := signoff/golockin_column.toml
 BUILD := build
 
-.PHONY: all rtl sequencer tcl-test column crossings layout test clean
+.PHONY: all rtl sequencer tcl-test column crossings layout psrr noise-iq test clean
 
 all: rtl
 
@@ -29,6 +29,14 @@ column: rtl
 crossings: rtl
 	signoff run signoff/crossings.toml; status=$$?; \
 	cp build/signoff/crossings/spec/table.md $(BUILD)/crossings.md 2>/dev/null; exit $$status
+
+# Printed figures that no row gates, so signoff run leaves their benches out; recorded
+# in doc/notes.rst and the datasheet
+psrr: rtl layout
+	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) psrr --corner $$corner || status=1; done; exit $$status
+
+noise-iq: rtl layout
+	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) noise_iq --corner $$corner || status=1; done; exit $$status
 
 # Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic leaves out
 PYTHON_EXE ?= /opt/eda/bin/python3

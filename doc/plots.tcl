@@ -1,0 +1,141 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh doc/plots.tcl [BUILD]
+# Writes the datasheet's PNG plots into doc/ from the figures that the benches printed in
+# BUILD (default build): the column bench of the last `signoff run`, the noise deck on
+# the schematic at tt, rerun device by device, and the model sweeps of `make sweeps`. A missing input stops
+# the script; no plot is drawn from a partial record.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file normalize [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build]}]]
+set spec [file join $build signoff golockin_column spec]
+set corners {tt ss_cold ff_hot}
+
+proc read_figures {path} {
+    if {![file exists $path]} { error "missing input: $path" }
+    set channel [open $path]
+    set figures [dict create]
+    foreach line [split [read $channel] "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    close $channel
+    return $figures
+}
+
+proc figure {figures name path} {
+    if {![dict exists $figures $name]} { error "$path has no figure $name" }
+    return [dict get $figures $name]
+}
+
+proc gnuplot {script} {
+    set channel [open |[list gnuplot 2>@ stderr] w]
+    puts $channel $script
+    close $channel
+}
+
+set terminal "set terminal pngcairo size 560,380 font 'Sans,10'"
+
+# AMPLITUDE AGAINST MODULATION PHASE
+set data [file join $build plots phase.dat]
+file mkdir [file dirname $data]
+set channel [open $data w]
+foreach phase {0 45 90 135} pixel {0 1 2 3} {
+    set row [list $phase]
+    foreach corner $corners {
+        set log [file join $spec column ${corner}_iref_5e-08 post.log]
+        lappend row [figure [read_figures $log] pixel${pixel}_amp_mv $log]
+    }
+    puts $channel [join $row " "]
+}
+close $channel
+gnuplot "$terminal
+set output '[file join $root doc amplitude_phase.png]'
+set xlabel 'modulation phase (deg)'
+set ylabel 'amplitude per 1% (mV)'
+set xtics 0,45,135
+set yrange \[0:*\]
+set key bottom right
+set title 'Column bench, pixels 0 to 3, 50 nA (schematic blocks)'
+plot '$data' using 1:2 with linespoints title 'tt', '' using 1:3 with linespoints title 'ss\\_cold', '' using 1:4 with linespoints title 'ff\\_hot', 1.5 with lines dashtype 2 title 'limit'"
+
+# AMPLITUDE AGAINST REFERENCE CURRENT AND DEPTH
+foreach {name xlabel title logscale} {
+    iref {reference current (nA)} {Amplitude per 1% against reference current (model, points: transistors)} x
+    depth {modulation depth (%)} {Amplitude against modulation depth, 50 nA, tt (model, points: transistors)} xy
+} {
+    set model [file join $build sweeps $name.dat]
+    set points [file join $build sweeps ${name}_transistors.dat]
+    foreach path [list $model $points] {
+        if {![file exists $path]} { error "missing input: $path (make sweeps)" }
+    }
+    gnuplot "$terminal
+set output '[file join $root doc amplitude_$name.png]'
+set xlabel '$xlabel'
+set ylabel 'amplitude (mV)'
+set logscale $logscale
+set key top left
+set title '$title'
+plot '$model' using 1:2 with lines title 'model', '$points' using 1:2 with points pointtype 7 title 'transistors'"
+}
+
+# NOISE BREAKDOWN AT 500 KHZ
+# The extraction renumbers the pixel's devices, so the breakdown is a schematic run of
+# the noise deck at tt, rerun with its per-device output.
+cd $root
+if {[catch {exec signoff sim signoff/golockin_column.toml noise --corner tt --schematic 2>@1} result]} {
+    error "noise deck on the schematic failed: $result"
+}
+set run [file join $root build signoff golockin_column.sim.noise spec noise tt_iref_5e-08]
+if {![file exists [file join $run run.sp]]} { error "missing input: $run/run.sp" }
+set work [file join $build plots noise]
+file delete -force $work
+file copy $run $work
+set channel [open [file join $work run.sp]]
+set deck [read $channel]
+close $channel
+if {![regsub {(\n\s*noise v\(xpixel0\.vamp\) Iph0 lin 1 500k 500k)\n} $deck "\\1 1\nprint all\n" deck]} {
+    error "noise deck: no .noise line to extend"
+}
+set channel [open [file join $work run.sp] w]
+puts -nonewline $channel $deck
+close $channel
+# Run by hand, ngspice needs the kit's init file for its compiled device models
+file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
+set log [exec env PDK=ihp-sg13g2 sh -c "cd [list $work] && ngspice -b run.sp 2>&1"]
+set figures [dict create]
+foreach line [split $log "\n"] {
+    if {[regexp {^\s*(onoise_\S+|in_fa_rthz|out_nv_rthz)\s*=\s*([-+0-9.eE]+)} $line -> name value]} {
+        dict set figures $name $value
+    }
+}
+set total [figure $figures in_fa_rthz "noise rerun"]
+set scale [expr {$total / [figure $figures out_nv_rthz "noise rerun"] * 1e9}]
+set devices {}
+dict for {name value} $figures {
+    if {![string match onoise_* $name] || [regexp {_(idid|igig|flicker|spectrum|total)$} $name]} continue
+    if {[regexp {^onoise_(total|spectrum)$} $name]} continue
+    lappend devices [list [string range $name 7 end] [expr {$value * $scale}]]
+}
+set devices [lrange [lsort -real -decreasing -index 1 $devices] 0 9]
+set data [file join $build plots noise.dat]
+set channel [open $data w]
+foreach device $devices {
+    lassign $device name value
+    regsub {^[a-z]\.xpixel0\.} $name {} name
+    regsub {\.[a-z]?sg13\S*$|\.n?r[a-z0-9_]*$} $name {} name
+    puts $channel [format "\"%s\" %.2f" [string map {_ \\_} $name] $value]
+}
+close $channel
+gnuplot "$terminal
+set output '[file join $root doc noise_breakdown.png]'
+set style fill solid 0.6
+set boxwidth 0.7
+set ylabel 'fA/rtHz at the photodiode'
+set xtics rotate by 45 right font 'Sans,8'
+set yrange \[0:*\]
+set bmargin 8
+set title sprintf('Noise at 500 kHz, tt, 50 nA: %.1f fA/rtHz in all (.noise, schematic)', $total)
+plot '$data' using 0:2:xtic(1) with boxes notitle"
+
+puts "wrote doc/amplitude_phase.png doc/amplitude_iref.png doc/amplitude_depth.png doc/noise_breakdown.png"
