@@ -370,6 +370,103 @@ supply puts the mirror node low while the fast corner's threshold keeps the tail
 The noise misses are 1% over the limit at the two hot crossings. Both are listed in
 ``signoff/pending``; the circuit is not changed for them yet.
 
+Sequencer flow
+--------------
+
+The sequencer (``rtl/sequencer.sv``) goes through the stock ORFS flow for ihp-sg13g2
+with sg13g2_stdcell, from ``flow/config.mk`` and ``flow/sequencer.sdc``. The
+``flow`` command bench runs ``tclsh flow/run.tcl``, which builds in ``$SIGNOFF_DIR/orfs``
+(or in a fresh ``mktemp`` folder when run by hand) on at most three cores, and then
+times the routed netlist in OpenSTA with one Liberty corner loaded in each session, the
+flow's SPEF, and ``set_timing_derate -early 0.95 -late 1.05``. Synthesis gives 172
+cells, 44 of them sg13g2_dfrbpq_1 (3348 um2, 31% of the core).
+
+Flow settings:
+
+========================= ============================ ==========================================
+Variable                  Value                        Reason
+========================= ============================ ==========================================
+CORNERS                   slow fast                    Repair sees both kit corners (1.08 V,
+                                                       125 C and 1.32 V, -40 C).
+CTS_CLUSTER_SIZE          8                            Liberty's fanout limit of 8 holds on the
+                                                       clock tree too.
+CTS_BUF_DISTANCE          100                          The root also needs buffering for the
+                                                       fanout limit.
+SKIP_CTS_REPAIR_TIMING    1                            Repair runs in ``flow/post_cts.tcl``
+                                                       after the SDC is read again with
+                                                       ``::clock_tree_built`` set.
+HOLD_SLACK_MARGIN         0.1 ns                       Margin for the derate, which the flow
+                                                       does not apply.
+MAKE_TRACKS               0.48 by 0.42 um, Metal1-5    The platform's tracks miss the cells'
+                                                       grid.
+FASTROUTE_TCL             layer adjustment 0.3         Used with the tracks above.
+PLACE_PINS_ARGS           no pins left or right        See the routing failure below.
+FILL_CELLS                sg13g2_fill_1 to _8          No decap cells after routing.
+========================= ============================ ==========================================
+
+Constraints:
+
+- The clock is 500 ns with 0.25 ns of setup and 0.05 ns of hold uncertainty. Paths
+  between the rising-edge and falling-edge registers have half a period, and they are
+  timed so, with no exception.
+- rst_n is taken as released by a rising-edge register of the same clock, 0.1 to 25 ns
+  after the edge. Once the tree is built the budget counts from the clock at one of the
+  sequencer's own rising-edge registers. This gives removal checks on the rising-edge
+  registers and recovery checks half a period later on the falling-edge ones.
+- Every line must settle within 25 ns of the edge that moves it, so the output delay
+  is 225 ns against both clock edges, and 0 ns for hold.
+- Inputs are driven by sg13g2_buf_4. Each output carries 10 fF, one column driver
+  (sg13g2_inv_1 or sg13g2_buf_2 at about 3 fF) and its wire.
+
+Failures met:
+
+- **Falling-edge output budgets lost.** The ``-min`` output delay was first set without
+  ``-add_delay`` and replaced the ``-clock_fall -max`` one, so the flow's written SDC
+  held posedge-launched lines only to the next rising edge. Fix: ``-add_delay`` on every
+  delay after the first.
+- **Routing took 19 iterations for one spacing error.** The clock pin was placed on the
+  left edge 0.1 um from a via stack of the core ring on Metal3, and the clock's
+  non-default rule (0.42 um spacing) could not keep clear of it. Detailed routing took
+  44 s of an 87 s run. Fix: pins on the top and bottom edges only, where the ring
+  carries nothing below TopMetal1. Routing now ends clean after four iterations.
+- **OpenSTA's violation counters crash.** ``sta::max_slew_violation_count`` and its
+  siblings end ``sta`` with a segmentation fault in this build. The bench writes
+  ``report_check_types -violators`` to a file and fails if the file is not empty.
+
+Figures from ``signoff sim signoff/golockin_column.toml flow``:
+
+============================ ===== ===== =========
+Figure                       slow  fast  Bench
+============================ ===== ===== =========
+setup slack (ns)             23.71 24.32 23.71
+hold slack (ns)              0.601 0.222 0.222
+routing violations                       0
+power (uW)                   5.34  7.86  7.86
+============================ ===== ===== =========
+
+The worst setup path is an output (``sel[7]`` settles 1.04 ns after the rising edge at
+the slow corner, against 25 ns). The half-period paths keep 247 ns (``period[3]`` to the
+falling-edge register ``track_fall[1]``), and the rst_n recovery checks 223 ns. The worst
+hold path is ``period[2]`` to ``bsel[0]`` at the fast corner, and the rst_n removal
+checks keep 0.31 ns. No hold buffer was needed. The power figure is the flow's final report at the
+fast corner, the larger of the two, with OpenSTA's vectorless default activity (the clock
+at 2 MHz and 0.1 transitions a clock period on inputs, propagated through the logic).
+Most of it is the registers' clock power.
+
+The run took 73 s (64 s user and 12 s system CPU time). The bench sees one core under
+``signoff sim`` and runs the flow on it. By hand on three cores (``tclsh flow/run.tcl``)
+it took 69 s (78 s user), since routing is no longer the long step.
+
+Not covered by this bench:
+
+- Parasitics are the flow's single OpenRCX extraction at nominal RC. The 5% derate is
+  the only margin for wire variation.
+- The GDS gets no KLayout DRC or LVS here. The flow's ``make lvs`` fails as installed.
+- Power is vectorless, not from a simulated frame.
+- The SDC assumes that rst_n is released after a rising edge. The column bench releases
+  it 0.15 to 0.5 ns before a falling edge, which Icarus accepts but which would break
+  the recovery time of the falling-edge registers in silicon.
+
 Recorded attempts at missed limits
 ----------------------------------
 
