@@ -153,3 +153,32 @@ the last column.
      - minor
      - The reset goes to vcm, which no OTA sees during integrate or readout.
      - ``column`` bench, ``read_settling_uv``
+   * - R16
+     - The column's power counts the line drivers but not the sequencer, which d_cosim
+       simulates without power.
+     - serious for the datasheet
+     - The power row stays on the column's transistors. The sequencer's power at 2 MHz
+       comes from the OpenROAD flow's power report, and the datasheet gives both and
+       their sum per pixel.
+     - ``flow`` bench's power figure; ``doc/datasheet.rst``
+   * - R17
+     - The noise row is a .noise figure at 500 kHz. The sampler also folds in the odd
+       harmonics of 500 kHz and adds the kT/C of Cs and Ci, so the demodulated output is
+       noisier.
+     - serious for the datasheet
+     - The row stays as specified. ``benches/noise_iq.tcl`` folds the .noise spectrum of
+       the sampling node with the sampler's weights and adds kT/C: 327.1, 315.5 and
+       344.5 fA/rtHz at tt, ss_cold and ff_hot (model estimate, extracted pixel),
+       against 192.3, 199.5 and 198.5 at 500 kHz.
+     - ``make noise-iq``, recorded in ``doc/notes.rst`` and the datasheet
+   * - R18
+     - In the first frame after power-up the buckets start at 0 V and the 4 us reset
+       cannot bring them to vamp, so that frame is not valid.
+     - minor
+     - The sequencer holds every pixel in reset while rst_n is low, so the buckets follow
+       vamp from power-up. The first frame after rst_n rises is valid once the
+       photoreceptor has settled (start-up 30.4, 41.7 and 20.1 us at tt, ss_cold and
+       ff_hot at 10 nA). The benches release rst_n 50 us after the supply ramp and judge
+       that first frame.
+     - ``column`` and ``pixel`` benches (first frame after a 50 us held reset);
+       ``sequencer`` testbench (held in reset); ``doc/datasheet.rst``

@@ -14,8 +14,8 @@ proc read_text {path} {
     return $text
 }
 
-# A slack must be a finite number, never a timer's INF for an unconstrained design.
-proc slack_from {log name} {
+# A figure must be a finite number, never a timer's INF for an unconstrained design.
+proc figure_from {log name} {
     if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]
             || abs($value) > 1e6} {
         fail "no finite $name in the OpenSTA log"
@@ -87,8 +87,8 @@ dict for {corner library} $liberty {
         puts stderr [read_text $env(SEQUENCER_ELECTRICAL)]
         fail "slew, capacitance or fanout violated at the $corner corner"
     }
-    set corner_setup [slack_from $log setup_slack]
-    set corner_hold [slack_from $log hold_slack]
+    set corner_setup [figure_from $log setup_slack]
+    set corner_hold [figure_from $log hold_slack]
     puts [format "flow: %s corner, setup slack %.3f ns, hold slack %.3f ns" \
         $corner $corner_setup $corner_hold]
     lappend setup $corner_setup
@@ -114,9 +114,24 @@ if {![string is double -strict $watts] || $watts <= 0} {
     fail "no total power for the fast corner in 6_finish.rpt"
 }
 
+# TYPICAL POWER
+# The column's power row is at the typical corner, so the sequencer's share is given
+# there too, from the routed netlist with the typical Liberty (1.2 V, 25 C).
+set env(SEQUENCER_LIBERTY) [file join $platform lib sg13g2_stdcell_typ_1p20V_25C.lib]
+set log_file [file join $work power_typ.log]
+if {[catch {exec sta -no_splash -exit [file join $root flow power.tcl] >& $log_file}]} {
+    puts stderr [exec tail -n 20 $log_file]
+    fail "OpenSTA's power report stopped at the typical corner, see $log_file"
+}
+if {![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} [read_text $log_file] -> typical]
+        || ![string is double -strict $typical] || $typical <= 0} {
+    fail "no total power in $log_file"
+}
+
 # FIGURES
 puts "drc_violations = $violations"
 puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$setup]]
 puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$hold]]
 puts [format "power_uw = %.3f" [expr {$watts * 1e6}]]
+puts [format "power_typ_uw = %.3f" [expr {$typical * 1e6}]]
 puts "flow: done in [expr {[clock seconds] - $start}] s"
