@@ -435,14 +435,19 @@ Failures met:
 
 Figures from ``signoff sim signoff/golockin_column.toml flow``:
 
-============================ ===== ===== =========
-Figure                       slow  fast  Bench
-============================ ===== ===== =========
-setup slack (ns)             23.71 24.32 23.71
-hold slack (ns)              0.601 0.222 0.222
-routing violations                       0
-power (uW)                   5.34  7.86  7.86
-============================ ===== ===== =========
+============================ ===== ===== ===== =========
+Figure                       slow  typ   fast  Bench
+============================ ===== ===== ===== =========
+setup slack (ns)             23.67       24.30 23.67
+hold slack (ns)              0.387       0.134 0.134
+routing violations                             0
+power (uW)                   5.55  6.79  8.22  8.22, 6.79
+============================ ===== ===== ===== =========
+
+These are the figures after the falling-edge registers were made to wait for the first
+rising edge after reset (see below). The typical power (1.2 V, 25 C) is a separate
+OpenSTA run of the routed netlist with the typical Liberty and the same activity, printed
+as ``power_typ_uw``, since the column's power row is at the typical corner.
 
 The worst setup path is an output (``sel[7]`` settles 1.04 ns after the rising edge at
 the slow corner, against 25 ns). The half-period paths keep 247 ns (``period[3]`` to the
@@ -456,6 +461,16 @@ Most of it is the registers' clock power.
 The run took 73 s (64 s user and 12 s system CPU time). The bench sees one core under
 ``signoff sim`` and runs the flow on it. By hand on three cores (``tclsh flow/run.tcl``)
 it took 69 s (78 s user), since routing is no longer the long step.
+
+- **trk and shr dropped for a period after reset.** The falling-edge registers left
+  reset at the first falling edge after rst_n rose, before the rising-edge side had
+  clocked, so they decoded the reset value of period (the frame's last period, in
+  readout) and every trk and shr fell for one period in the middle of the reset. The
+  sequencer testbench did not see it, since it released rst_n after a falling edge. Fix:
+  the falling-edge registers hold their reset values until a rising-edge flag shows that
+  the rising-edge side has clocked. The testbench now releases rst_n 10 ns after a
+  rising edge, as the SDC assumes, and fails if a track or share opens while rst is high
+  after all were closed; it failed on the old RTL.
 
 Not covered by this bench:
 

@@ -101,7 +101,17 @@ module sequencer (
   logic [3:0] track_fall, share_fall;
   logic [7:0] select_fall;
   logic       reset_fall, column_fall;
+  logic       running;                      // the rising-edge side has left reset
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) running <= 1'b0;
+    else        running <= 1'b1;
+  end
+
+  // The falling-edge copies hold their reset values until the rising-edge side has
+  // clocked once after rst_n rose. Otherwise a falling edge between the release and the
+  // first rising edge decodes the reset value of period, the last period of a frame, and
+  // drops every trk and shr for a period in the middle of the reset.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       track_fall <= '0;
@@ -109,7 +119,7 @@ module sequencer (
       reset_fall  <= 1'b1;
       column_fall <= 1'b0;
       select_fall <= '0;
-    end else begin
+    end else if (running) begin
       track_fall <= track_of(period);
       share_fall <= share_of(period);
       reset_fall  <= period < RESET_PERIODS - 1;

@@ -50,6 +50,15 @@ module sequencer_tb;
         fail($sformatf("pixel %0d selected within half a period of a bucket select", p));
   end
 
+  // RESET HELD THROUGH
+  // Once every trk and shr is high in a reset, they stay so until rst falls
+  logic all_closed = 1'b0;
+  always @(trk, shr, rst) begin
+    #1;
+    if (rst && all_closed && !(trk == 4'hf && shr == 4'hf)) fail("a track or share opened during reset");
+    all_closed = rst && trk == 4'hf && shr == 4'hf;
+  end
+
   // HELD IN RESET
   always @(trk, shr, bsel, sel, rst, col_rst, rst_n) begin
     #1;
@@ -144,7 +153,8 @@ module sequencer_tb;
   realtime reset_edge;
   initial begin
     clear_counts();
-    #(3.3 * PERIOD) rst_n = 1'b1;
+    // Released 10 ns after a rising clock edge, as a rising-edge register would
+    #(3.5 * PERIOD + 10) rst_n = 1'b1;
     @(posedge rst);
     reset_edge = $realtime;
     clear_counts();
