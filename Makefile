@@ -16,7 +16,7 @@ sequencer:
 	tclsh benches/sequencer.tcl
 
 tcl-test:
-	tclsh tests/test_lockin.tcl
+	status=0; tclsh tests/test_lockin.tcl || status=1; tclsh tests/test_model.tcl || status=1; exit $$status
 
 # Main job: the whole column at the typical corner, with its I/Q table
 # A missed row still prints the table, and then fails the target.
