@@ -244,13 +244,13 @@ proc model::write_deck {template path substitutions} {
     close $channel
 }
 
-# A log that ran to its end can still hold a failed analysis
+# A log that ran to its end can still hold a failed analysis or measurement
 proc model::check_log {log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
     foreach pattern {{timestep too small} {simulation\(s\) aborted} {simulation interrupted}
-                     {^\s*error\M} {no such vector} {unable to open}} {
+                     {^\s*error\M} {no such vector} {unable to open} {^\s*meas.* failed!}} {
         if {[regexp -nocase -line -- $pattern $text match]} {
             error "$log: '$match'"
         }

@@ -33,12 +33,14 @@ Xdemodulator vamp on idle idle idle idle idle idle idle b1 b2 b3 b4 0 demodulato
 @WIRES@
 
 * LOOP BROKEN AT THE OTA INPUT
+* Its drive is off in the first AC run, since 1 V at one OTA input reaches the other
+* stage through the shared bias lines and moves its gain by about 1%.
 Iph_loop pd_loop 0 {iref}
 Cpd_loop pd_loop 0 0.5p
 Xphotoreceptor_loop pd_loop vpr_loop vpr_loop vbp_pr vref_pr vdd 0 photoreceptor
 Lbreak vsum_loop vinn_loop 1G
 Cinject inject vinn_loop 1
-Vinject inject 0 dc 0 ac 1
+Vinject inject 0 dc 0 ac 0
 Xgain_loop vpr_loop vamp_loop vsum_loop vinn_loop vcm idle vbn_ota vdd 0 gain_stage
 Xdemodulator_loop vamp_loop on idle idle idle idle idle idle idle b1_loop b2_loop b3_loop b4_loop 0 demodulator
 @LOOP_WIRES@
@@ -96,6 +98,9 @@ let stage_deg = 180/pi*cph(stage)
 meas ac stage_500k find stage_mag at=500k
 meas ac stage_500k_deg find stage_deg at=500k
 
+alter @iph[acmag]=0
+alter @vinject[acmag]=1
+ac lin 3 400k 600k
 let loop_mag = mag(v(vsum_loop)/v(vinn_loop))
 meas ac loop_500k find loop_mag at=500k
 .endc

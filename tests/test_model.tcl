@@ -199,6 +199,10 @@ test log-timestep {a transient that stopped fails although a reading was printed
     model::check_log [file join $cases model_timestep.log]
 } -returnCodes error -match glob -result {*Timestep too small*}
 
+test log-meas-failed {a measurement that failed fails the run} -body {
+    model::check_log [file join $cases model_meas_failed.log]
+} -returnCodes error -match glob -result {*loop_500k*failed!*}
+
 test log-clean {a log with warnings only passes} -body {
     model::check_log [file join $cases model_clean.log]
 } -result {}
