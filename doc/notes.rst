@@ -464,3 +464,118 @@ iref included, tt, post-reset operating point): 1245.2 nA before the first rewor
 411.5 over 8), and 1171.8 nA with the 2.7/4 um source (432.1, 688.3, 411.5 over 8). The
 column bench has not been rerun for this figure.
 
+
+Model
+-----
+
+The real-number model is ``model/pixel.sv`` (one pixel) and ``model/column.sv`` (eight
+pixels and the column output), run by Icarus with ``-g2012``. ``model/column_tb.sv``
+drives the column from ``rtl/sequencer.sv`` on a 2 MHz clock through an unmodulated
+frame and a 1% frame, and prints each reading as its bucket select ends. The pixel
+follows the circuit block by block:
+
+- The photoreceptor turns ln(Iph/iref) into vpr with a conversion in volts per e-fold
+  and one pole.
+- The gain stage holds vamp at vcm in reset and keeps vpr as rst falls. In integrate
+  vamp moves by the closed-loop gain times the change of vpr, through one pole. The
+  gain carries the stage's finite loop gain, which is only about 1.4 at 500 kHz, so it
+  is near 4.6 rather than 8.
+- When a track starts, Cs brings its difference from vamp onto vamp, and the loop takes
+  it back with a slow tail, so part of it is still on Cs when the track ends
+  (TRACK_SETTLE is the share removed). A share moves Ci by ALPHA times the difference
+  between Cs and Ci. With both switches closed, as in reset, Ci follows vamp.
+- The follower maps the selected bucket to the column output with a gain and an offset
+  that include the charge sharing with the bus and the column readout. The column
+  output is the selected pixel's, and vdd with none selected.
+
+The model leaves out the pseudo-resistor's leak, the switches' charge and the clock
+edges on vamp (common to the four buckets, so they cancel in a gain per 1%), noise and
+mismatch. GAIN_SCALE and OFFSET_V of the pixel are there for the 64-pixel tile.
+
+Parameters
+~~~~~~~~~~
+
+``benches/model.tcl`` (the ``model`` bench) makes three short block runs at the corner
+of the run through signoff's header and netlist, on the schematic blocks. Each run carries
+the extracted pixel's capacitance on pd, vpr, vsum, vamp, the buckets and col as wire
+loads, read from the extraction's capacitors: couplings among those nets stay couplings,
+the rest goes to ground.
+
+================================ ====================================================
+Parameter                        Block run
+================================ ====================================================
+PR_CONVERSION_V, PR_POLE_HZ      ``model_stage.sp``: bias block, photoreceptor, gain
+                                 stage in integrate (rst at the open-switch level) with
+                                 bucket 1 tracking, six more front ends on the bias
+                                 lines. AC from the photocurrent, vpr per e-fold at
+                                 500 kHz, fitted by the one pole that has its magnitude
+                                 and phase.
+STAGE_GAIN, STAGE_POLE_HZ        The same AC run, vamp/vpr at 500 kHz, fitted the same
+                                 way.
+PR_LEVEL_V, VCM_V                The same run's operating point (vpr, vcm).
+TRACK_SETTLE                     ``model_bucket.sp``: the same front end drives the
+                                 demodulator, whose lines come from kit buffers with
+                                 28 fF each. Cs of buckets 1 and 2 start 10 mV above and
+                                 below 4/9 vdd and track once, so the switch's own charge
+                                 cancels in the difference.
+ALPHA                            The same run: Cs of buckets 3 and 4 start 10 mV above
+                                 and below their Ci and share once.
+FOLLOWER_GAIN, FOLLOWER_OFFSET_V ``model_read.sp``: Ci held at 4/9 vdd and 10 mV either
+                                 side, follower, readout and bias, pixel 0 read in the
+                                 sequencer's order through kit buffers and inverters.
+================================ ====================================================
+
+The bench also runs ``model_pixel.sp``, the ``pixel`` bench's deck with the drawn pixel
+in place of ``pixel_blocks`` (Magic's extraction), for an unmodulated and a 1% frame at
+50 nA. It prints ``error_pct`` = 100 x \|A_model - A_transistor\| / A_transistor, where each
+A is the gain per 1% of ``tcl/pixel_post.tcl`` (the (I, Q) vector of the 1% frame less
+that of the unmodulated frame). The block runs take seconds. The extracted pixel takes
+about five minutes and runs beside them, so at most two ngspice processes run at once.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/golockin_column.toml model --corner CORNER``, one run at each
+corner. The amplitudes come from the model and from the extracted pixel.
+
+========= ========== =========== ========= ========
+Corner    Model      Extracted   Error     Wall
+          (mV/1%)    (mV/1%)     (%)       time (s)
+========= ========== =========== ========= ========
+tt        2.429      2.519       3.60      291
+ss_cold   2.169      2.249       3.56      310
+ff_hot    2.579      2.699       4.43      378
+========= ========== =========== ========= ========
+
+========================== ======= ======= =======
+Block figure               tt      ss_cold ff_hot
+========================== ======= ======= =======
+vpr at 500 kHz (mV/e-fold) 30.88   27.31   34.26
+vpr, one-pole fit (mV)     31.61   27.76   35.65
+photoreceptor pole (MHz)   2.29    2.74    1.74
+stage gain at 500 kHz      4.584   4.646   4.378
+stage, one-pole fit        4.889   5.086   4.566
+stage pole (MHz)           1.35    1.12    1.69
+loop gain at 500 kHz       1.43    1.33    1.43
+ALPHA                      0.0625  0.0625  0.0625
+TRACK_SETTLE               0.869   0.806   0.910
+follower gain              0.982   0.975   0.985
+follower offset (mV)       345.7   410.2   261.2
+========================== ======= ======= =======
+
+The model reads 3.6 to 4.4% below the extracted pixel at every corner. The stage run
+keeps bucket 1 tracking, the load on vamp at the moment of sampling, but in operation no
+Cs loads vamp in the first half of each quadrant. A hand run of the stage deck at tt
+with no bucket tracking read 4.834 at 500 kHz and 31.20 mV per e-fold, against 4.584
+and 30.88 with bucket 1 tracking.
+
+- **Stage gain in gain_loop.** ``gain_loop`` drives its broken-loop copy with 1 V of AC
+  in the same analysis as its closed-loop copy, and the shared bias lines carry it across.
+  A hand run of its deck at tt read 6.58 at 500 kHz as it stands and 4.79 with that drive
+  off, so the gain figures in the Gain stage table above are high. The model's stage run
+  turns the drive off for its first AC run and on for the loop gain alone. A first round
+  of the three corners with both drives on read 2.69, 2.11 and 3.94%.
+- **Planted fault C2.** With C2 made two units in ``gain_stage.spice`` (a hand run of the
+  stage deck at tt, before the drive was turned off), the stage gain at 500 kHz fell from
+  4.62 to 2.98, so the model's amplitude falls by about a third against the unchanged
+  extraction.
