@@ -28,7 +28,10 @@ Cpd_loop pd_loop 0 0.5p
 Xpr_loop pd_loop vin_loop vin_loop vbp_pr vref_pr vdd 0 photoreceptor
 Lbreak vsum_loop vinn_loop 1G
 Cinject inject vinn_loop 1
-Vinject inject 0 dc 0 ac 1
+* The two copies share the bias lines, so each one's drive reaches the other. At 1 V the
+* injection put 1.8 on the closed copy's gain of 4.8 at 500 kHz, so both drives are kept
+* at about a millivolt, where the crosstalk is some 0.02%.
+Vinject inject 0 dc 0 ac 1m
 Xloop vin_loop vout_loop vsum_loop vinn_loop vcm idle vbn_ota vdd 0 gain_stage
 XMtrack_loop vout_loop on cs_loop 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCs_loop cs_loop 0 cap_cmim w=8.16u l=8.16u

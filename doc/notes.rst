@@ -104,13 +104,21 @@ Gain stage
 ======== ========= ============= ========= ==========
 Corner   PM (deg)  loop gain     gain 10k  gain 500k
 ======== ========= ============= ========= ==========
-tt       121.3     2.42          4.95      6.58
-ss_cold  118.6     2.84          5.14      8.17
-ff_hot   128.4     2.73          4.06      5.05
+tt       121.2     2.42          4.97      4.79
+ss_cold  118.6     2.83          5.16      4.86
+ff_hot   128.4     2.72          4.07      4.57
 ======== ========= ============= ========= ==========
 
   These are with the 3/1 um pair, on the bench as it now stands, which drives the stage from
   a photoreceptor in integrate.
+- **Closed-loop gain read through the bias lines.** The bench broke one copy's loop and
+  drove it with 1 V while the closed copy took 1 nA of photocurrent, and the two share
+  the bias lines. The 500 kHz gain read 6.58, 8.17 and 5.05 at tt, ss_cold and ff_hot, up
+  to 1.8 of it from the other copy's drive (found by the model's own stage run, which
+  read 4.79 at tt with that drive off). Fix: the injection is 1 mV, so both drives are
+  about a millivolt. The table above is from the fixed bench (``signoff sim
+  signoff/golockin_column.toml gain_loop --corner CORNER``); margin and loop gain did not
+  move.
 
   The first cut's OTA read 4.25 at 500 kHz on the same bench at tt, so the mirror change
   costs no gain. The earlier 5.0 came from an ideal source behind rhigh in place of the
@@ -696,6 +704,7 @@ spectra whose folded answer is known (ten odd harmonics to 10 MHz, one between 1
 a hundred to 100 MHz), the kT/C sum, and records that are missing, garbled, unordered or
 empty. Not run: other frozen phases, 10 and 200 nA, mismatch samples, the crossed corners,
 and the whole configuration with ``signoff run``.
+
 Model
 -----
 
@@ -803,7 +812,8 @@ and 30.88 with bucket 1 tracking.
 - **Stage gain in gain_loop.** ``gain_loop`` drives its broken-loop copy with 1 V of AC
   in the same analysis as its closed-loop copy, and the shared bias lines carry it across.
   A hand run of its deck at tt read 6.58 at 500 kHz as it stands and 4.79 with that drive
-  off, so the gain figures in the Gain stage table above are high. The model's stage run
+  off, so the gain figures that the Gain stage table gave then were high (the table now
+  holds the fixed bench's figures). The model's stage run
   turns the drive off for its first AC run and on for the loop gain alone. A first round
   of the three corners with both drives on read 2.69, 2.11 and 3.94%.
 - **Planted fault C2.** With C2 made two units in ``gain_stage.spice`` (a hand run of the

@@ -1,4 +1,4 @@
-// Self-checking testbench of the frame sequencer: counts, order, overlaps and edge spacing.
+// Self-checking testbench of the frame sequencer around the real-number column: counts, order, overlaps, edge spacing and I/Q.
 `timescale 1ns / 1ps
 
 module sequencer_tb;
@@ -15,6 +15,31 @@ module sequencer_tb;
   int         failures = 0;
 
   sequencer dut (.*);
+
+  // MODEL COLUMN
+  // The sequencer drives the real-number column. Pixels 0 to 3 carry 1% at 0, 45, 90 and
+  // 135 degrees and pixels 4 to 7 none, so each frame's I and Q must show the 45 degree
+  // steps and nothing on the unmodulated pixels.
+  localparam real TWO_PI = 6.283185307179586;
+  real photocurrent [0:7];
+  real out;
+  real reading [8][4];
+
+  column model (.photocurrent(photocurrent), .trk(trk), .shr(shr), .rst(rst), .sel(sel),
+                .bsel(bsel), .col_rst(col_rst), .out(out));
+
+  initial forever begin
+    for (int p = 0; p < 8; p++)
+      photocurrent[p] = 50.0e-9 * (1.0 + (p < 4 ? 0.01 * $cos(TWO_PI * 500.0e3 * $realtime * 1.0e-9
+                                                                + p * TWO_PI / 8.0) : 0.0));
+    #2;
+  end
+
+  // A reading is the column output at the end of its bucket select
+  always @(posedge clk)
+    for (int p = 0; p < 8; p++)
+      for (int k = 0; k < 4; k++)
+        if (sel[p] && bsel[k]) reading[p][k] = out;
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -112,6 +137,37 @@ module sequencer_tb;
     if (read_order.size() == 32)
       for (int r = 0; r < 32; r++)
         if (read_order[r] != r) fail($sformatf("frame %0d read %0d out of order", frame, r));
+    check_iq();
+  endtask
+
+  // I = V4 - V2 and Q = V3 - V1 in mV: the modulated pixels within 10% of each other and
+  // 45 degrees apart within 5, the unmodulated ones under a tenth of them
+  task automatic check_iq();
+    real i_mv, q_mv, amplitude[8], phase[8], step, smallest, largest;
+    for (int p = 0; p < 8; p++) begin
+      i_mv = 1.0e3 * (reading[p][3] - reading[p][1]);
+      q_mv = 1.0e3 * (reading[p][2] - reading[p][0]);
+      amplitude[p] = $sqrt(i_mv * i_mv + q_mv * q_mv);
+      phase[p] = $atan2(q_mv, i_mv) * 360.0 / TWO_PI;
+    end
+    smallest = amplitude[0];
+    largest = amplitude[0];
+    for (int p = 1; p < 4; p++) begin
+      if (amplitude[p] < smallest) smallest = amplitude[p];
+      if (amplitude[p] > largest) largest = amplitude[p];
+      step = phase[p] - phase[0] - 45.0 * p;
+      while (step > 180.0) step -= 360.0;
+      while (step <= -180.0) step += 360.0;
+      if (step > 5.0 || step < -5.0)
+        fail($sformatf("frame %0d pixel %0d: phase step off by %0.1f degrees", frame, p, step));
+    end
+    if (smallest < 1.0) fail($sformatf("frame %0d: a modulated pixel reads %0.3f mV", frame, smallest));
+    if (largest - smallest > 0.1 * largest) fail($sformatf("frame %0d: amplitudes %0.3f to %0.3f mV", frame, smallest, largest));
+    for (int p = 4; p < 8; p++)
+      if (amplitude[p] > 0.1 * smallest)
+        fail($sformatf("frame %0d: unmodulated pixel %0d reads %0.3f mV", frame, p, amplitude[p]));
+    $display("frame %0d: pixels 0 to 3 read %0.3f to %0.3f mV, phases %0.1f %0.1f %0.1f %0.1f deg",
+             frame, smallest, largest, phase[0], phase[1], phase[2], phase[3]);
   endtask
 
   // The column reset takes the second half of the read's first period
