@@ -1,7 +1,7 @@
 CONFIG := signoff/golockin_column.toml
 BUILD := build
 
-.PHONY: all rtl sequencer tcl-test column crossings layout psrr noise-iq test clean
+.PHONY: all rtl sequencer tcl-test column crossings layout psrr noise-iq sweeps plots test clean
 
 all: rtl
 
@@ -37,6 +37,15 @@ psrr: rtl layout
 
 noise-iq: rtl layout
 	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) noise_iq --corner $$corner || status=1; done; exit $$status
+
+# Amplitude against reference current (model and extracted pixel, three corners) and
+# against depth (model and pixel bench, tt), outside CI; then the datasheet's plots, which
+# also read the column bench of the last signoff run
+sweeps: rtl layout
+	tclsh tcl/sweeps.tcl $(CONFIG)
+
+plots:
+	tclsh doc/plots.tcl $(BUILD)
 
 # Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic leaves out
 PYTHON_EXE ?= /opt/eda/bin/python3

@@ -60,24 +60,33 @@ set title 'Column bench, pixels 0 to 3, 50 nA (schematic blocks)'
 plot '$data' using 1:2 with linespoints title 'tt', '' using 1:3 with linespoints title 'ss\\_cold', '' using 1:4 with linespoints title 'ff\\_hot', 1.5 with lines dashtype 2 title 'limit'"
 
 # AMPLITUDE AGAINST REFERENCE CURRENT AND DEPTH
-foreach {name xlabel title logscale} {
-    iref {reference current (nA)} {Amplitude per 1% against reference current (model, points: transistors)} x
-    depth {modulation depth (%)} {Amplitude against modulation depth, 50 nA, tt (model, points: transistors)} xy
-} {
-    set model [file join $build sweeps $name.dat]
-    set points [file join $build sweeps ${name}_transistors.dat]
-    foreach path [list $model $points] {
-        if {![file exists $path]} { error "missing input: $path (make sweeps)" }
-    }
-    gnuplot "$terminal
-set output '[file join $root doc amplitude_$name.png]'
-set xlabel '$xlabel'
-set ylabel 'amplitude (mV)'
-set logscale $logscale
-set key top left
-set title '$title'
-plot '$model' using 1:2 with lines title 'model', '$points' using 1:2 with points pointtype 7 title 'transistors'"
+foreach name {iref iref_transistors depth depth_transistors} {
+    if {![file exists [file join $build sweeps $name.dat]]} { error "missing input: $build/sweeps/$name.dat (make sweeps)" }
 }
+set model [file join $build sweeps iref.dat]
+set points [file join $build sweeps iref_transistors.dat]
+gnuplot "$terminal
+set output '[file join $root doc amplitude_iref.png]'
+set xlabel 'reference current (nA)'
+set ylabel 'amplitude per 1% (mV)'
+set logscale x
+set yrange \[0:*\]
+set key bottom right
+set title 'Amplitude per 1% (lines: model, points: extracted pixel)'
+plot '$model' using 1:2 with lines lt 1 title 'tt', '' using 1:3 with lines lt 2 title 'ss\\_cold', '' using 1:4 with lines lt 3 title 'ff\\_hot', \
+     '$points' using 1:2 with points lt 1 pt 7 notitle, '' using 1:3 with points lt 2 pt 7 notitle, '' using 1:4 with points lt 3 pt 7 notitle, \
+     1.5 with lines dashtype 2 lc rgb 'black' title 'limit'"
+
+set model [file join $build sweeps depth.dat]
+set points [file join $build sweeps depth_transistors.dat]
+gnuplot "$terminal
+set output '[file join $root doc amplitude_depth.png]'
+set xlabel 'modulation depth (%)'
+set ylabel 'amplitude (mV)'
+set logscale xy
+set key top left
+set title 'Amplitude against depth, tt, 50 nA (line: model, points: pixel bench)'
+plot '$model' using 1:2 with lines title 'model', '$points' using 1:2 with points pointtype 7 title 'transistors'"
 
 # NOISE BREAKDOWN AT 500 KHZ
 # The extraction renumbers the pixel's devices, so the breakdown is a schematic run of
