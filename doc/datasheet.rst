@@ -89,7 +89,44 @@ is not valid.
 Results
 -------
 
-RESULTS_TABLE
+Figures from one whole ``.ci/run`` on a clean clone (``signoff run
+signoff/golockin_column.toml`` and ``signoff run signoff/pixel.toml``). Column and pixel
+rows are on the pixel's schematic blocks with the extraction's wire loads
+(``benches/pixel_blocks.inc``), noise on the extracted pixel, the model row on the model
+against the extracted pixel.
+
+======================================= ============ ======= ======= =======
+Row                                     Limit        tt      ss_cold ff_hot
+======================================= ============ ======= ======= =======
+phase error (deg)                       at most 5    0.19    0.41    2.68
+amplitude (mV per 1%)                   at least 1.5 2.42    2.18    2.51
+phase variation (%)                     at most 10   0.16    0.24    1.75
+gain sigma/mean (16 samples)            at most 0.08 0.021   0.047   0.021
+residual (%, 10 to 200 nA)              at most 10   0.03    0.53    2.95
+residual, 16 samples (%)                at most 10   5.37    5.00    5.44
+noise (fA/rtHz, .noise, extracted)      at most 200  192.2   199.2   198.5
+power (uW per pixel)                    at most 1.5  1.451
+model agreement (%)                     at most 10   3.61    3.62    4.43
+photoreceptor phase margin (deg)        at least 45  52.6    49.0    60.7
+gain stage phase margin (deg)           at least 60  121.2   118.6   128.4
+photoreceptor start-up (us)             at most 50   30.0    41.4    19.6
+headroom (mV, project row)              at least 50  132.4   57.3    43.6 (open)
+N_eff / N, 64-pixel model tile          at least 0.997 0.9996 0.9997 0.9996
+amplitude at 10 nA (mV per 1%)          at least 1.5 2.73    2.56    2.57
+======================================= ============ ======= ======= =======
+
+The sequencer bench around the model column and the reset test read no failure and no
+unknown output. The routed sequencer has no routing violation, 23.67 ns of setup slack
+and 0.134 ns of hold slack at the slow and fast corners with a 5% derate (``flow``).
+
+.. image:: amplitude_phase.png
+
+.. image:: amplitude_iref.png
+
+.. image:: amplitude_depth.png
+
+The amplitude against reference current and depth come from ``make sweeps`` (model bench
+at 10, 50 and 200 nA at each corner, and the model and the pixel bench at tt).
 
 Noise
 -----
@@ -158,7 +195,14 @@ mostly through the photoreceptor's current source. The specification sets no lim
 Power
 -----
 
-POWER_SECTION
+At tt, 1.2 V and 50 nA the column bench draws 9.54 uA from vdd and 0.14 uA from
+vdd_logic for eight pixels, 1.451 uW per pixel (transistors). Of the vdd current, about
+432 nA a pixel is the photoreceptor, 688 nA the OTA and 51 nA the pixel's share of the
+bias block (post-reset operating point, ``doc/notes.rst``), and the rest the readout.
+The line drivers take 0.021 uW a pixel. The sequencer is not in that figure (d_cosim
+simulates it without power): the routed sequencer draws 6.79 uW at 2 MHz at the typical
+corner (``flow`` bench, OpenSTA's default activity), 0.85 uW a pixel, so the column with
+its sequencer takes about 2.30 uW a pixel.
 
 Layout
 ------
@@ -172,4 +216,10 @@ and matches its schematic in LVS (``signoff run signoff/pixel.toml``).
 Open items
 ----------
 
-OPEN_ITEMS
+These stay in ``signoff/pending``:
+
+- the headroom project row, 43.6 mV at ff_hot and 10 nA (Mamp), three attempts recorded;
+- the crossed-corner misses of headroom and noise (``make crossings``);
+- ``pixel_layout``: the column and pixel rows are not yet judged on the extracted pixel.
+  On the extraction the residual reads 7.5 to 15.7% and a column on a reduced extraction
+  reads 1.733 uW per pixel, because the drawn column lines carry about 65 fF a pixel.

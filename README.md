@@ -14,8 +14,10 @@ every device is a 1.2 V sg13_lv transistor or a kit passive.
 Every block is hand-written SPICE, and the sequencer is SystemVerilog running inside
 ngspice through d_cosim and Icarus. The pixel is drawn in Magic from the kit's device
 generators. The noise rows simulate its extraction, and the column and pixel benches its
-blocks with the extraction's wire loads. The real-number model, the
-sequencer's OpenROAD flow and the datasheet are not built yet (see `signoff/pending`).
+blocks with the extraction's wire loads. A real-number SystemVerilog model of the pixel
+and the column (`model/`) takes its parameters from block runs at each corner and is held
+against the extracted pixel, and it carries a 64-pixel tile to N_eff. The sequencer goes
+through the kit's stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -76,8 +78,8 @@ with capacitance only, and runs the noise deck on the extraction.
 ## Results
 
 All figures come from one whole run of `make test` (`.ci/run` on a clean clone:
-`signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`, 24
-minutes on 8 cores, 177 CPU-minutes). The column and pixel benches simulate the pixel's
+`signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`, 34
+minutes on 8 cores, 193 CPU-minutes). The column and pixel benches simulate the pixel's
 blocks with the wire loads of its extraction (`benches/pixel_blocks.inc`), because the
 column with eight extracted pixels did not finish within the bench's 40 minutes. The
 noise rows simulate the extracted pixel. Everything else is on the schematic.
@@ -107,7 +109,10 @@ extraction.
 | gain_stage_stability (deg) | at least 60 | 121.2 | 118.6 | 128.4 | schematic | met |
 | photoreceptor_startup (us) | at most 50 | 30.0 | 41.4 | 19.6 | schematic | met |
 | headroom (mV, worst of 10 to 200 nA, project row) | at least 50 | 132.4 | 57.3 | 43.6 | schematic | open (Mamp at 10 nA) |
-| sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | Icarus, RTL | met |
+| sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | Icarus, RTL and model | met |
+| model_agreement (%) | at most 10 | 3.61 | 3.62 | 4.43 | model against extracted pixel | met |
+| sequencer routing, setup, hold | 0, 0 ns, 0 ns | 0, 23.67, 0.134 | | | routed sequencer | met |
+| neff_tile64 (stretch) | at least 0.997 | 0.9996 | 0.9997 | 0.9996 | model tile | printed |
 | amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.73 | 2.56 | 2.57 | blocks, extraction's loads | printed |
 | pixel area (um2, `signoff/pixel.toml`) | at most 6700 | 6638.9 | | | layout | met |
 
@@ -126,8 +131,10 @@ The pixel's DRC (the kit's KLayout deck) is clean and its LVS matches, for the p
 the tile, and the three planted faults are caught: the trk2/trk4 swap by the sequencer
 bench, the weak photoreceptor mirror by the noise row at every corner, and the missing
 C1 link by the pixel's LVS. The gain stage's loop gain is 2.4 to 2.8 at 10 kHz
-(`gain_loop`), so C1/C2 = 8 gives a closed-loop gain of 4.1 to 5.1 there. The model,
-the sequencer's flow and the datasheet are not built. `make crossings` found two rows
+(`gain_loop`), so C1/C2 = 8 gives a closed-loop gain of 4.1 to 5.1 there. The model
+agrees with the extracted pixel within 3.6, 3.6 and 4.4% (model bench), the 64-pixel
+model tile gives N_eff/N of 0.9996 or more, and the routed sequencer meets its rows
+(`flow`, 6.79 uW at 2 MHz at typical). The datasheet is `doc/datasheet.rst`. `make crossings` found two rows
 missed at crossed corners (headroom and noise at ff, 1.08 V, 70 C, and noise at ss,
 1.32 V, 70 C); `doc/notes.rst` has its table and `signoff/pending` the open items.
 
@@ -151,12 +158,17 @@ first frame.
 | `make layout` | draws the pixel and the tile into `build/layout/` | under a minute |
 | `make column` | the whole column at the typical corner, then the I/Q table of its eight pixels; nothing is printed until the table | about 6 minutes |
 | `make crossings` | the shortest bench of each block at the crossed corners (`signoff/crossings.toml`), outside CI; its results are in `doc/notes.rst` | about 10 minutes |
-| `make sequencer` | the sequencer's self-checking testbench and reset test | seconds |
-| `make tcl-test` | the tests of the measurement code in `tcl/` | seconds |
+| `make sequencer` | the sequencer's self-checking testbench around the model column, and its reset test | about 1 minute |
+| `make tcl-test` | the tests of the measurement code in `tcl/` and of the model bench | seconds |
+| `make psrr` | supply rejection at 500 kHz on vdd and vdd_logic at the three corners, outside CI | under a minute |
+| `make noise-iq` | the model estimate of the demodulated I and Q noise at the three corners, outside CI | under a minute |
+| `make sweeps` | amplitude against reference current (model bench, three corners) and against depth (model and pixel bench, tt), outside CI, into `build/sweeps/` | about 40 minutes |
+| `make plots` | the datasheet's plots from the last `signoff run` and `make sweeps` | about 1 minute |
 
 The project needs `signoff`, the sign-off tool installed on these machines, together with
 ngspice (with XSPICE and d_cosim), Icarus Verilog, Magic, KLayout's Python module
-(`$PYTHON_EXE`), tclsh and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` installs the
+(`$PYTHON_EXE`), tclsh, the OpenROAD flow scripts under FLOW_HOME (yosys, openroad and
+OpenSTA) and the IHP SG13G2 kit under PDK_ROOT. The plots use gnuplot. `.ci/run` installs the
 Debian packages, checks the rest and calls `make test`. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list in `signoff/pending`.
