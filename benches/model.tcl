@@ -148,17 +148,30 @@ proc model::first_order {magnitude phase_deg frequency {inverting 0}} {
         pole_hz [expr {$frequency / $ratio}] lag_deg $lag
 }
 
-# Share of a step on Cs that one track removes. The two buckets' Cs start a step apart,
-# so the switch's own charge cancels in the difference.
-proc model::track_settle {vamp_1 start_1 end_1 vamp_2 start_2 end_2} {
-    foreach name {vamp_1 start_1 end_1 vamp_2 start_2 end_2} {
-        require_number $name [set $name]
+# Each named variable of the caller must hold a number
+proc model::require_numbers {args} {
+    foreach name $args {
+        upvar 1 $name value
+        require_number $name $value
     }
-    set before [expr {($start_1 - $vamp_1) - ($start_2 - $vamp_2)}]
+}
+
+# Change over a run of the step between two buckets, against the step at its start. Each
+# reading is taken from its own bucket's reference, so the switch's own charge cancels in
+# the difference.
+proc model::step_ratio {reference_1 start_1 end_1 reference_2 start_2 end_2 no_step} {
+    set before [expr {($start_1 - $reference_1) - ($start_2 - $reference_2)}]
     if {abs($before) < 1e-6} {
-        error "tracking run started with no step between the two buckets"
+        error $no_step
     }
-    set settle [expr {1.0 - (($end_1 - $vamp_1) - ($end_2 - $vamp_2)) / $before}]
+    expr {(($end_1 - $reference_1) - ($end_2 - $reference_2)) / $before}
+}
+
+# Share of a step on Cs that one track removes, from two buckets whose Cs start a step apart
+proc model::track_settle {vamp_1 start_1 end_1 vamp_2 start_2 end_2} {
+    require_numbers vamp_1 start_1 end_1 vamp_2 start_2 end_2
+    set settle [expr {1.0 - [step_ratio $vamp_1 $start_1 $end_1 $vamp_2 $start_2 $end_2 \
+                                 "tracking run started with no step between the two buckets"]}]
     if {$settle <= 0.0 || $settle > 1.05} {
         error "tracking settled by [format %.4g $settle] of its step, outside (0, 1.05]"
     }
@@ -166,16 +179,11 @@ proc model::track_settle {vamp_1 start_1 end_1 vamp_2 start_2 end_2} {
 }
 
 # Charge-sharing ratio of one share, from two buckets whose Cs start a step above and
-# below their Ci, which cancels the switch's own charge
+# below their Ci
 proc model::alpha {sample_3 bucket_3 end_3 sample_4 bucket_4 end_4} {
-    foreach name {sample_3 bucket_3 end_3 sample_4 bucket_4 end_4} {
-        require_number $name [set $name]
-    }
-    set before [expr {($sample_3 - $bucket_3) - ($sample_4 - $bucket_4)}]
-    if {abs($before) < 1e-6} {
-        error "share run started with no step between Cs and Ci"
-    }
-    set ratio [expr {(($end_3 - $bucket_3) - ($end_4 - $bucket_4)) / $before}]
+    require_numbers sample_3 bucket_3 end_3 sample_4 bucket_4 end_4
+    set ratio [step_ratio $bucket_3 $sample_3 $end_3 $bucket_4 $sample_4 $end_4 \
+                   "share run started with no step between Cs and Ci"]
     if {$ratio <= 0.0 || $ratio >= 1.0} {
         error "alpha of [format %.4g $ratio] is outside (0, 1)"
     }
@@ -185,9 +193,7 @@ proc model::alpha {sample_3 bucket_3 end_3 sample_4 bucket_4 end_4} {
 # Gain from bucket to column output over buckets 1 and 3, and the output less the bucket
 # for bucket 2
 proc model::read_fit {bucket_1 bucket_2 bucket_3 read_1 read_2 read_3} {
-    foreach name {bucket_1 bucket_2 bucket_3 read_1 read_2 read_3} {
-        require_number $name [set $name]
-    }
+    require_numbers bucket_1 bucket_2 bucket_3 read_1 read_2 read_3
     if {abs($bucket_1 - $bucket_3) < 1e-6} {
         error "read run has no step between buckets 1 and 3"
     }
@@ -365,7 +371,7 @@ proc model::main {} {
             FOLLOWER_OFFSET_V [dict get $follower offset] \
             IDLE_V $vdd \
             DEPTH 0.01]
-        set command [list iverilog -g2012 -Wall -o model.vvp]
+        set command [list iverilog -g2012 -Wall -I [file join $root model] -o model.vvp]
         dict for {name value} $parameters {
             lappend command [format "-Pcolumn_tb.%s=%.9g" $name $value]
         }

@@ -7,8 +7,8 @@ file mkdir $work
 
 proc run_bench {root work top figure} {
     set image [file join $work $top.vvp]
-    exec iverilog -g2012 -Wall -s $top -o $image [file join $root rtl sequencer.sv] [file join $root model pixel.sv] \
-        [file join $root model column.sv] [file join $root tests $top.sv] 2>@ stderr
+    exec iverilog -g2012 -Wall -I [file join $root model] -s $top -o $image [file join $root rtl sequencer.sv] \
+        [file join $root model pixel.sv] [file join $root model column.sv] [file join $root tests $top.sv] 2>@ stderr
     set log [exec vvp -n $image]
     puts $log
     if {![regexp -line "^$figure = (\\d+)\$" $log -> value]} {

@@ -119,9 +119,7 @@ module tile64_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic [3:0] trk, shr, bsel;
-  logic [7:0] sel;
-  logic       rst, col_rst;
+  `include "sequencer_lines.svh"
   real        photocurrent = 50.0e-9;
   real        level [@PIXELS@];
 
@@ -146,7 +144,7 @@ endmodule
 set channel [open [file join $work tile64_tb.sv] w]
 puts $channel $testbench
 close $channel
-if {[catch {exec iverilog -g2012 -o [file join $work tile64.vvp] [file join $root rtl sequencer.sv] \
+if {[catch {exec iverilog -g2012 -I [file join $root model] -o [file join $work tile64.vvp] [file join $root rtl sequencer.sv] \
         [file join $root model pixel.sv] [file join $work tile64_tb.sv] 2>@1} problem]} {
     error "tile64: iverilog failed on the model tile: $problem"
 }

@@ -2,19 +2,8 @@
 `timescale 1ns / 1ps
 
 module column #(
-    parameter real REFERENCE_A = 50.0e-9,
-    parameter real PR_LEVEL_V = 0.434,
-    parameter real PR_CONVERSION_V = 31.0e-3,
-    parameter real PR_POLE_HZ = 2.4e6,
-    parameter real STAGE_GAIN = 4.9,
-    parameter real STAGE_POLE_HZ = 1.4e6,
-    parameter real VCM_V = 0.533,
-    parameter real ALPHA = 0.0625,
-    parameter real TRACK_SETTLE = 0.87,
-    parameter real FOLLOWER_GAIN = 0.98,
-    parameter real FOLLOWER_OFFSET_V = 0.346,
     parameter real IDLE_V = 1.2,            // column output with no pixel selected
-    parameter real STEP_NS = 2.0
+    `include "pixel_parameters.svh"
 ) (
     input  real        photocurrent [0:7],  // A, pixels 0 to 7
     input  logic [3:0] trk,
@@ -30,18 +19,7 @@ module column #(
 
   for (genvar p = 0; p < 8; p++) begin : g_pixel
     pixel #(
-        .REFERENCE_A      (REFERENCE_A),
-        .PR_LEVEL_V       (PR_LEVEL_V),
-        .PR_CONVERSION_V  (PR_CONVERSION_V),
-        .PR_POLE_HZ       (PR_POLE_HZ),
-        .STAGE_GAIN       (STAGE_GAIN),
-        .STAGE_POLE_HZ    (STAGE_POLE_HZ),
-        .VCM_V            (VCM_V),
-        .ALPHA            (ALPHA),
-        .TRACK_SETTLE     (TRACK_SETTLE),
-        .FOLLOWER_GAIN    (FOLLOWER_GAIN),
-        .FOLLOWER_OFFSET_V(FOLLOWER_OFFSET_V),
-        .STEP_NS          (STEP_NS)
+        `include "pixel_overrides.svh"
     ) core (
         .photocurrent(photocurrent[p]),
         .trk         (trk),

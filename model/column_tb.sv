@@ -2,22 +2,11 @@
 `timescale 1ns / 1ps
 
 module column_tb #(
-    parameter real REFERENCE_A = 50.0e-9,
-    parameter real PR_LEVEL_V = 0.434,
-    parameter real PR_CONVERSION_V = 31.0e-3,
-    parameter real PR_POLE_HZ = 2.4e6,
-    parameter real STAGE_GAIN = 4.9,
-    parameter real STAGE_POLE_HZ = 1.4e6,
-    parameter real VCM_V = 0.533,
-    parameter real ALPHA = 0.0625,
-    parameter real TRACK_SETTLE = 0.87,
-    parameter real FOLLOWER_GAIN = 0.98,
-    parameter real FOLLOWER_OFFSET_V = 0.346,
     parameter real IDLE_V = 1.2,
-    parameter real STEP_NS = 2.0,
     parameter real DEPTH = 0.01,
     parameter real PHASE_DEG = 0.0,         // modulation phase of pixel 0
-    parameter real PHASE_STEP_DEG = 0.0     // added for each further pixel
+    parameter real PHASE_STEP_DEG = 0.0,    // added for each further pixel
+    `include "pixel_parameters.svh"
 );
 
   localparam real PERIOD_NS = 500.0;
@@ -30,28 +19,15 @@ module column_tb #(
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic [3:0] trk, shr, bsel;
-  logic [7:0] sel;
-  logic       rst, col_rst;
+  `include "sequencer_lines.svh"
   real        photocurrent [0:7];
   real        out;
 
   sequencer lines (.*);
 
   column #(
-      .REFERENCE_A      (REFERENCE_A),
-      .PR_LEVEL_V       (PR_LEVEL_V),
-      .PR_CONVERSION_V  (PR_CONVERSION_V),
-      .PR_POLE_HZ       (PR_POLE_HZ),
-      .STAGE_GAIN       (STAGE_GAIN),
-      .STAGE_POLE_HZ    (STAGE_POLE_HZ),
-      .VCM_V            (VCM_V),
-      .ALPHA            (ALPHA),
-      .TRACK_SETTLE     (TRACK_SETTLE),
-      .FOLLOWER_GAIN    (FOLLOWER_GAIN),
-      .FOLLOWER_OFFSET_V(FOLLOWER_OFFSET_V),
       .IDLE_V           (IDLE_V),
-      .STEP_NS          (STEP_NS)
+      `include "pixel_overrides.svh"
   ) dut (.*);
 
   // CLOCK AND RESET

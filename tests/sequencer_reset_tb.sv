@@ -7,9 +7,7 @@ module sequencer_reset_tb;
 
   logic       clk = 1'bx;
   logic       rst_n = 1'bx;
-  logic [3:0] trk, shr, bsel;
-  logic [7:0] sel;
-  logic       rst, col_rst;
+  `include "sequencer_lines.svh"
   int         unknown = 0;
 
   sequencer dut (.*);

@@ -9,9 +9,7 @@ module sequencer_tb;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic [3:0] trk, shr, bsel;
-  logic [7:0] sel;
-  logic       rst, col_rst;
+  `include "sequencer_lines.svh"
   int         failures = 0;
 
   sequencer dut (.*);

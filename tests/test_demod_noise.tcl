@@ -1,16 +1,13 @@
-package require tcltest
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 source [file join $here .. tcl demod_noise.tcl]
-set cases [file join $here cases]
-set pi [expr {acos(-1.0)}]
 
 set modulation 500e3
 set alpha 0.0625
 set cycles 32
 set ratio [expr {1.0 - $alpha}]
 
+# Replaces the harness's near: the tolerance stays relative however small the expected
+# value, since the noise figures here lie far below one
 proc near {value expected {tolerance 1e-9}} {
     expr {abs($value - $expected) <= $tolerance * max(1e-300, abs($expected))}
 }

@@ -1,0 +1,12 @@
+    .REFERENCE_A      (REFERENCE_A),
+    .PR_LEVEL_V       (PR_LEVEL_V),
+    .PR_CONVERSION_V  (PR_CONVERSION_V),
+    .PR_POLE_HZ       (PR_POLE_HZ),
+    .STAGE_GAIN       (STAGE_GAIN),
+    .STAGE_POLE_HZ    (STAGE_POLE_HZ),
+    .VCM_V            (VCM_V),
+    .ALPHA            (ALPHA),
+    .TRACK_SETTLE     (TRACK_SETTLE),
+    .FOLLOWER_GAIN    (FOLLOWER_GAIN),
+    .FOLLOWER_OFFSET_V(FOLLOWER_OFFSET_V),
+    .STEP_NS          (STEP_NS)

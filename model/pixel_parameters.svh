@@ -1,0 +1,12 @@
+    parameter real REFERENCE_A = 50.0e-9,
+    parameter real PR_LEVEL_V = 0.434,
+    parameter real PR_CONVERSION_V = 31.0e-3,
+    parameter real PR_POLE_HZ = 2.4e6,
+    parameter real STAGE_GAIN = 4.9,
+    parameter real STAGE_POLE_HZ = 1.4e6,
+    parameter real VCM_V = 0.533,
+    parameter real ALPHA = 0.0625,
+    parameter real TRACK_SETTLE = 0.87,
+    parameter real FOLLOWER_GAIN = 0.98,
+    parameter real FOLLOWER_OFFSET_V = 0.346,
+    parameter real STEP_NS = 2.0
