@@ -1,7 +1,7 @@
 CONFIG := signoff/golockin_column.toml
 BUILD := build
 
-.PHONY: all rtl sequencer tcl-test column crossings layout psrr noise-iq sweeps plots test clean
+.PHONY: all rtl sequencer tcl-test column crossings layout extracted psrr noise-iq sweeps plots test clean
 
 all: rtl
 
@@ -20,7 +20,7 @@ tcl-test:
 
 # Main job: the whole column at the typical corner, with its I/Q table
 # A missed row still prints the table, and then fails the target.
-column: rtl
+column: rtl extracted
 	signoff sim $(CONFIG) column --corner tt; status=$$?; \
 	tclsh tcl/iq_table.tcl $(BUILD)/signoff/golockin_column.sim.column/spec/column/tt_iref_5e-08/run.log && exit $$status
 
@@ -32,22 +32,23 @@ crossings: rtl
 
 # Printed figures that no row gates, so signoff run leaves their benches out; recorded
 # in doc/notes.rst and the datasheet
-psrr: rtl layout
+psrr: rtl extracted
 	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) psrr --corner $$corner || status=1; done; exit $$status
 
-noise-iq: rtl layout
+noise-iq: rtl extracted
 	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) noise_iq --corner $$corner || status=1; done; exit $$status
 
 # Amplitude against reference current (model and extracted pixel, three corners) and
 # against depth (model and pixel bench, tt), outside CI; then the datasheet's plots, which
 # also read the column bench of the last signoff run
-sweeps: rtl layout
+sweeps: rtl extracted
 	tclsh tcl/sweeps.tcl $(CONFIG)
 
 plots:
 	tclsh doc/plots.tcl $(BUILD)
 
-# Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic leaves out
+# Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic
+# leaves out; then the pixel's extraction, reduced for the benches (layout/reduce_pex.py)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -60,8 +61,12 @@ layout:
 	test -s $(BUILD)/layout/tile.gds
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
 
+extracted: layout
+	signoff extract signoff/pixel.toml pixel
+	$(PYTHON_EXE) layout/reduce_pex.py $(BUILD)/extracted/pixel.spice $(BUILD)/extracted/pixel_reduced.spice
+
 # Both configurations run, whatever the first one's verdict
-test: rtl layout tcl-test sequencer
+test: rtl extracted tcl-test sequencer
 	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/pixel.toml || status=1; exit $$status
 
 clean:

@@ -7,9 +7,12 @@ golockin-column: whole column with its sequencer, one frame after a held reset f
 .param t0={start+8*period}
 .param tstop={start+frame+50n}
 
+* KLU: with eight extracted pixels on the shared lines, the default solver had not
+* finished in 40 minutes, and KLU takes about 8.
+.option klu
+
 .include sequencer_drive.inc
 
-.include pixel_blocks.inc
 .include ../cells/column.spice
 
 * PHOTODIODES

@@ -1,8 +1,8 @@
 * PIXEL FROM ITS BLOCKS
 * The pixel's four blocks wired as in cells/pixel.spice, with the wire loads that the
-* extracted pixel shows on vpr, vsum and vamp. The column and pixel benches use it in
-* place of the extraction: eight extracted pixels did not finish the column bench in
-* 40 minutes. The noise bench and the pixel configuration simulate the extraction.
+* extracted pixel shows on vpr, vsum and vamp. The pixel bench, whose rows judge the
+* transistors over 16 mismatch samples at each corner, uses it in place of the
+* extraction. Every other bench that holds a pixel simulates the extraction.
 .subckt pixel_blocks pd col trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst bsel1 bsel2 bsel3 bsel4 sel sel_n col_rst vcm vref_pr vbp_pr vbn_ota vdd vss
 Xphotoreceptor pd vpr vpr vbp_pr vref_pr vdd vss photoreceptor
 Xgain vpr vamp vsum vsum vcm rst vbn_ota vdd vss gain_stage

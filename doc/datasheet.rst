@@ -90,23 +90,25 @@ Results
 -------
 
 Figures from one whole ``.ci/run`` on a clean clone (``signoff run
-signoff/golockin_column.toml`` and ``signoff run signoff/pixel.toml``). Column and pixel
-rows are on the pixel's schematic blocks with the extraction's wire loads
-(``benches/pixel_blocks.inc``), noise on the extracted pixel, the model row on the model
-against the extracted pixel.
+signoff/golockin_column.toml`` and ``signoff run signoff/pixel.toml``). The column rows
+(phase error, amplitude, phase variation, power) are on eight extracted pixels, reduced
+by ``layout/reduce_pex.py``, and the noise row on Magic's extraction. The pixel rows are
+on the pixel's schematic blocks with the extraction's wire loads
+(``benches/pixel_blocks.inc``), and the model row compares the model with the reduced
+extraction.
 
 ======================================= ============ ======= ======= =======
 Row                                     Limit        tt      ss_cold ff_hot
 ======================================= ============ ======= ======= =======
-phase error (deg)                       at most 5    0.19    0.41    2.68
-amplitude (mV per 1%)                   at least 1.5 2.42    2.18    2.51
-phase variation (%)                     at most 10   0.16    0.24    1.75
+phase error (deg)                       at most 5    1.68    2.60    1.42
+amplitude (mV per 1%)                   at least 1.5 2.43    2.22    2.55
+phase variation (%)                     at most 10   8.62    6.66    10.81 (open)
 gain sigma/mean (16 samples)            at most 0.08 0.021   0.047   0.021
 residual (%, 10 to 200 nA)              at most 10   0.03    0.53    2.95
 residual, 16 samples (%)                at most 10   5.37    5.00    5.44
-noise (fA/rtHz, .noise, extracted)      at most 200  192.2   199.2   198.5
-power (uW per pixel)                    at most 1.5  1.451
-model agreement (%)                     at most 10   3.61    3.62    4.43
+noise (fA/rtHz, .noise, extracted)      at most 200  192.3   199.3   198.6
+power (uW per pixel)                    at most 1.5  1.4986
+model agreement (%)                     at most 10   3.97    4.23    4.44
 photoreceptor phase margin (deg)        at least 45  52.6    49.0    60.7
 gain stage phase margin (deg)           at least 60  121.2   118.6   128.4
 photoreceptor start-up (us)             at most 50   30.0    41.4    19.6
@@ -195,21 +197,25 @@ mostly through the photoreceptor's current source. The specification sets no lim
 Power
 -----
 
-At tt, 1.2 V and 50 nA the column bench draws 9.54 uA from vdd and 0.14 uA from
-vdd_logic for eight pixels, 1.451 uW per pixel (transistors). Of the vdd current, about
+At tt, 1.2 V and 50 nA the column bench draws 9.48 uA from vdd and 0.51 uA from
+vdd_logic for eight drawn pixels, 1.4986 uW per pixel (extracted). Of the vdd current, about
 432 nA a pixel is the photoreceptor, 688 nA the OTA and 51 nA the pixel's share of the
 bias block (post-reset operating point, ``doc/notes.rst``), and the rest the readout.
-The line drivers take 0.021 uW a pixel. The sequencer is not in that figure (d_cosim
-simulates it without power): the routed sequencer draws 6.79 uW at 2 MHz at the typical
+The line drivers take 0.077 uW a pixel, most of it to charge the drawn lines. The
+sequencer is not in that figure (d_cosim simulates it without power): the routed sequencer draws 6.79 uW at 2 MHz at the typical
 corner (``flow`` bench, OpenSTA's default activity), 0.85 uW a pixel, so the column with
-its sequencer takes about 2.30 uW a pixel.
+its sequencer takes about 2.35 uW a pixel.
 
 Layout
 ------
 
 The pixel is 68.84 x 96.44 um (6638.9 um2), set by the four 1.5 pF integration
 capacitors, with the devices drawn under the capacitors. It passes the kit's KLayout DRC
-and matches its schematic in LVS (``signoff run signoff/pixel.toml``).
+and matches its schematic in LVS (``signoff run signoff/pixel.toml``). The column lines
+run on Metal4 from bottom to top of the pixel, so eight pixels abutted form the column,
+and a column placed beside it shares only vdd and vss. The pairs of track and share
+lines that carry the same pulses are drawn side by side, and the lines draw about 68 nW
+a pixel, worked from the extraction (``doc/notes.rst``).
 
 .. image:: pixel_layout.png
 
@@ -220,6 +226,5 @@ These stay in ``signoff/pending``:
 
 - the headroom project row, 43.6 mV at ff_hot and 10 nA (Mamp), three attempts recorded;
 - the crossed-corner misses of headroom and noise (``make crossings``);
-- ``pixel_layout``: the column and pixel rows are not yet judged on the extracted pixel.
-  On the extraction the residual reads 7.5 to 15.7% and a column on a reduced extraction
-  reads 1.733 uW per pixel, because the drawn column lines carry about 65 fF a pixel.
+- phase variation, 10.81% at ff_hot on the drawn column against 10%: the drawn pixel's
+  unmodulated residual (6.1 to 7.5% at ff_hot) adds to each phase's vector.

@@ -250,21 +250,68 @@ Layout
   bucket 3 nodes 4.1%, of the read lines to the buckets 8.7%. The residual and
   phase_variation rows are judged on ``pixel_blocks``, and ``pixel_layout`` stays in
   ``signoff/pending`` with these figures.
-- **Column lines of the drawn pixel carry 65 fF each.** Every shared net has a Metal3
+- **Column lines of the drawn pixel carried 65 fF each.** Every shared net had a Metal3
   line across the pixel and a Metal4 line from bottom to top at a pitch of 0.46 um, and
   Magic gives each switched line 30 fF to each neighbour (its sidewall rule at 0.26 um
   spacing) and about 5 fF to ground, 57 to 71 fF a pixel. The schematic benches put
   25 fF on each line for the whole column. The column bench on eight pixels of the
   reduced extraction (``layout/reduce_pex.py``, ``extracted`` set in a copy of the
   configuration, 715 s at tt) read a line-driver supply current of 2.08 uA against
-  0.14 uA on the blocks, so 1.733 uW per pixel against the power row's 1.5 uW. It also
-  read 2.23 mV per 1% (amplitude met), a phase error of 4.95 degrees, a phase variation
-  of 24.0% and 0.33 mV on the unmodulated pixels, the residual above. The power row leaves
-  48 nW a pixel for the lines beyond the schematic's estimate, so the switched lines
-  may carry about 14 fF a pixel on average. Not fixed: it needs fewer or wider
-  spaced column lines, for example one line for trk k and shr k-2, which have the same
-  pulses apart from the first and last of a frame, and that changes the sequencer and
-  the pixel's ports.
+  0.14 uA on the blocks, so 1.733 uW per pixel against the power row's 1.5 uW, and a
+  phase variation of 24.0%. The energy that the lines draw in a frame, worked from the
+  extraction's capacitors and the sequencer's pulses (each capacitor charged by the
+  steps of the voltage across it), was 289 nW a pixel, which gives the same 1.93 uA.
+  The power row leaves about 66 nW for it.
+
+  Fix: the lines were redrawn. Each keeps its Metal4 riser from bottom to top, which
+  joins the column by abutment, but its Metal3 reaches only its own taps, and only vdd
+  and vss cross the cell, so columns placed side by side share the supplies alone
+  (``layout/tile.spice`` now holds two columns of two pixels). trk 3 and shr 1, and
+  trk 4 and shr 2, carry the same pulses, and trk 1 and shr 3, and trk 2 and shr 4,
+  differ by one pulse at each end of a frame, so each pair is drawn side by side and
+  the 20 fF between them is hardly ever charged. The four pairs and col_rst sit 2 um
+  apart at the right edge. The other lines run at the minimum pitch between the right
+  buckets' via stacks, with the bucket selects a track apart and only quiet lines over
+  the bucket risers of buckets 3 and 4 (a bucket select 0.23 um beside bucket 4's riser
+  coupled 196 aF to it). Along the bottom, the lines of buckets 1 and 2 cross under the
+  gain stage on every other track, share lines lowest, and the lines of buckets 3 and 4
+  run on the right only, each beside its twin. The line energy fell to 68.4 nW a pixel.
+  ``layout/reduce_pex.py`` drops the coupling of an identical pair, and grounds that of
+  a pair that differs at the frame's ends at 1/32 on both lines, and grounds the
+  couplings between other lines on both, which draws the same charge, since their edges
+  never meet.
+
+  The column bench on eight pixels of the first redrawing (the ``pixel`` instance in
+  ``cells/column.spice``, every line coupling kept, ``signoff sim ... column --corner
+  tt`` in a copy of the configuration, 24 minutes) read 1.510 uW per pixel, 2.26 mV per
+  1%, a phase variation of 8.3% and a phase error of 12.7 degrees, with the residual of
+  that drawing (below). The column's own 25 fF on each line was still in that run,
+  although inside the array the extraction carries the lines. With the present drawing,
+  the column's line loads cut to the 5 fF from the drivers to the array and the reduction
+  above, the column bench (KLU, below) reads 1.4986 uW per pixel at tt: the power row is
+  met with 1.4 nW a pixel to spare. The same bench (``signoff sim
+  signoff/golockin_column.toml column --corner CORNER``) reads phase errors of 1.68,
+  2.60 and 1.42 degrees, 2.43, 2.22 and 2.55 mV per 1% and phase variations of 8.62,
+  6.66 and 10.81% at tt, ss_cold and ff_hot. The phase variation at ff_hot misses the
+  row's 10%: the unmodulated pixels read 0.14 mV there against 0.11 mV at tt, the
+  drawn pixel's residual, which adds to each phase's vector. It stays in
+  ``signoff/pending`` with the residual's attempts above.
+
+- **Residual after the lines were redrawn.** The first redrawing read 13.7, 13.0 and
+  13.9% at tt (10, 50 and 200 nA) on the reduced extraction. Bucket 3's share gate line
+  coupled 20 aF to vpr and 18 aF to the gain stage's local inverter, and shr2, then the
+  top line under the gain stage, 1.0 aF to vsum. Fix: a Metal2 vss strip mirrors bucket
+  1's beside bucket 3's share gate line (2.3 and 6.0 aF left), and the lines of buckets
+  1 and 2 took every other of the lowest tracks (nothing left on vsum). The pixel bench on the
+  reduced extraction (the ``pixel`` instance in place of ``pixel_blocks``, ``signoff sim
+  signoff/golockin_column.toml pixel --corner CORNER --samples 0``) now reads 5.1, 4.4
+  and 5.2% at tt, 4.2, 4.1 and 4.7% at ss_cold and 7.5, 6.1 and 6.8% at ff_hot, within
+  the row's 10%. The reduction reads about 1.5 points above Magic's own netlist (11.3
+  against 9.8% on the earlier drawing). What is left has no single cause: at tt and
+  50 nA, grounding the sampling nodes' couplings to the lines gives 8.8%, the buckets'
+  and bus's couplings to the read lines 6.7%, and the gain stage's and photoreceptor's
+  couplings to the lines 3.5%, so the parts partly cancel.
+
 - **Magic's netlist writer hung** for more than 19 minutes on a layout with a Metal2
   spacing error. Once the error was mended, extraction took under a second.
 - **A second ``gds write`` in one Magic session drops pSD** from cells already written, so
@@ -295,7 +342,14 @@ Benches and tools
   pixel's blocks with the wire loads that the extraction shows on vpr, vsum and vamp. The
   noise bench and ``signoff/pixel.toml`` simulate the extraction. The amplitude row is
   therefore judged on the blocks, not on the extracted pixel, and ``pixel_layout`` stays
-  in ``signoff/pending``. Most of the time goes to factoring the matrix: the first 80 us of the
+  in ``signoff/pending``. With the lines redrawn, the reduced extraction took 24
+  minutes for the column at tt when every line coupling was kept, and did not finish in
+  40 minutes at any corner once the line couplings were dropped or grounded (three runs
+  at once). Fix: the column deck selects KLU (``.option klu``), which ran the same
+  column at tt in 7.5 minutes against more than 40 with the default solver. The pixel
+  bench gained 6% from it, so the time went to the eight pixels tied together by the
+  shared lines. The column bench now simulates the reduced extraction at every corner;
+  the noise bench keeps the default solver, which KLU breaks. Most of the time goes to factoring the matrix: the first 80 us of the
   pixel deck took 86.7 s on Magic's netlist (20.9 s of it factoring) against 42.5 s on
   the blocks (1.1 s), with the same number of time points. Moving the couplings under
   50 aF or under 200 aF to ground cut the run (253 s against 382 s for Magic's netlist,

@@ -62,9 +62,21 @@ proc stack {x y from to} {
 # Vias onto a line of the global band, with pads drawn along the line
 proc line_via2 {x y} {
     via via2 $x $y {0.2 0.38} {0.38 0.2}
+    line_tap $x $y
 }
 proc line_via3 {x y} {
     via via3 $x $y {0.38 0.2} {0.2 0.38}
+    line_tap $x $y
+}
+
+# Each line's Metal3 runs only between its own taps and its Metal4 riser
+proc line_tap {x y} {
+    foreach {net line_y} [array get ::hline] {
+        if {abs($line_y - $y) < 0.01} {
+            lappend ::taps($net) $x
+            return
+        }
+    }
 }
 
 proc device {name generator x y args} {
@@ -182,14 +194,41 @@ proc top_plate_exit {x y direction} {
     stack $x $y 2 5
 }
 
-# Global lines: each shared net has a Metal3 line across the cell and a Metal4 line
-# from bottom to top, joined where they cross, so mirrored neighbours connect by abutment
-set global_nets {trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 col rst bsel1 bsel2 bsel3 bsel4 col_rst vcm vref_pr vbp_pr vbn_ota vdd vss}
+# Global lines: each shared net has a Metal4 line from bottom to top, which joins the
+# pixels of the column by abutment, and a Metal3 line that reaches its taps. Only vdd
+# and vss cross the cell, so columns placed side by side share the supplies alone.
+# trk k and shr k+2 pulse together (apart from a frame's first and last share), so
+# they are neighbours and the sidewall between them is never charged.
+# The pairs and the column reset, which pulse through the integrate, take the right
+# edge 2 um apart. The rest run at the minimum pitch between the right buckets' via
+# stacks, where the bucket risers of buckets 3 and 4 (x 51.3 and 56.1) see only
+# quiet lines, and the bucket selects a track apart.
+set global_nets {trk1 shr3 trk2 shr4 trk3 shr1 trk4 shr2 col rst bsel1 bsel2 bsel3 bsel4 col_rst vcm vref_pr vbp_pr vbn_ota vdd vss}
 set line_pitch 0.46
-foreach net $global_nets index [lsort -integer [lrange {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20} 0 end]] {
-    set vline($net) [snap [expr {$pixel_width - 0.5 - $index * $line_pitch}]]
+set pair_gap 1.97
+set x [expr {$pixel_width - 0.5}]
+foreach {first second} {trk1 shr3 trk2 shr4 trk3 shr1 trk4 shr2} {
+    set vline($first) [snap $x]
+    set vline($second) [snap [expr {$x - $line_pitch}]]
+    set x [expr {$x - $line_pitch - $pair_gap}]
 }
-foreach net {trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4} index {0 1 2 3 4 5 6 7} {
+set vline(col_rst) [snap $x]
+foreach net {bsel1 {} bsel2 vss vdd vcm vref_pr} index {0 1 2 3 4 5 6} {
+    if {$net ne ""} {
+        set vline($net) [snap [expr {48.86 + $index * $line_pitch}]]
+    }
+}
+set vline(rst) 52.95
+foreach net {bsel3 {} bsel4 {} vbp_pr vbn_ota col} index {0 1 2 3 4 5 6} {
+    if {$net ne ""} {
+        set vline($net) [snap [expr {53.88 + $index * $line_pitch}]]
+    }
+}
+
+# The lines of buckets 1 and 2 cross under the gain stage on every other track, the
+# share lines lowest, and the lines of buckets 3 and 4 fill the tracks between them on
+# the right, each beside the line that pulses with it.
+foreach net {shr1 trk3 shr2 trk4 trk1 shr3 trk2 shr4} index {0 1 2 3 4 5 6 7} {
     set hline($net) [snap [expr {0.6 + $index * $line_pitch}]]
 }
 foreach net {col rst bsel1 bsel2 bsel3 bsel4 col_rst vcm vref_pr vbp_pr vbn_ota vdd vss} index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
@@ -474,7 +513,7 @@ set deg_x(right) 54.2
 set deg_y(lower) 48.6
 set deg_y(upper) 72.6
 set deg_join_y 72.03
-set deg_vdd_x 59.6
+set deg_vdd_x $vline(vdd)
 foreach name {r3a r4a r4b r3b} column {left right left right} row {lower lower upper upper} {
     device $name rhigh $deg_x($column) $deg_y($row) w $deg_bar_w l $deg_bar_l nx $deg_bars bar 0 guard 0
     for {set bar 0} {$bar < $deg_bars} {incr bar} {
@@ -518,7 +557,7 @@ lassign $head_top(r3b,$last) x1 vdd_y
 lassign $head_top(r4b,$last) x2
 via via2 $x1 $vdd_y
 via via2 $x2 $vdd_y
-hwire m3 $vdd_y $x2 $deg_vdd_x
+hwire m3 $vdd_y $deg_vdd_x [expr {max($x1, $x2)}]
 set deg_vdd_pin [list $deg_vdd_x $vdd_y]
 
 # lower ends down to the mirror's source lines: Metal3 to the right edge of the group,
@@ -1125,16 +1164,12 @@ foreach block {demodulator gain_stage follower photoreceptor} {
 # nodes, which run 4 um above and would see the top line alone
 rect m3 8.0 4.31 [mirror_x 8.0] 4.69
 
-# ground shield between bucket 1's share gate line and the held + input of the OTA
+# ground shields between the inner share gate lines and the gain stage: bucket 1's
+# faces the held + input of the OTA, bucket 3's the local inverter and vpr
 rect m2 17.95 4.31 18.15 16.5
 via via2 18.05 4.5
-
-# global lines
-foreach net $global_nets {
-    rect m3 0 [expr {$hline($net) - 0.1}] $pixel_width [expr {$hline($net) + 0.1}]
-    rect m4 [expr {$vline($net) - 0.1}] 0 [expr {$vline($net) + 0.1}] $pixel_height
-    via via3 $vline($net) $hline($net) {0.38 0.2} {0.2 0.38}
-}
+rect m2 [mirror_x 18.15] 4.31 [mirror_x 17.95] 16.5
+via via2 [mirror_x 18.05] 4.5
 
 # bottom plates and the lower dummy row to ground
 set bridge_y [snap [expr {$array_y + $row_offset(-2) + 1.05}]]
@@ -1191,20 +1226,34 @@ lassign $fb_pin x y
 vwire m2 $x $y $pr_vin_y
 via via2 $x $pr_vin_y
 
+# global lines
+foreach net $global_nets {
+    if {$net in {vdd vss}} {
+        set x1 0
+        set x2 $pixel_width
+    } else {
+        set ends [concat $taps($net) [list $vline($net)]]
+        set x1 [expr {[tcl::mathfunc::min {*}$ends] - 0.19}]
+        set x2 [expr {[tcl::mathfunc::max {*}$ends] + 0.19}]
+    }
+    rect m3 $x1 [expr {$hline($net) - 0.1}] $x2 [expr {$hline($net) + 0.1}]
+    rect m4 [expr {$vline($net) - 0.1}] 0 [expr {$vline($net) + 0.1}] $pixel_height
+    via via3 $vline($net) $hline($net) {0.38 0.2} {0.2 0.38}
+}
+
 # PORTS
 foreach net {pd sel sel_n} pin [list $pd_pin $sel_pin $sel_n_pin] layer {m3 m2 m2} {
     lassign $pin x y
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 port_label pd m3 {*}$pd_pin
-port_label col m3 0.2 $hline(col)
-foreach net {trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst bsel1 bsel2 bsel3 bsel4} {
-    port_label $net m3 0.2 $hline($net)
+foreach net {col trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst bsel1 bsel2 bsel3 bsel4} {
+    port_label $net m4 $vline($net) 0.2
 }
 port_label sel m2 {*}$sel_pin
 port_label sel_n m2 {*}$sel_n_pin
 foreach net {col_rst vcm vref_pr vbp_pr vbn_ota vdd vss} {
-    port_label $net m3 0.2 $hline($net)
+    port_label $net m4 $vline($net) 0.2
 }
 box values 0 0 ${pixel_width}um ${pixel_height}um
 property FIXED_BBOX [box values]

@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
-"""Reduce the pixel's Magic extraction for the column and pixel benches.
+"""Reduce the pixel's Magic extraction for the benches that simulate the drawn pixel.
 
 usage: reduce_pex.py IN.spice OUT.spice
 
-Writes a reduced copy of build/extracted/pixel.spice for a faster column run. No bench
-uses it yet; the runs made with it are recorded in doc/notes.rst (Benches and tools).
-Device lines are kept as Magic wrote them. Every capacitor keeps its value; only where
-it ends changes:
+make layout writes build/extracted/pixel_reduced.spice from build/extracted/pixel.spice,
+and signoff/golockin_column.toml names it as the pixel's extraction. Device lines are
+kept as Magic wrote them. Every capacitor keeps its value; only where it ends changes:
 - a coupling between a signal net and a switched line is kept, whatever its size;
 - a coupling between two signal nets is kept from 50 aF up;
-- a coupling to a supply or bias line, one between two switched lines, and a smaller
-  one between signal nets go to ground on both of their nets.
+- a coupling between two lines that pulse together (trk 3 and shr 1, trk 4 and shr 2)
+  is dropped, since it is never charged; trk 1 and shr 3, and trk 2 and shr 4, part for
+  one pulse at each end of a frame's 32, so theirs goes to ground on both lines at 1/32;
+- a coupling between other switched lines, whose edges never meet, goes to ground on
+  both lines, which draws the same charge from their drivers;
+- a coupling to a supply or bias line and a smaller one between signal nets go to
+  ground on both of their nets.
 Then the capacitors from each net to ground are merged. Supplies and bias lines are
 held by their filter capacitors and switched lines by their drivers, so their couplings
 load the nets about as ground does.
@@ -23,6 +27,9 @@ QUIET = GROUND | {"vdd", "vcm", "vref_pr", "vbp_pr", "vbn_ota"}
 SWITCHED = {"trk1", "trk2", "trk3", "trk4", "shr1", "shr2", "shr3", "shr4",
             "bsel1", "bsel2", "bsel3", "bsel4", "rst", "sel", "sel_n", "col_rst"}
 SIGNAL_THRESHOLD = 50e-18
+TWINS = {frozenset(pair): share for pair, share in [
+    (("trk3", "shr1"), 0.0), (("trk4", "shr2"), 0.0),
+    (("trk1", "shr3"), 1.0 / 32), (("trk2", "shr4"), 1.0 / 32)]}
 
 
 def main(src, dst):
@@ -36,14 +43,19 @@ def main(src, dst):
             body.append(line)
 
     kept, grounded = [], defaultdict(float)
-    total = moved = 0.0
+    total = moved = dropped = 0.0
     for a, b, c in caps:
         total += c
         if a in GROUND or b in GROUND:
             grounded[b if a in GROUND else a] += c
             continue
         switched = (a in SWITCHED) + (b in SWITCHED)
-        if a in QUIET or b in QUIET or switched == 2 or (switched == 0 and c < SIGNAL_THRESHOLD):
+        twin = TWINS.get(frozenset((a, b)))
+        if twin is not None:
+            grounded[a] += c * twin
+            grounded[b] += c * twin
+            dropped += c * (1.0 - 2.0 * twin)
+        elif a in QUIET or b in QUIET or switched == 2 or (switched == 0 and c < SIGNAL_THRESHOLD):
             grounded[a] += c
             grounded[b] += c
             moved += c
@@ -52,7 +64,8 @@ def main(src, dst):
 
     end = next(i for i, line in enumerate(body) if line.lower().startswith(".ends"))
     out = ["* reduced by layout/reduce_pex.py: %d of %d capacitors kept as couplings, "
-           "%.4g fF of %.4g fF moved to ground" % (len(kept), len(caps), moved * 1e15, total * 1e15)]
+           "%.4g fF of %.4g fF moved to ground, %.4g fF between twin lines dropped"
+           % (len(kept), len(caps), moved * 1e15, total * 1e15, dropped * 1e15)]
     out += ["Ck%d %s %s %.6g" % (i, a, b, c) for i, (a, b, c) in enumerate(kept)]
     out += ["Cg%d %s vss %.6g" % (i, net, c) for i, (net, c) in enumerate(sorted(grounded.items()))]
     body[end:end] = out

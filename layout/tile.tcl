@@ -7,9 +7,10 @@ set env(LAYOUT_TOP) tile
 source [file join [file dirname [info script]] pixel.tcl]
 
 # TILE
-# Four pixels, 2 x 2, each neighbour mirrored about the edge it shares. The Metal3 lines
-# join across the vertical edge and the Metal4 lines across the horizontal one, so every
-# shared line of the four pixels is one net. pd, sel and sel_n stay each pixel's own.
+# Four pixels, 2 x 2, each neighbour mirrored about the edge it shares: two columns of
+# two pixels. The Metal4 lines join across the horizontal edge, so the two pixels of a
+# column share their lines, and only vdd and vss join across the vertical one. pd, sel
+# and sel_n stay each pixel's own.
 new_cell tile
 set tile_width [snap [expr {2 * $pixel_width}]]
 set tile_height [snap [expr {2 * $pixel_height}]]
@@ -41,8 +42,8 @@ proc tile_point {index x y} {
 }
 
 # PORTS
-# Each pixel's own ports carry its index. The shared lines are labelled once, on the
-# lower left pixel's Metal3 at the tile's left edge.
+# Each pixel's own ports carry its index, and each column's lines the column's side.
+# The supplies are labelled once, on the lower left pixel's Metal4.
 foreach index {0 1 2 3} {
     foreach net {pd sel sel_n} pin [list $pd_pin $sel_pin $sel_n_pin] layer {m3 m2 m2} {
         lassign [tile_point $index {*}$pin] x y
@@ -51,8 +52,15 @@ foreach index {0 1 2 3} {
     }
 }
 foreach net $global_nets {
-    rect m3 0 [expr {$hline($net) - 0.1}] 0.4 [expr {$hline($net) + 0.1}]
-    port_label $net m3 0.2 $hline($net)
+    if {$net in {vdd vss}} {
+        rect m4 [expr {$vline($net) - 0.1}] 0 [expr {$vline($net) + 0.1}] 0.4
+        port_label $net m4 $vline($net) 0.2
+        continue
+    }
+    foreach side {left right} x [list $vline($net) [snap [expr {$tile_width - $vline($net)}]]] {
+        rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
+        port_label ${net}_$side m4 $x 0.2
+    }
 }
 box values 0 0 ${tile_width}um ${tile_height}um
 property FIXED_BBOX [box values]

@@ -13,8 +13,8 @@ every device is a 1.2 V sg13_lv transistor or a kit passive.
 
 Every block is hand-written SPICE, and the sequencer is SystemVerilog running inside
 ngspice through d_cosim and Icarus. The pixel is drawn in Magic from the kit's device
-generators. The noise rows simulate its extraction, and the column and pixel benches its
-blocks with the extraction's wire loads. A real-number SystemVerilog model of the pixel
+generators. The column and noise benches simulate its extraction, and the pixel bench's
+mismatch runs its blocks with the extraction's wire loads. A real-number SystemVerilog model of the pixel
 and the column (`model/`) takes its parameters from block runs at each corner and is held
 against the extracted pixel, and it carries a 64-pixel tile to N_eff. The sequencer goes
 through the kit's stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
@@ -69,48 +69,52 @@ C1 and C2 are a 3 x 3 array of 15 fF units with C2 in the centre and a ring of d
 with vsum on the top plates. The OTA's input pair and mirror are drawn as A B B A halves.
 The photoreceptor's rppd load is straight bars joined in metal. Buckets 1 and 2 are
 drawn on the left and 3 and 4 as their mirror images on the right, so the two buckets
-that I or Q subtracts see the same couplings two quadrants apart. `signoff/pixel.toml`
-checks DRC (the kit's KLayout deck) and LVS of the pixel and the tile, extracts the pixel
-with capacitance only, and runs the noise deck on the extraction.
+that I or Q subtracts see the same couplings two quadrants apart. Each column line is a
+Metal4 riser from bottom to top, which joins the pixels of a column by abutment, with
+Metal3 only as far as its taps. The track and share lines that pulse together (trk k
+and shr k+2) are drawn in pairs 2 um apart at the right edge, so the lines draw about
+68 nW a pixel (`doc/notes.rst`, Layout). Side by side, columns share only vdd and vss.
+`signoff/pixel.toml` checks DRC (the kit's KLayout deck) and LVS of the pixel and the
+tile, extracts the pixel with capacitance only, and runs the noise deck on the
+extraction. `make extracted` also writes the reduced extraction
+(`layout/reduce_pex.py`) that the column, noise and model benches of the column
+configuration simulate.
 
 ![pixel](doc/pixel_layout.png) ![tile](doc/tile_layout.png)
 
 ## Results
 
 All figures come from one whole run of `make test` (`.ci/run` on a clean clone:
-`signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`, 34
-minutes on 8 cores, 193 CPU-minutes). The column and pixel benches simulate the pixel's
-blocks with the wire loads of its extraction (`benches/pixel_blocks.inc`), because the
-column with eight extracted pixels did not finish within the bench's 40 minutes. The
-noise rows simulate the extracted pixel. Everything else is on the schematic.
+`signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`). The
+column bench simulates eight drawn pixels, each the pixel's Magic extraction as
+`layout/reduce_pex.py` reduces it. The noise rows simulate the extraction too: Magic's
+own netlist in `signoff/pixel.toml` (the figures below) and the reduction in the column
+configuration. The pixel bench, whose rows judge the transistors over 16 mismatch samples
+at each corner, simulates the pixel's blocks with the wire loads of its extraction
+(`benches/pixel_blocks.inc`). Everything else is on the schematic.
 
-The pixel bench run once on the extraction (the `pixel` instance in place of
+The pixel bench run on the reduced extraction instead (the `pixel` instance in place of
 `pixel_blocks`, `signoff sim signoff/golockin_column.toml pixel --corner CORNER
---samples 0`) reads a residual of 8.9, 9.8 and 13.5% at tt (10, 50 and 200 nA), 7.5, 7.6 and 10.8% at
-ss_cold and 12.1, 12.1 and 15.7% at ff_hot, against 10%. The column
-bench on eight pixels of a reduced extraction (`layout/reduce_pex.py`) read 2.23 mV per
-1% at tt, but 1.733 uW per pixel against 1.5, since the drawn column lines carry about
-65 fF a pixel each against the 25 fF a column that the schematic benches assume, and a
-phase variation of 24%. These runs are outside CI (`doc/notes.rst`, Layout), and
-`pixel_layout` stays in `signoff/pending` until the column rows are judged on the
-extraction.
+--samples 0`, outside CI) reads a residual of 5.1, 4.4 and 5.2% at tt (10, 50 and
+200 nA), 4.2, 4.1 and 4.7% at ss_cold and 7.5, 6.1 and 6.8% at ff_hot, against 10%
+(`doc/notes.rst`, Layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function, phase error (deg) | at most 5 | 0.19 | 0.41 | 2.68 | blocks, extraction's loads | met |
-| amplitude (mV per 1%) | at least 1.5 | 2.42 | 2.18 | 2.51 | blocks, extraction's loads | met, open until judged on the extraction |
-| phase_variation (%) | at most 10 | 0.16 | 0.24 | 1.75 | blocks, extraction's loads | met |
+| function_tt, function, phase error (deg) | at most 5 | 1.68 | 2.60 | 1.42 | extracted pixels (reduced) | met |
+| amplitude (mV per 1%) | at least 1.5 | 2.43 | 2.22 | 2.55 | extracted pixels (reduced) | met |
+| phase_variation (%) | at most 10 | 8.62 | 6.66 | 10.81 | extracted pixels (reduced) | open (ff_hot) |
 | gain_sigma (sigma/mean, 16 samples) | at most 0.08 | 0.021 | 0.045 | 0.021 | blocks, extraction's loads | met |
 | residual (%, worst of 10, 50, 200 nA) | at most 10 | 0.03 | 0.53 | 2.95 | blocks, extraction's loads | met |
 | residual_mismatch (%, worst of 16 samples, project row) | at most 10 | 5.37 | 5.37 | 5.44 | blocks, extraction's loads | met |
-| noise (fA/rtHz at 500 kHz, .noise estimate) | at most 200 | 192.2 | 199.2 | 198.5 | extracted pixel | met |
-| power (uW per pixel) | at most 1.5 | 1.452 | | | blocks, extraction's loads | met |
+| noise (fA/rtHz at 500 kHz, .noise estimate) | at most 200 | 192.3 | 199.3 | 198.6 | extracted pixel (Magic) | met |
+| power (uW per pixel) | at most 1.5 | 1.4986 | | | extracted pixels (reduced) | met |
 | photoreceptor_stability (deg, worst of 10 to 200 nA) | at least 45 | 52.6 | 49.0 | 60.7 | schematic | met |
 | gain_stage_stability (deg) | at least 60 | 121.2 | 118.6 | 128.4 | schematic | met |
 | photoreceptor_startup (us) | at most 50 | 30.0 | 41.4 | 19.6 | schematic | met |
 | headroom (mV, worst of 10 to 200 nA, project row) | at least 50 | 132.4 | 57.3 | 43.6 | schematic | open (Mamp at 10 nA) |
 | sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | Icarus, RTL and model | met |
-| model_agreement (%) | at most 10 | 3.61 | 3.62 | 4.43 | model against extracted pixel | met |
+| model_agreement (%) | at most 10 | 3.97 | 4.23 | 4.44 | model against extracted pixel (reduced) | met |
 | sequencer routing, setup, hold | 0, 0 ns, 0 ns | 0, 23.67, 0.134 | | | routed sequencer | met |
 | neff_tile64 (stretch) | at least 0.997 | 0.9996 | 0.9997 | 0.9996 | model tile | printed |
 | amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.73 | 2.56 | 2.57 | blocks, extraction's loads | printed |
@@ -121,18 +125,18 @@ first frame after a 50 us held reset, `tclsh tcl/iq_table.tcl` on its log):
 
 | Pixel | Modulation | I (mV) | Q (mV) | A (mV) | Phase (deg) |
 |---|---|---|---|---|---|
-| 0 | 1% at 0 deg | -2.180 | 1.054 | 2.422 | 154.2 |
-| 1 | 1% at 45 deg | -2.290 | -0.797 | 2.425 | -160.8 |
-| 2 | 1% at 90 deg | -1.059 | -2.182 | 2.426 | -115.9 |
-| 3 | 1% at 135 deg | 0.789 | -2.290 | 2.422 | -71.0 |
-| 4 to 7 | none | -0.004 to -0.006 | -0.005 to -0.006 | 0.006 to 0.008 | |
+| 0 | 1% at 0 deg | -2.343 | 1.238 | 2.650 | 152.2 |
+| 1 | 1% at 45 deg | -2.497 | -0.708 | 2.595 | -164.2 |
+| 2 | 1% at 90 deg | -1.237 | -2.184 | 2.510 | -119.5 |
+| 3 | 1% at 135 deg | 0.695 | -2.329 | 2.431 | -73.4 |
+| 4 to 7 | none | -0.078 to -0.079 | 0.065 to 0.075 | 0.102 to 0.108 | |
 
 The pixel's DRC (the kit's KLayout deck) is clean and its LVS matches, for the pixel and
 the tile, and the three planted faults are caught: the trk2/trk4 swap by the sequencer
 bench, the weak photoreceptor mirror by the noise row at every corner, and the missing
 C1 link by the pixel's LVS. The gain stage's loop gain is 2.4 to 2.8 at 10 kHz
 (`gain_loop`), so C1/C2 = 8 gives a closed-loop gain of 4.1 to 5.1 there. The model
-agrees with the extracted pixel within 3.6, 3.6 and 4.4% (model bench), the 64-pixel
+agrees with the extracted pixel within 4.0, 4.2 and 4.4% (model bench), the 64-pixel
 model tile gives N_eff/N of 0.9996 or more, and the routed sequencer meets its rows
 (`flow`, 6.79 uW at 2 MHz at typical). The datasheet is `doc/datasheet.rst`. `make crossings` found two rows
 missed at crossed corners (headroom and noise at ff, 1.08 V, 70 C, and noise at ss,
