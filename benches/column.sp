@@ -13,6 +13,7 @@ golockin-column: whole column with its sequencer, one frame after a held reset f
 
 .include sequencer_drive.inc
 
+.include ../build/extracted/pixel_reduced.spice
 .include ../cells/column.spice
 
 * PHOTODIODES

@@ -58,13 +58,13 @@ Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss bias
 Xreadout col out col_rst_line vbp_col vdd vss readout
 
 * PIXELS
-Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
-Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p1 sel_n1 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
-Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p2 sel_n2 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
-Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p3 sel_n3 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
-Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p4 sel_n4 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
-Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p5 sel_n5 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
-Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p6 sel_n6 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
-Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p7 sel_n7 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
+Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p1 sel_n1 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
+Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p2 sel_n2 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
+Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p3 sel_n3 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
+Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p4 sel_n4 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
+Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p5 sel_n5 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
+Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p6 sel_n6 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
+Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p7 sel_n7 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
 
 .ends

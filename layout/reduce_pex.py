@@ -3,8 +3,8 @@
 
 usage: reduce_pex.py IN.spice OUT.spice
 
-make layout writes build/extracted/pixel_reduced.spice from build/extracted/pixel.spice,
-and signoff/golockin_column.toml names it as the pixel's extraction. Device lines are
+make extracted writes build/extracted/pixel_reduced.spice from build/extracted/pixel.spice
+as the subcircuit pixel_drawn, which the column deck includes. Device lines are
 kept as Magic wrote them. Every capacitor keeps its value; only where it ends changes:
 - a coupling between a signal net and a switched line is kept, whatever its size;
 - a coupling between two signal nets is kept from 50 aF up;
@@ -62,6 +62,11 @@ def main(src, dst):
         else:
             kept.append((a, b, c))
 
+    for index, line in enumerate(body):
+        if line.lower().startswith(".subckt pixel "):
+            body[index] = ".subckt pixel_drawn " + line.split(None, 2)[2]
+        elif line.lower().strip() == ".ends pixel":
+            body[index] = ".ends pixel_drawn"
     end = next(i for i, line in enumerate(body) if line.lower().startswith(".ends"))
     out = ["* reduced by layout/reduce_pex.py: %d of %d capacitors kept as couplings, "
            "%.4g fF of %.4g fF moved to ground, %.4g fF between twin lines dropped"
