@@ -108,7 +108,7 @@ residual (%, 10 to 200 nA)              at most 10   0.03    0.53    2.95
 residual, 16 samples (%)                at most 10   5.37    5.00    5.44
 noise (fA/rtHz, .noise, extracted)      at most 200  192.3   199.3   198.6
 power (uW per pixel)                    at most 1.5  1.4986
-model agreement (%)                     at most 10   3.97    4.23    4.44
+model agreement (%)                     at most 10   4.64    5.09    5.40
 photoreceptor phase margin (deg)        at least 45  52.6    49.0    60.7
 gain stage phase margin (deg)           at least 60  121.2   118.6   128.4
 photoreceptor start-up (us)             at most 50   30.0    41.4    19.6

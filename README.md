@@ -77,8 +77,7 @@ and shr k+2) are drawn in pairs 2 um apart at the right edge, so the lines draw 
 `signoff/pixel.toml` checks DRC (the kit's KLayout deck) and LVS of the pixel and the
 tile, extracts the pixel with capacitance only, and runs the noise deck on the
 extraction. `make extracted` also writes the reduced extraction
-(`layout/reduce_pex.py`) that the column, noise and model benches of the column
-configuration simulate.
+(`layout/reduce_pex.py`) that the column deck includes as `pixel_drawn`.
 
 ![pixel](doc/pixel_layout.png) ![tile](doc/tile_layout.png)
 
@@ -87,9 +86,8 @@ configuration simulate.
 All figures come from one whole run of `make test` (`.ci/run` on a clean clone:
 `signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`). The
 column bench simulates eight drawn pixels, each the pixel's Magic extraction as
-`layout/reduce_pex.py` reduces it. The noise rows simulate the extraction too: Magic's
-own netlist in `signoff/pixel.toml` (the figures below) and the reduction in the column
-configuration. The pixel bench, whose rows judge the transistors over 16 mismatch samples
+`layout/reduce_pex.py` reduces it. The noise and model benches simulate Magic's own
+extraction. The pixel bench, whose rows judge the transistors over 16 mismatch samples
 at each corner, simulates the pixel's blocks with the wire loads of its extraction
 (`benches/pixel_blocks.inc`). Everything else is on the schematic.
 
@@ -114,7 +112,7 @@ The pixel bench run on the reduced extraction instead (the `pixel` instance in p
 | photoreceptor_startup (us) | at most 50 | 30.0 | 41.4 | 19.6 | schematic | met |
 | headroom (mV, worst of 10 to 200 nA, project row) | at least 50 | 132.4 | 57.3 | 43.6 | schematic | open (Mamp at 10 nA) |
 | sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | Icarus, RTL and model | met |
-| model_agreement (%) | at most 10 | 3.97 | 4.23 | 4.44 | model against extracted pixel (reduced) | met |
+| model_agreement (%) | at most 10 | 4.64 | 5.09 | 5.40 | model against extracted pixel | met |
 | sequencer routing, setup, hold | 0, 0 ns, 0 ns | 0, 23.67, 0.134 | | | routed sequencer | met |
 | neff_tile64 (stretch) | at least 0.997 | 0.9996 | 0.9997 | 0.9996 | model tile | printed |
 | amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.73 | 2.56 | 2.57 | blocks, extraction's loads | printed |
@@ -136,7 +134,7 @@ the tile, and the three planted faults are caught: the trk2/trk4 swap by the seq
 bench, the weak photoreceptor mirror by the noise row at every corner, and the missing
 C1 link by the pixel's LVS. The gain stage's loop gain is 2.4 to 2.8 at 10 kHz
 (`gain_loop`), so C1/C2 = 8 gives a closed-loop gain of 4.1 to 5.1 there. The model
-agrees with the extracted pixel within 4.0, 4.2 and 4.4% (model bench), the 64-pixel
+agrees with the extracted pixel within 4.6, 5.1 and 5.4% (model bench), the 64-pixel
 model tile gives N_eff/N of 0.9996 or more, and the routed sequencer meets its rows
 (`flow`, 6.79 uW at 2 MHz at typical). The datasheet is `doc/datasheet.rst`. `make crossings` found two rows
 missed at crossed corners (headroom and noise at ff, 1.08 V, 70 C, and noise at ss,
