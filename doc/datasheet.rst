@@ -94,7 +94,7 @@ signoff/golockin_column.toml`` and ``signoff run signoff/pixel.toml``). The colu
 (phase error, amplitude, phase variation, power) are on eight extracted pixels, reduced
 by ``layout/reduce_pex.py``, and the noise row on Magic's extraction. The pixel rows are
 on the pixel's schematic blocks with the extraction's wire loads
-(``benches/pixel_blocks.inc``), and the model row compares the model with the reduced
+(``benches/pixel_blocks.inc``), and the model row compares the model with Magic's
 extraction.
 
 ======================================= ============ ======= ======= =======

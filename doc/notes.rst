@@ -349,7 +349,17 @@ Benches and tools
   column at tt in 7.5 minutes against more than 40 with the default solver. The pixel
   bench gained 6% from it, so the time went to the eight pixels tied together by the
   shared lines. The column bench now simulates the reduced extraction at every corner;
-  the noise bench keeps the default solver, which KLU breaks. Most of the time goes to factoring the matrix: the first 80 us of the
+  the noise bench keeps the default solver, which KLU breaks.
+- **C2 fault not caught with the reduction named as the pixel's extraction.** With
+  ``extracted`` set to the reduced netlist in the column configuration, the whole run
+  ended SIGNOFF FAIL: signoff checks that an extraction named there matches the
+  schematic, the C2 fault doubles C2 in the schematic, so the model bench gave no value
+  and the fault did not turn model_agreement from pass to fail. Fix: the configuration
+  names no extraction of its own, so the noise and model benches simulate Magic's
+  netlist as before, and ``layout/reduce_pex.py`` writes the reduction as the subcircuit
+  ``pixel_drawn``, which the column deck includes. The whole run then ended SIGNOFF OPEN
+  (phase variation at ff_hot and headroom) and SIGNOFF PASS (pixel), with every planted
+  fault caught, in 39.9 minutes and 225 CPU-minutes. Most of the time goes to factoring the matrix: the first 80 us of the
   pixel deck took 86.7 s on Magic's netlist (20.9 s of it factoring) against 42.5 s on
   the blocks (1.1 s), with the same number of time points. Moving the couplings under
   50 aF or under 200 aF to ground cut the run (253 s against 382 s for Magic's netlist,
