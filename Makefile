@@ -63,7 +63,7 @@ layout:
 
 extracted: layout
 	signoff extract signoff/pixel.toml pixel
-	$(PYTHON_EXE) layout/reduce_pex.py $(BUILD)/extracted/pixel.spice $(BUILD)/extracted/pixel_reduced.spice
+	$(PYTHON_EXE) layout/reduce_pex.py $(BUILD)/extracted/pixel.spice $(BUILD)/extracted/pixel_reduced.spice $(BUILD)/extracted/pixel_neighbours.spice
 
 # Both configurations run, whatever the first one's verdict
 test: rtl extracted tcl-test sequencer

@@ -115,6 +115,21 @@ test column-post-sinusoid {figures of a known column record} -body {
     list [near $amplitude 3.0 1e-5] [near $error 0.0 1e-5] [near $spread 0.0 1e-5] [near $power 1.47 1e-5]
 } -result {1 1 1 1}
 
+test column-post-frames {the judged frame and the first frame apart} -body {
+    set text [column_post column_sinusoid.log]
+    regexp -line {^unmodulated_residual_pct = (\S+)} $text -> residual
+    regexp -line {^first_amp_mv_per_pct = (\S+)} $text -> first_amplitude
+    regexp -line {^first_phase_error_deg = (\S+)} $text -> first_error
+    regexp -line {^first_unmodulated_amp_mv = (\S+)} $text -> first_residual
+    regexp -line {^first_power_uw_per_pixel = (\S+)} $text -> first_power
+    list [near $residual [expr {100.0 * 0.04 / 3.0}] 1e-4] [near $first_amplitude 2.4 1e-5] \
+        [near $first_error 0.0 1e-5] [near $first_residual 0.08 1e-5] [near $first_power 1.404 1e-5]
+} -result {1 1 1 1 1}
+
+test column-post-first-missing {the post fails on a missing first-frame reading} -body {
+    column_post column_first_missing.log
+} -returnCodes error -match glob -result {*no value for f1_2*}
+
 test column-post-missing {the post fails on a missing reading} -body {
     column_post column_missing.log
 } -returnCodes error -match glob -result {*no value for v2_3*}

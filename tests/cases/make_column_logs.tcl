@@ -27,6 +27,15 @@ for {set pixel 0} {$pixel < 8} {incr pixel} {
     }
 }
 
+# First frame: a = 1.2 mV, every phase 180 degrees off, pixels 4 to 7 at 40 uV
+for {set pixel 0} {$pixel < 8} {incr pixel} {
+    lassign [pixel_signal $pixel] offset amplitude phase
+    set amplitude [expr {$pixel < 4 ? 1.2e-3 : 40e-6}]
+    for {set bucket 1} {$bucket <= 4} {incr bucket} {
+        lappend lines [format "f%d_%d               =  %.9e" $pixel $bucket [reading $offset $amplitude [expr {$phase + 180.0}] $bucket]]
+    }
+}
+
 # Readings 50 ns earlier: settled but for pixel 2 bucket 1 (5 uV) and pixel 5 bucket 3 (12 uV)
 for {set pixel 0} {$pixel < 8} {incr pixel} {
     for {set bucket 1} {$bucket <= 4} {incr bucket} {
@@ -37,6 +46,7 @@ for {set pixel 0} {$pixel < 8} {incr pixel} {
     }
 }
 lappend lines "i_vdd               =  -9.600000e-06" "i_logic             =  -2.000000e-07"
+lappend lines "first_i_vdd         =  -9.200000e-06" "first_i_logic       =  -1.600000e-07"
 lappend lines "supply_v            =  1.200000e+00" "logic_v             =  1.200000e+00"
 
 proc write_case {name lines} {
@@ -55,6 +65,7 @@ write_case column_settling_first.log [lmap line $lines {
     }
 }]
 write_case column_missing.log [lsearch -all -inline -not -glob $lines "v2_3 *"]
+write_case column_first_missing.log [lsearch -all -inline -not -glob $lines "f1_2 *"]
 write_case column_garbled.log [lmap line $lines {
     expr {[string match "v1_2 *" $line] ? "v1_2               =  8.5O0000e-01" : $line}
 }]
