@@ -1,6 +1,6 @@
 golockin-column: whole column with its sequencer, two frames after a held reset from the supply ramp
 
-.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n depth=0.01
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n depth=0.01
 .param period=500n start=50u frame={202*period}
 * The sequencer holds the pixels in reset until start, while the photoreceptors settle.
 * The second frame, which follows a readout as every frame of a running column does, is
@@ -13,6 +13,8 @@ golockin-column: whole column with its sequencer, two frames after a held reset 
 * KLU: with eight extracted pixels on the shared lines, the default solver had not
 * finished in 40 minutes, and KLU takes about 8.
 .option klu
+* A charge tolerance of 100 fC, ten times the default, as in the pixel bench
+.option chgtol=1e-13
 
 .include sequencer_drive.inc
 alines [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] [col_rst bsel4 bsel3 bsel2 bsel1 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rst shr4 shr3 shr2 shr1 trk4 trk3 trk2 trk1] logic_out
@@ -40,7 +42,7 @@ Cpd6 pd6 0 0.5p
 Bph7 pd7 0 I={iref}*(1+0*cos(2*pi*5e5*(time-{t0})+0*pi/180))
 Cpd7 pd7 0 0.5p
 
-Xcolumn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 out trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst col_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bsel1 bsel2 bsel3 bsel4 iref vdd vdd_logic 0 column
+Xcolumn pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 out trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst col_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bsel1 bsel2 bsel3 bsel4 iref rst_n vdd vdd_logic 0 column
 XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 
 * LINE RIPPLE PROBES

@@ -1,12 +1,12 @@
 gain_loop: gain stage loop gain and closed-loop gain, biased from the bias block
 
-.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd iref {ibias}
 Von on 0 {vdd_logic}
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 XWvcm vcm 0 cparasitic c=25f
 XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f

@@ -1,6 +1,6 @@
 golockin-column: saturation margins of the pixel, bias and readout in the reset and read state
 
-.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -17,7 +17,7 @@ Cpd pd 0 0.5p
 * keep the names that the operating-point probes need once the pixel is drawn. Every
 * track and share switch is closed and rst holds the OTA in unity gain, which is the DC
 * point after a reset; bucket 1 is on the follower gate as in a read.
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 Xpr pd vpr vpr vbp_pr vref_pr vdd 0 photoreceptor
 Xgain vpr vamp vsum vsum vcm on vbn_ota vdd 0 gain_stage
 Xdemodulator vamp on on on on on on on on b1 b2 b3 b4 0 demodulator

@@ -1,6 +1,6 @@
 golockin-column: pixel noise at 500 kHz referred to the photodiode, bucket 1 tracking
 
-.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n
 
 * CELLS
 * The pixel configuration lists the pixel alone, which signoff replaces by its
@@ -52,7 +52,7 @@ Cpd7 pd7 0 0.5p
 * Eight pixels load the bias lines as in the column. Pixel 0 is measured. The seven
 * others are held in reset, which gives them the same DC point and gate loads, and keeps
 * the operating point of eight frozen pixels from defeating gmin stepping.
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 XWvcm vcm 0 cparasitic c=25f
 XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f

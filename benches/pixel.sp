@@ -1,13 +1,18 @@
 golockin-column: one drawn pixel with readout and bias, an unmodulated frame and a 1% frame in steady state
 
-.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n depth=0.01
-.param period=500n start=10u frame={202*period}
-* The sequencer holds the pixel in reset until start. Frame 0 lets the photoreceptor and
-* the lines settle and gives frame 1 a readout before it, as every frame of a running
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n depth=0.01
+.param period=500n start=20u frame={202*period}
+* The sequencer holds the pixel in reset until start, while the bias lines settle through
+* their bypass switches; released at 10 us, the photoreceptor still moved enough to rail
+* the stage in frame 0, and its pseudo-resistor carried that into frame 1. Frame 0 gives frame 1 a readout before it, as every frame of a running
 * column has. Frame 1 is unmodulated, frame 2 carries the modulation from its first
 * integrated quadrant.
 .param t0={start+2*frame+8*period}
 .param tstop={start+2*frame+148*period+50n}
+
+* A charge tolerance of 1 pC, a hundred times the default, took 45% off the run time
+* and moved I and Q by under 0.2%.
+.option chgtol=1e-12
 
 .include sequencer_drive.inc
 * The column's sg13g2_buf_1 drivers are simulated as their output stage, the two devices
@@ -60,7 +65,7 @@ XWcol col 0 cparasitic c=20f
 Bph pd 0 I={iref}*(1+{depth}*u(time-{t0})*cos(2*pi*5e5*(time-{t0})))
 Cpd pd 0 0.5p
 
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd 0 pixel_drawn
 Xreadout col out col_rst_line vbp_col vdd 0 readout
 

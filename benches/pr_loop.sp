@@ -1,10 +1,10 @@
 photoreceptor loop gain, broken at the Mfb gate
-.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd iref {ibias}
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 
 * PHOTODIODE
 Iph pd 0 {iref}

@@ -1,6 +1,6 @@
 golockin-column: supply rejection at 500 kHz, pixel frozen with bucket 1 tracking
 
-.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=100n depth=0.01 integrate=0
+.param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n depth=0.01 integrate=0
 
 * SUPPLIES AND REFERENCE
 * Each analysis puts a 1 V AC source on one supply only. The reference current is the
@@ -55,7 +55,7 @@ Cpd7 pd7 0 0.5p
 
 * COLUMN
 * Pixel 0 is measured, the seven others sit in reset on the shared bias lines.
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 XWvcm vcm 0 cparasitic c=25f
 XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f

@@ -1,10 +1,12 @@
 photoreceptor start-up from the supply ramp
-.param vdd=1.2 vdd_logic=1.2 iref=10n ibias=100n
+.param vdd=1.2 vdd_logic=1.2 iref=10n ibias=50n start=20u
 
 * SUPPLY AND BIAS
+* rst_n is held low until start, as in the clocked benches.
 Vdd vdd 0 PWL(0 0 1u {vdd})
+Vrst rst_n 0 PWL(0 0 {start} 0 {start+2n} {vdd_logic})
 Ibias vdd iref PWL(0 0 1u {ibias})
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 
 * PHOTODIODES
 Iph pd 0 {iref}

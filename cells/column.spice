@@ -1,4 +1,4 @@
-.subckt column pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 out trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst col_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bsel1 bsel2 bsel3 bsel4 iref vdd vdd_logic vss
+.subckt column pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 out trk1 trk2 trk3 trk4 shr1 shr2 shr3 shr4 rst col_rst sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 bsel1 bsel2 bsel3 bsel4 iref rst_n vdd vdd_logic vss
 
 * LINE DRIVERS
 Xdrive_trk1 trk1_line trk1 vdd_logic vss sg13g2_buf_1
@@ -54,7 +54,7 @@ XWvref_pr vref_pr vss cparasitic c=5f
 XWvbp_pr vbp_pr vss cparasitic c=5f
 XWvbn_ota vbn_ota vss cparasitic c=5f
 
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss bias
+Xbias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss bias
 Xreadout col out col_rst_line vbp_col vdd vss readout
 
 * PIXELS

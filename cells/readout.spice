@@ -1,7 +1,7 @@
 .subckt readout col out col_rst vbp_col vdd vss
 
 * COLUMN SOURCE
-XMC col vbp_col vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 16 times the W/L of the bias diode for 0.4 uA, near weak inversion for headroom
+XMC col vbp_col vdd vdd sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; about 0.55 uA, near weak inversion for headroom, short for a small gate on vbp_col
 
 * COLUMN RESET
 XMRN reset_n col_rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; minimum inverter
