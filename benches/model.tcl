@@ -263,6 +263,35 @@ proc model::check_log {log} {
     }
 }
 
+# Vectors of rst_n and the clock for the pixel deck's d_source, one line per change. The
+# clock starts low and its first rising edge comes 2 ns after 1 us, about where the
+# analog clock of the pixel bench crosses the bridge threshold. rst_n rises 1 ns after
+# start less half a period, ahead of that falling edge of the clock.
+proc model::clock_vectors {start period tstop} {
+    set clock_start 1e-6
+    set periods [expr {($start - $clock_start) / $period}]
+    if {$periods < 1 || abs($periods - round($periods)) > 1e-6} {
+        error "start [format %.6g $start] s is not a whole number of periods after the clock starts"
+    }
+    set release [expr {$start - $period / 2 + 1e-9}]
+    set lines [list "0 0s 0s"]
+    set clock 0
+    set reset 0
+    for {set edge 0} {1} {incr edge} {
+        set time [expr {$clock_start + 2e-9 + $edge * $period / 2}]
+        if {!$reset && $release < $time} {
+            set reset 1
+            lappend lines [format "%.9g 1s %ds" $release $clock]
+        }
+        if {$time > $tstop} {
+            break
+        }
+        set clock [expr {1 - $clock}]
+        lappend lines [format "%.9g %ds %ds" $time $reset $clock]
+    }
+    join $lines \n
+}
+
 proc model::simulate {deck log names} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "ngspice failed on $deck (see $log): $message"
@@ -322,12 +351,16 @@ proc model::main {} {
     # TRANSISTOR PIXEL
     # It is the long run, so it starts first and the block runs share the time.
     set frame [expr {$frame_periods * $period}]
-    set times [list @TSTOP@ [format %.6g [expr {$start + $frame + 148 * $period + 50e-9}]]]
+    set tstop [expr {$start + $frame + 148 * $period + 50e-9}]
+    set times [list @TSTOP@ [format %.6g $tstop]]
     foreach bucket {1 2 3 4} {
         set end [expr {$start + (138 + 2 * $bucket) * $period - 10e-9}]
         lappend times @U_$bucket@ [format %.9g $end] @M_$bucket@ [format %.9g [expr {$end + $frame}]]
     }
     write_deck model_pixel.sp pixel.sp [concat $common $times]
+    set channel [open clock.txt w]
+    puts $channel [clock_vectors $start $period $tstop]
+    close $channel
     set pixel_run [open [list | ngspice -b pixel.sp >& pixel.log] w]
     set pixel_ids [pid $pixel_run]
 
@@ -357,6 +390,8 @@ proc model::main {} {
         set follower [read_fit {*}[lmap name {bucket_1 bucket_2 bucket_3 read_1 read_2 read_3} {dict get $read_run $name}]]
 
         # MODEL
+        # A 10 ns step reads the same gain as the model's default 2 ns to within 0.01%, in
+        # a sixth of the time.
         set parameters [dict create \
             REFERENCE_A $iref \
             PR_LEVEL_V [dict get $stage_run vpr_dc] \
@@ -370,7 +405,8 @@ proc model::main {} {
             FOLLOWER_GAIN [dict get $follower gain] \
             FOLLOWER_OFFSET_V [dict get $follower offset] \
             IDLE_V $vdd \
-            DEPTH 0.01]
+            DEPTH 0.01 \
+            STEP_NS 10.0]
         set command [list iverilog -g2012 -Wall -I [file join $root model] -o model.vvp]
         dict for {name value} $parameters {
             lappend command [format "-Pcolumn_tb.%s=%.9g" $name $value]
