@@ -18,11 +18,20 @@ module pixel #(
     parameter real ALPHA = 0.0625,          // Cs / (Cs + Ci), charge sharing at each share
     parameter real TRACK_SETTLE = 0.87,     // share of a step on Cs that one track removes
     parameter real TRACK_NS = 250.0,
+    parameter real ALPHA_SCALE_1 = 1.0,     // this pixel's bucket 1 against the nominal
+    parameter real ALPHA_SCALE_2 = 1.0,
+    parameter real ALPHA_SCALE_3 = 1.0,
+    parameter real ALPHA_SCALE_4 = 1.0,
+    parameter real TRACK_SCALE_1 = 1.0,     // this pixel's bucket 1 against the nominal
+    parameter real TRACK_SCALE_2 = 1.0,
+    parameter real TRACK_SCALE_3 = 1.0,
+    parameter real TRACK_SCALE_4 = 1.0,
 
     // FOLLOWER
     parameter real FOLLOWER_GAIN = 0.98,    // bucket to column output
     parameter real FOLLOWER_OFFSET_V = 0.346,  // output less bucket, bucket at vcm
     parameter real OFFSET_V = 0.0,          // this pixel's follower offset against the nominal
+    parameter real FOLLOWER_SCALE = 1.0,    // this pixel's follower gain against the nominal
 
     parameter real STEP_NS = 2.0
 ) (
@@ -40,10 +49,6 @@ module pixel #(
   localparam real PR_TAU_NS = 1.0e9 / (TWO_PI * PR_POLE_HZ);
   localparam real STAGE_TAU_NS = 1.0e9 / (TWO_PI * STAGE_POLE_HZ);
 
-  // The OTA takes back the charge that Cs brings to vamp with the loop's slow tail, so the
-  // step left on Cs when a track starts decays over the track and part of it is sampled.
-  localparam real TRACK_TAU_NS = (TRACK_SETTLE < 1.0) ? -TRACK_NS / $ln(1.0 - TRACK_SETTLE) : 1.0e-3;
-
   real        vpr;               // photoreceptor output
   real        vpr_settled;       // vpr that the present photocurrent settles to
   real        vpr_held;          // vpr at the end of the last reset
@@ -53,10 +58,36 @@ module pixel #(
   real        bucket [4];        // Ci of each bucket
   real        step_left [4];     // what Cs still holds away from vamp while tracking
   real        gate;              // follower gate
+  real        alpha [4];         // each bucket's charge sharing
+  real        track_tau [4];     // each bucket's decay of the step left on Cs, ns
   realtime    updated;
   bit         started;           // state starts at the first photocurrent, settled
   logic [3:0] trk_held, shr_held;
   logic       rst_held;
+
+  function automatic real alpha_scale(input int k);
+    case (k)
+      0: return ALPHA_SCALE_1;
+      1: return ALPHA_SCALE_2;
+      2: return ALPHA_SCALE_3;
+      default: return ALPHA_SCALE_4;
+    endcase
+  endfunction
+
+  function automatic real track_scale(input int k);
+    case (k)
+      0: return TRACK_SCALE_1;
+      1: return TRACK_SCALE_2;
+      2: return TRACK_SCALE_3;
+      default: return TRACK_SCALE_4;
+    endcase
+  endfunction
+
+  // The OTA takes back the charge that Cs brings to vamp with the loop's slow tail, so the
+  // step left on Cs when a track starts decays over the track and part of it is sampled.
+  function automatic real tau_of(input real settle);
+    return (settle < 1.0) ? -TRACK_NS / $ln(1.0 - settle) : 1.0e-3;
+  endfunction
 
   // First-order response over dt to an input that ramps from start to finish
   function automatic real respond(input real state, input real start, input real finish,
@@ -87,6 +118,8 @@ module pixel #(
         sample[k] = VCM_V;
         bucket[k] = VCM_V;
         step_left[k] = 0.0;
+        alpha[k] = ALPHA * alpha_scale(k);
+        track_tau[k] = tau_of(TRACK_SETTLE * track_scale(k));
       end
       gate = VCM_V;
       {trk_held, shr_held, rst_held} = '0;
@@ -116,7 +149,7 @@ module pixel #(
           sample[k] = vamp;
           bucket[k] = vamp;
         end else if (trk_held[k]) begin
-          step_left[k] = step_left[k] * $exp(-dt / TRACK_TAU_NS);
+          step_left[k] = step_left[k] * $exp(-dt / track_tau[k]);
           sample[k] = vamp + step_left[k];
         end
       end
@@ -127,7 +160,7 @@ module pixel #(
     for (int k = 0; k < 4; k++) begin
       if (trk[k] && !trk_held[k]) step_left[k] = sample[k] - vamp;
       if (shr[k] && !shr_held[k] && !trk[k]) begin
-        bucket[k] = bucket[k] + ALPHA * (sample[k] - bucket[k]);
+        bucket[k] = bucket[k] + alpha[k] * (sample[k] - bucket[k]);
         sample[k] = bucket[k];
       end
     end
@@ -140,7 +173,7 @@ module pixel #(
       if (col_rst) gate = VCM_V;
       for (int k = 0; k < 4; k++) if (bsel[k]) gate = bucket[k];
     end
-    level = VCM_V + FOLLOWER_OFFSET_V + OFFSET_V + FOLLOWER_GAIN * (gate - VCM_V);
+    level = VCM_V + FOLLOWER_OFFSET_V + OFFSET_V + FOLLOWER_GAIN * FOLLOWER_SCALE * (gate - VCM_V);
   endtask
 
   always #(STEP_NS) advance();
