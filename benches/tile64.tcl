@@ -1,13 +1,20 @@
 #!/usr/bin/env tclsh
-# N_eff of a 64-pixel tile: 64 front ends with mismatch as transistors, their gains
-# carried through the real-number model of the pixel.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl lockin.tcl]
+source [file join $root benches model.tcl]
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD PDK_ROOT} {
     if {![info exists env($name)]} { error "tile64: $name is not set" }
 }
 set work $env(SIGNOFF_DIR)
+set channel [open $env(SIGNOFF_NETLIST)]
+set netlist [read $channel]
+close $channel
+foreach cell {photoreceptor ota gain_stage demodulator follower readout bias} {
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $netlist]} {
+        error "tile64: $env(SIGNOFF_NETLIST) has no subcircuit $cell, which the bench's cell list must name"
+    }
+}
 set iref [expr {[info exists env(SIGNOFF_IREF)] ? $env(SIGNOFF_IREF) : 5e-8}]
 set columns 8
 set rows 8
@@ -58,10 +65,53 @@ proc pixel_deck {pixel header rows iref} {
     return [join $deck "\n"]
 }
 
+# BUCKET DECKS
+# A second deck for each pixel, benches/model_tile_buckets.sp, with its own seed (the
+# front end's plus 500): a front end that leaves reset and drives the demodulator, and
+# the follower with the readout. It gives each bucket's tracking and charge sharing, with
+# the part of the switches' charge that moves with the level, and the follower's gain.
+# Its front end draws apart from the AC deck's, so the part of the tracking that the OTA
+# sets is not tied to that pixel's stage gain. The rest of the switches' charge is a
+# fixed offset for each bucket, the same in a modulated and an unmodulated frame, so it
+# moves no gain and the model leaves it out.
+set bucket_names {follower_gain vcm_p vcm_n}
+foreach polarity {p n} {
+    foreach bucket {1 2 3 4} {
+        foreach reading {vamp track_start track_end share_start bucket_start bucket_end} {
+            lappend bucket_names ${reading}_${bucket}_$polarity
+        }
+    }
+}
+
+# Each bucket's tracking and charge sharing, from the same bucket's readings in the run
+# at each polarity
+proc bucket_figures {record} {
+    set settles {}
+    set alphas {}
+    foreach bucket {1 2 3 4} {
+        set track {}
+        set share {}
+        foreach polarity {p n} {
+            foreach name {vamp track_start track_end} {
+                lappend track [dict get $record ${name}_${bucket}_$polarity]
+            }
+            foreach name {share_start bucket_start bucket_end} {
+                lappend share [dict get $record ${name}_${bucket}_$polarity]
+            }
+        }
+        lappend settles [model::track_settle {*}$track]
+        lappend alphas [model::alpha {*}$share]
+    }
+    list $settles $alphas
+}
+
 # TRANSISTOR RUNS
 # Run by hand, ngspice needs the kit's init file for its compiled device models.
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
 set gains {}
+set settles {}
+set alphas {}
+set followers {}
 set retries 0
 for {set pixel 0} {$pixel < $columns * $rows} {incr pixel} {
     set name pixel$pixel
@@ -87,29 +137,90 @@ for {set pixel 0} {$pixel < $columns * $rows} {incr pixel} {
     }
     if {!$found} { error "tile64: the front end of pixel $pixel is not at the post-reset operating point" }
     lappend gains [dict get $record gain]
+
+    # BUCKETS AND FOLLOWER
+    set name buckets$pixel
+    regsub {seed=\d+} $header "seed=[expr {1000 * $seed + 500 + $pixel}]" bucket_header
+    set channel [open [file join $work $name.header.spice] w]
+    puts $channel $bucket_header
+    close $channel
+    model::write_deck model_tile_buckets.sp [file join $work $name.sp] \
+        [list @HEADER@ [file join $work $name.header.spice] @NETLIST@ $env(SIGNOFF_NETLIST) @IREF@ $iref]
+    if {[catch {exec env PDK=ihp-sg13g2 sh -c "cd [list $work] && ngspice -b $name.sp > $name.log 2>&1"} problem]} {
+        error "tile64: ngspice failed on the buckets of pixel $pixel: $problem"
+    }
+    model::check_log [file join $work $name.log]
+    set channel [open [file join $work $name.log]]
+    set text [read $channel]
+    close $channel
+    if {[string match "*Transient op started*" $text]} {
+        error "tile64: an operating point of the buckets of pixel $pixel fell back to a transient one"
+    }
+    set record [lockin::read_log [file join $work $name.log] $bucket_names]
+    foreach polarity {p n} {
+        foreach bucket {1 2 3 4} {
+            if {abs([dict get $record vamp_${bucket}_$polarity] - [dict get $record vcm_$polarity]) > 0.03} {
+                error "tile64: vamp of pixel $pixel is not at vcm as bucket $bucket tracks"
+            }
+        }
+    }
+    lassign [bucket_figures $record] pixel_settles pixel_alphas
+    lappend settles $pixel_settles
+    lappend alphas $pixel_alphas
+    lappend followers [dict get $record follower_gain]
 }
 
 # MODEL TILE
-# Each front end's gain, against the tile's mean, scales its pixel's stage gain in the
-# real-number model. The tile runs one frame at 1% depth under the sequencer, and each
-# pixel's amplitude is read from its buckets as integrate ends. The other parameters are
-# the model's typical values; in this linear model N_eff rests on the gains alone.
-set mean [expr {[tcl::mathop::+ {*}$gains] / double([llength $gains])}]
-set instances {}
-for {set pixel 0} {$pixel < [llength $gains]} {incr pixel} {
-    set scale [expr {[lindex $gains $pixel] / $mean}]
-    append instances [format {
-  pixel #(.GAIN_SCALE(%.9f)) core%d (.photocurrent(photocurrent), .trk(trk), .shr(shr), .rst(rst),
-      .sel(1'b0), .bsel(4'b0000), .col_rst(1'b0), .level(level[%d]));} $scale $pixel $pixel]
+# Each pixel's figures, against the tile's mean of the same figure (of the same bucket),
+# scale the model's typical values: the front end's gain scales the stage gain, and the
+# bucket run scales each bucket's tracking and charge sharing and the follower's gain.
+# The model takes a 10 ns step, which read the same N_eff as 2 ns. The tile is
+# eight columns of eight pixels (pixel p in column p / 8 and row p % 8) under one
+# sequencer. It runs one frame at 1% depth from the first integrated quadrant, and each
+# pixel's four readings are its level at the end of its bucket selects. With no offsets
+# in the model, the unmodulated frame reads the same in every bucket, so the amplitude of
+# the one frame is the pixel's gain.
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
+
+proc sigma_ratio {values} {
+    set average [mean $values]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $average) ** 2}]
+    }
+    expr {sqrt($squares / ([llength $values] - 1)) / $average}
+}
+
 set pixels [llength $gains]
-set readings {}
-for {set pixel 0} {$pixel < $pixels} {incr pixel} {
-    append readings [format {
-      $display("b%d_1 = %%.9e\nb%d_2 = %%.9e\nb%d_3 = %%.9e\nb%d_4 = %%.9e", core%d.bucket[0], core%d.bucket[1], core%d.bucket[2], core%d.bucket[3]);} \
-        $pixel $pixel $pixel $pixel $pixel $pixel $pixel $pixel]
+set gain_mean [mean $gains]
+set follower_mean [mean $followers]
+foreach bucket {0 1 2 3} {
+    lappend settle_means [mean [lmap values $settles {lindex $values $bucket}]]
+    lappend alpha_means [mean [lmap values $alphas {lindex $values $bucket}]]
 }
-set testbench [string map [list @INSTANCES@ $instances @READINGS@ $readings @PIXELS@ $pixels] {`timescale 1ns / 1ps
+set track_scales {}
+set alpha_scales {}
+set instances {}
+for {set pixel 0} {$pixel < $pixels} {incr pixel} {
+    set overrides [list [format ".GAIN_SCALE(%.9f)" [expr {[lindex $gains $pixel] / $gain_mean}]] \
+                        [format ".FOLLOWER_SCALE(%.9f)" [expr {[lindex $followers $pixel] / $follower_mean}]]]
+    foreach bucket {0 1 2 3} {
+        set track [expr {[lindex $settles $pixel $bucket] / [lindex $settle_means $bucket]}]
+        set alpha [expr {[lindex $alphas $pixel $bucket] / [lindex $alpha_means $bucket]}]
+        lappend track_scales $track
+        lappend alpha_scales $alpha
+        lappend overrides [format ".TRACK_SCALE_%d(%.9f)" [expr {$bucket + 1}] $track] \
+                          [format ".ALPHA_SCALE_%d(%.9f)" [expr {$bucket + 1}] $alpha]
+    }
+    lappend overrides ".STEP_NS(10.0)"
+    append instances [format {
+  pixel #(%s)
+      core%d (.photocurrent(photocurrent), .trk(trk), .shr(shr), .rst(rst), .sel(sel[%d]), .bsel(bsel),
+      .col_rst(col_rst), .level(level[%d]));} [join $overrides ", "] $pixel [expr {$pixel % 8}] $pixel]
+}
+set testbench [string map [list @INSTANCES@ $instances @PIXELS@ $pixels] {`timescale 1ns / 1ps
 // Generated by benches/tile64.tcl for one run: the 64-pixel model tile.
 module tile64_tb;
   localparam real PERIOD_NS = 500.0;
@@ -129,35 +240,48 @@ module tile64_tb;
   always #(PERIOD_NS / 2) clk = ~clk;
   initial #(START_NS - PERIOD_NS / 2) rst_n = 1'b1;
 
-  always #2 photocurrent = ($realtime < MODULATION_START_NS) ? 50.0e-9 :
+  always #10 photocurrent = ($realtime < MODULATION_START_NS) ? 50.0e-9 :
       50.0e-9 * (1.0 + 0.01 * $cos(TWO_PI * 500.0e3 * ($realtime - MODULATION_START_NS) * 1.0e-9));
 
-  initial begin
-    @(posedge rst_n);
-    @(negedge rst);
-    @(posedge sel[0]);
-@READINGS@
-    $finish;
+  // A reading is taken at the clock edge that ends its bucket select, before the
+  // sequencer's lines move, as in column_tb
+  always @(posedge clk) begin
+    for (int row = 0; row < 8; row++) begin
+      for (int k = 0; k < 4; k++) begin
+        if (sel[row] && bsel[k]) begin
+          for (int column = 0; column < 8; column++) begin
+            $display("v%0d_%0d = %.9e", column * 8 + row, k + 1, level[column * 8 + row]);
+          end
+          if (row == 7 && k == 3) $finish;
+        end
+      end
+    end
   end
 endmodule
 }]
 set channel [open [file join $work tile64_tb.sv] w]
 puts $channel $testbench
 close $channel
-if {[catch {exec iverilog -g2012 -I [file join $root model] -o [file join $work tile64.vvp] [file join $root rtl sequencer.sv] \
+if {[catch {exec iverilog -g2012 -Wall -I [file join $root model] -o [file join $work tile64.vvp] [file join $root rtl sequencer.sv] \
         [file join $root model pixel.sv] [file join $work tile64_tb.sv] 2>@1} problem]} {
     error "tile64: iverilog failed on the model tile: $problem"
 }
 if {[catch {exec vvp -n [file join $work tile64.vvp] > [file join $work tile64.log] 2>@1} problem]} {
     error "tile64: the model tile failed: $problem"
 }
-set amplitudes {}
-for {set pixel 0} {$pixel < $pixels} {incr pixel} {
-    set names [lmap bucket {1 2 3 4} {format "b%d_%d" $pixel $bucket}]
-    set record [lockin::read_log [file join $work tile64.log] $names]
-    lappend amplitudes [lockin::amplitude [lockin::iq [lmap name $names {dict get $record $name}]]]
-}
+set names [concat {*}[lmap pixel [lsearch -all $gains *] {lockin::bucket_names $pixel}]]
+set record [lockin::read_log [file join $work tile64.log] $names]
+set amplitudes [lmap pixel [lsearch -all $gains *] {lockin::amplitude [lockin::iq [lockin::readings $record $pixel]]}]
 
-puts [format "neff_ratio = %.6g" [expr {[lockin::neff $amplitudes] / double([llength $amplitudes])}]]
-puts [format "frontend_neff_ratio = %.6g" [expr {[lockin::neff $gains] / double([llength $gains])}]]
+# FIGURES
+# The sigmas are sample standard deviations over the mean, as in the pixel bench's
+# gain_sigma row: of the 64 amplitudes, of the front ends' gains, and of the 256 buckets'
+# tracking and charge sharing and the 64 followers' gains against their means.
+puts [format "neff_ratio = %.6g" [expr {[lockin::neff $amplitudes] / double($pixels)}]]
+puts [format "gain_sigma = %.6g" [sigma_ratio $amplitudes]]
+puts [format "frontend_neff_ratio = %.6g" [expr {[lockin::neff $gains] / double($pixels)}]]
+puts [format "frontend_sigma = %.6g" [sigma_ratio $gains]]
+puts [format "track_sigma = %.6g" [sigma_ratio $track_scales]]
+puts [format "alpha_sigma = %.6g" [sigma_ratio $alpha_scales]]
+puts [format "follower_sigma = %.6g" [sigma_ratio $followers]]
 puts "idle_retries = $retries"
