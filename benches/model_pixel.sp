@@ -134,7 +134,7 @@ set num_threads=1
 * Most time points fall within a few nanoseconds of the line edges. With the digital
 * clock, KLU, 40 Newton iterations before a point is cut back and reltol 1e-3 in place of
 * the configuration's 1e-4 took the run at tt from 385 s to 134 s, and moved the gain by
-* 0.05% at tt and ss_cold.
+* 0.04% at tt and ss_cold and 0.11% at ff_hot.
 option klu
 option itl4=40
 option reltol=1e-3
