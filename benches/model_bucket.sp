@@ -3,13 +3,13 @@ model: alpha and tracking of one bucket, driven by the gain stage through the ki
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.param iref=@IREF@ ibias=100n step=10m level={4*vdd/9}
+.param iref=@IREF@ ibias=50n step=10m level={4*vdd/9}
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Vlogic vdd_logic 0 {vdd_logic}
 Ibias vdd iref {ibias}
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 XWvcm vcm 0 cparasitic c=25f
 XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f

@@ -3,7 +3,7 @@ model: the extracted pixel with readout and bias, an unmodulated frame and a 1% 
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.param iref=@IREF@ ibias=100n depth=0.01
+.param iref=@IREF@ ibias=50n depth=0.01
 .param period=500n start=50u frame={202*period}
 * The sequencer holds the pixel in reset until start, while the photoreceptor settles.
 * Frame 0 is unmodulated, frame 1 carries the modulation from its first integrated quadrant.
@@ -29,6 +29,8 @@ aseq [rst_n_d clk_d] [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d se
 .model sequencer d_cosim simulation="ivlng" sim_args=["./sequencer_cosim.vvp"]
 alines [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] [col_rst bsel4 bsel3 bsel2 bsel1 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rst shr4 shr3 shr2 shr1 trk4 trk3 trk2 trk1] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
+* rst_n also reaches the bias block, whose lines settle through bypass switches while it is low
+arst_n [rst_n_d] [rst_n] logic_out
 
 * LINE DRIVERS AND LOADS
 * Each line carries its wire and the switch gates of the seven pixels not simulated here.
@@ -69,7 +71,7 @@ XWcol col 0 cparasitic c=20f
 Bph pd 0 I={iref}*(1+{depth}*u(time-{t0})*cos(2*pi*5e5*(time-{t0})))
 Cpd pd 0 0.5p
 
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
 Xreadout col out col_rst_line vbp_col vdd 0 readout
 

@@ -2,13 +2,13 @@ model: photoreceptor conversion and gain stage closed-loop gain at 500 kHz, from
 
 .include @HEADER@
 .include @NETLIST@
-.param iref=@IREF@ ibias=100n
+.param iref=@IREF@ ibias=50n
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd iref {ibias}
 Von on 0 {vdd_logic}
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 XWvcm vcm 0 cparasitic c=25f
 XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f

@@ -2,13 +2,13 @@ model tile: one pixel's buckets and follower with mismatch, for its share of the
 
 .include @HEADER@
 .include @NETLIST@
-.param iref=@IREF@ ibias=100n step=10m level={4*vdd/9} polarity=1
+.param iref=@IREF@ ibias=50n step=10m level={4*vdd/9} polarity=1
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Von on 0 {vdd}
 Ibias vdd iref {ibias}
-Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
+Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 XWvcm vcm 0 cparasitic c=25f
 XWvref_pr vref_pr 0 cparasitic c=25f
 XWvbp_pr vbp_pr 0 cparasitic c=25f

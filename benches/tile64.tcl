@@ -36,10 +36,10 @@ proc pixel_deck {pixel header rows iref} {
     global env root
     set deck [list "golockin-column: one front end at 500 kHz for the tile's N_eff" $header \
         ".include $env(SIGNOFF_NETLIST)" \
-        ".param vdd=$env(SIGNOFF_VDD) iref=$iref ibias=100n" \
+        ".param vdd=$env(SIGNOFF_VDD) iref=$iref ibias=50n" \
         ".include [file join $root benches idle_level.inc]" \
         "Vdd vdd 0 {vdd}" "Ibias vdd iref {ibias}" ".option rshunt=1e13" \
-        "Xbias iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias" \
+        "Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias" \
         "XWvcm vcm 0 cparasitic c=25f" "XWvref_pr vref_pr 0 cparasitic c=25f" \
         "XWvbp_pr vbp_pr 0 cparasitic c=25f" "XWvbn_ota vbn_ota 0 cparasitic c=25f"]
     for {set row 0} {$row < $rows} {incr row} {
