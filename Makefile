@@ -1,7 +1,7 @@
 CONFIG := signoff/golockin_column.toml
 BUILD := build
 
-.PHONY: all rtl sequencer tcl-test column crossings layout extracted psrr noise-iq sweeps plots test clean
+.PHONY: all rtl sequencer tcl-test column crossings layout extracted psrr noise-iq sweeps plots results test clean
 
 all: rtl
 
@@ -16,7 +16,7 @@ sequencer:
 	tclsh benches/sequencer.tcl
 
 tcl-test:
-	status=0; for suite in tests/test_lockin.tcl tests/test_demod_noise.tcl tests/test_model.tcl; do tclsh $$suite || status=1; done; exit $$status
+	status=0; for suite in tests/test_lockin.tcl tests/test_demod_noise.tcl tests/test_model.tcl tests/test_results.tcl; do tclsh $$suite || status=1; done; exit $$status
 
 # Main job: the whole column at the typical corner, with its I/Q table
 # A missed row still prints the table, and then fails the target.
@@ -46,6 +46,10 @@ sweeps: rtl extracted
 
 plots:
 	tclsh doc/plots.tcl $(BUILD)
+
+# The results page from the reports of the last whole signoff run of both configurations
+results:
+	tclsh tcl/results.tcl $(BUILD) doc/results.rst
 
 # Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic
 # leaves out; then the pixel's extraction, reduced for the benches (layout/reduce_pex.py)
