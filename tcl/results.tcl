@@ -552,7 +552,7 @@ proc results::page {build commit partial} {
         set not_run [dict get $run report not_run]
         if {[llength $not_run]} {
             if {!$cut} { error "the run of $name left out [join $not_run {, }]: make results takes a whole run" }
-            lappend left "$name (not run: [join $not_run {, }])"
+            lappend left "[join $not_run {, }] ($name)"
         }
     }
     if {$cut && ![llength $left]} { error "--partial given, but both runs are whole" }
@@ -567,8 +567,8 @@ proc results::page {build commit partial} {
         "over the row's conditions and samples, and n/a marks a corner at which the row is not" \
         "judged. Open rows are listed in ``signoff/pending``." ""
     if {$cut} {
-        lappend out "**This is a partial run, not a sign-off.** [rst $partial] signoff left checks" \
-            "out of it: [rst [join $left {, }]]." ""
+        lappend out "**This is a partial run, not a sign-off.** [rst $partial]" \
+            "Checks not run: [rst [join $left {; }]]." ""
     }
     dict for {name path} $configurations {
         set config [read_config $path]

@@ -247,7 +247,7 @@ test report-partial-refused {a run with checks left out needs --partial} -body {
 
 test report-partial {with --partial the page says what was run} -body {
     set page [results::page [changed_build {{"not_run": []} {"not_run": ["lock"]}}] abc1234 "Two short benches only."]
-    list [string match "*This is a partial run, not a sign-off.\*\* Two short benches only.*golockin_column (not run: lock)*" $page]
+    list [string match "*This is a partial run, not a sign-off.\*\* Two short benches only.\nChecks not run: lock (golockin_column).*" $page]
 } -result 1
 
 test report-partial-whole {--partial on whole runs fails} -body {
