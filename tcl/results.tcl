@@ -315,10 +315,11 @@ proc results::row_result {row run corners partial} {
     set found 0
     if {[dict get $row stretch]} {
         foreach note [dict get $report checks spec notes] {
-            if {[regexp {^stretch row (\S+), ([^:]+): (.*)$} $note -> noted status text] && $noted eq $name} {
+            if {[regexp {^stretch row (\S+), ([^:]+): (.*)$} $note -> noted words said] && $noted eq $name} {
                 set found 1
-                set verdict "stretch, $status"
-                set measured [expr {$status ni {{not measured}}}]
+                set text $said
+                set verdict "stretch, $words"
+                set measured [expr {$words ne "not measured"}]
             }
         }
     } else {

@@ -163,6 +163,14 @@ test row-not-measured {a row with no value says not measured, never a blank or a
     list [dict get $result figures] [dict get $result verdict] [dict get $result reason]
 } -result {{tt {not measured} ss_cold n/a ff_hot n/a} {not measured} {there is no [[bench]] named flow yet}}
 
+test row-stretch-notes {each stretch row reads its own note, not the last one} -body {
+    set run [good_run golockin_column]
+    set notes [dict get $run report checks spec notes]
+    dict set run report checks spec notes [linsert $notes end "stretch row other, not measured: there is no bench"]
+    set result [results::row_result [column_row tile] $run {tt ss_cold ff_hot} 0]
+    list [dict get $result verdict] [dict get $result figures ff_hot]
+} -result {{stretch, met} 0.9995}
+
 test row-met-without-value {a row that passed with no value fails} -body {
     set run [drop_values [set_item [good_run golockin_column] routing text "no figure"] routing]
     results::row_result [column_row routing] $run {tt ss_cold ff_hot} 0
