@@ -89,37 +89,10 @@ is not valid.
 Results
 -------
 
-Figures from one whole ``.ci/run`` on a clean clone (``signoff run
-signoff/golockin_column.toml`` and ``signoff run signoff/pixel.toml``). The column rows
-(phase error, amplitude, phase variation, power) are on eight extracted pixels, reduced
-by ``layout/reduce_pex.py``, and the noise row on Magic's extraction. The pixel rows are
-on the pixel's schematic blocks with the extraction's wire loads
-(``benches/pixel_blocks.inc``), and the model row compares the model with Magic's
-extraction.
+The results below are ``doc/results.rst``, which ``make results`` writes from the reports
+of the last ``signoff run`` of both configurations.
 
-======================================= ============ ======= ======= =======
-Row                                     Limit        tt      ss_cold ff_hot
-======================================= ============ ======= ======= =======
-phase error (deg)                       at most 5    1.68    2.60    1.42
-amplitude (mV per 1%)                   at least 1.5 2.43    2.22    2.55
-phase variation (%)                     at most 10   8.62    6.66    10.81 (open)
-gain sigma/mean (16 samples)            at most 0.08 0.021   0.047   0.021
-residual (%, 10 to 200 nA)              at most 10   0.03    0.53    2.95
-residual, 16 samples (%)                at most 10   5.37    5.00    5.44
-noise (fA/rtHz, .noise, extracted)      at most 200  192.3   199.3   198.6
-power (uW per pixel)                    at most 1.5  1.4986
-model agreement (%)                     at most 10   4.64    5.09    5.40
-photoreceptor phase margin (deg)        at least 45  52.6    49.0    60.7
-gain stage phase margin (deg)           at least 60  121.2   118.6   128.4
-photoreceptor start-up (us)             at most 50   30.0    41.4    19.6
-headroom (mV, project row)              at least 50  132.4   57.3    43.6 (open)
-N_eff / N, 64-pixel model tile          at least 0.997 0.9996 0.9997 0.9996
-amplitude at 10 nA (mV per 1%)          at least 1.5 2.73    2.56    2.57
-======================================= ============ ======= ======= =======
-
-The sequencer bench around the model column and the reset test read no failure and no
-unknown output. The routed sequencer has no routing violation, 23.67 ns of setup slack
-and 0.134 ns of hold slack at the slow and fast corners with a 5% derate (``flow``).
+.. include:: results.rst
 
 .. image:: amplitude_phase.png
 

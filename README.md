@@ -97,26 +97,9 @@ The pixel bench run on the reduced extraction instead (the `pixel` instance in p
 200 nA), 4.2, 4.1 and 4.7% at ss_cold and 7.5, 6.1 and 6.8% at ff_hot, against 10%
 (`doc/notes.rst`, Layout).
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
-|---|---|---|---|---|---|---|
-| function_tt, function, phase error (deg) | at most 5 | 1.68 | 2.60 | 1.42 | extracted pixels (reduced) | met |
-| amplitude (mV per 1%) | at least 1.5 | 2.43 | 2.22 | 2.55 | extracted pixels (reduced) | met |
-| phase_variation (%) | at most 10 | 8.62 | 6.66 | 10.81 | extracted pixels (reduced) | open (ff_hot) |
-| gain_sigma (sigma/mean, 16 samples) | at most 0.08 | 0.021 | 0.045 | 0.021 | blocks, extraction's loads | met |
-| residual (%, worst of 10, 50, 200 nA) | at most 10 | 0.03 | 0.53 | 2.95 | blocks, extraction's loads | met |
-| residual_mismatch (%, worst of 16 samples, project row) | at most 10 | 5.37 | 5.37 | 5.44 | blocks, extraction's loads | met |
-| noise (fA/rtHz at 500 kHz, .noise estimate) | at most 200 | 192.3 | 199.3 | 198.6 | extracted pixel (Magic) | met |
-| power (uW per pixel) | at most 1.5 | 1.4986 | | | extracted pixels (reduced) | met |
-| photoreceptor_stability (deg, worst of 10 to 200 nA) | at least 45 | 52.6 | 49.0 | 60.7 | schematic | met |
-| gain_stage_stability (deg) | at least 60 | 121.2 | 118.6 | 128.4 | schematic | met |
-| photoreceptor_startup (us) | at most 50 | 30.0 | 41.4 | 19.6 | schematic | met |
-| headroom (mV, worst of 10 to 200 nA, project row) | at least 50 | 132.4 | 57.3 | 43.6 | schematic | open (Mamp at 10 nA) |
-| sequencer_bench, sequencer_reset (count) | 0 | 0, 0 | | | Icarus, RTL and model | met |
-| model_agreement (%) | at most 10 | 4.64 | 5.09 | 5.40 | model against extracted pixel | met |
-| sequencer routing, setup, hold | 0, 0 ns, 0 ns | 0, 23.67, 0.134 | | | routed sequencer | met |
-| neff_tile64 (stretch) | at least 0.997 | 0.9996 | 0.9997 | 0.9996 | model tile | printed |
-| amplitude_10n (mV per 1%, stretch) | at least 1.5 | 2.73 | 2.56 | 2.57 | blocks, extraction's loads | printed |
-| pixel area (um2, `signoff/pixel.toml`) | at most 6700 | 6638.9 | | | layout | met |
+The figure of every row at each corner, with its limit, netlist and verdict, and the
+DRC, LVS and planted-fault checks are in [doc/results.rst](doc/results.rst), which `make
+results` writes from the reports of the last `signoff run` of both configurations.
 
 The I/Q table of the eight pixels at tt, from the same run (column bench, 50 nA, the
 first frame after a 50 us held reset, `tclsh tcl/iq_table.tcl` on its log):
@@ -161,11 +144,12 @@ first frame.
 | `make column` | the whole column at the typical corner, then the I/Q table of its eight pixels; nothing is printed until the table | about 6 minutes |
 | `make crossings` | the shortest bench of each block at the crossed corners (`signoff/crossings.toml`), outside CI; its results are in `doc/notes.rst` | about 10 minutes |
 | `make sequencer` | the sequencer's self-checking testbench around the model column, and its reset test | about 1 minute |
-| `make tcl-test` | the tests of the measurement code in `tcl/` and of the model bench | seconds |
+| `make tcl-test` | the tests of the measurement code in `tcl/`, of the model bench and of the results generator | seconds |
 | `make psrr` | supply rejection at 500 kHz on vdd and vdd_logic at the three corners, outside CI | under a minute |
 | `make noise-iq` | the model estimate of the demodulated I and Q noise at the three corners, outside CI | under a minute |
 | `make sweeps` | amplitude against reference current (model bench, three corners) and against depth (model and pixel bench, tt), outside CI, into `build/sweeps/` | about 40 minutes |
 | `make plots` | the datasheet's plots from the last `signoff run` and `make sweeps` | about 1 minute |
+| `make results` | `doc/results.rst` from the reports of the last whole `signoff run` of both configurations | seconds |
 
 The project needs `signoff`, the sign-off tool installed on these machines, together with
 ngspice (with XSPICE and d_cosim), Icarus Verilog, Magic, KLayout's Python module
