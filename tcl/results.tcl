@@ -15,11 +15,11 @@ namespace eval results {
     # NETLIST OF EACH BENCH
     # values.csv marks a run "schematic" as soon as one cell of its bench has no layout,
     # and "configured" for a command, so it cannot name these: noise and model simulate
-    # Magic's extraction of the pixel beside the schematic bias and readout, the column
-    # deck includes the reduced extraction itself, and pixel runs pixel_blocks.
+    # Magic's extraction of the pixel beside the schematic bias and readout, and the
+    # column and pixel decks include the reduced extraction themselves.
     variable netlists {
-        column    {reduced extraction}
-        pixel     {schematic blocks, extraction's loads}
+        column    {reduced extraction, eight pixels}
+        pixel     {reduced extraction, seven neighbours' couplings}
         noise     {Magic's extraction}
         model     {model against Magic's extraction}
         tile64    {model}
