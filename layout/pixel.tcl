@@ -59,24 +59,15 @@ proc stack {x y from to} {
     }
 }
 
-# Vias onto a line of the global band, with pads drawn along the line
-proc line_via2 {x y} {
-    via via2 $x $y {0.2 0.38} {0.38 0.2}
-    line_tap $x $y
+# Vias onto a line of the global band, with pads drawn along the line. Each line's
+# Metal3 runs only between its own taps and its Metal4 riser.
+proc line_via2 {net x} {
+    via via2 $x $::hline($net) {0.2 0.38} {0.38 0.2}
+    lappend ::taps($net) $x
 }
-proc line_via3 {x y} {
-    via via3 $x $y {0.38 0.2} {0.2 0.38}
-    line_tap $x $y
-}
-
-# Each line's Metal3 runs only between its own taps and its Metal4 riser
-proc line_tap {x y} {
-    foreach {net line_y} [array get ::hline] {
-        if {abs($line_y - $y) < 0.01} {
-            lappend ::taps($net) $x
-            return
-        }
-    }
+proc line_via3 {net x} {
+    via via3 $x $::hline($net) {0.38 0.2} {0.2 0.38}
+    lappend ::taps($net) $x
 }
 
 proc device {name generator x y args} {
@@ -200,9 +191,9 @@ proc top_plate_exit {x y direction} {
 # trk k and shr k+2 pulse together (apart from a frame's first and last share), so
 # they are neighbours and the sidewall between them is never charged.
 # The pairs and the column reset, which pulse through the integrate, take the right
-# edge 2 um apart. The rest run at the minimum pitch between the right buckets' via
-# stacks, where the bucket risers of buckets 3 and 4 (x 51.3 and 56.1) see only
-# quiet lines, and the bucket selects a track apart.
+# edge 2 um apart. The other switched lines run at the minimum pitch between the right
+# buckets' via stacks, with the bucket selects a track apart, and vss on the tracks
+# above the bucket risers of buckets 3 and 4 (x 51.1 and 56.1).
 set global_nets {trk1 shr3 trk2 shr4 trk3 shr1 trk4 shr2 col rst bsel1 bsel2 bsel3 bsel4 col_rst vcm vref_pr vbp_pr vbn_ota vdd vss}
 set line_pitch 0.46
 set pair_gap 1.97
@@ -213,17 +204,31 @@ foreach {first second} {trk1 shr3 trk2 shr4 trk3 shr1 trk4 shr2} {
     set x [expr {$x - $line_pitch - $pair_gap}]
 }
 set vline(col_rst) [snap $x]
-foreach net {bsel1 {} bsel2 vss vdd vcm vref_pr} index {0 1 2 3 4 5 6} {
-    if {$net ne ""} {
-        set vline($net) [snap [expr {48.86 + $index * $line_pitch}]]
+set shield_x {}
+foreach net {bsel1 {} bsel2 vss vdd shield shield} index {0 1 2 3 4 5 6} {
+    set x [snap [expr {48.86 + $index * $line_pitch}]]
+    if {$net eq "shield"} {
+        lappend shield_x $x
+    } elseif {$net ne ""} {
+        set vline($net) $x
     }
 }
 set vline(rst) 52.95
-foreach net {bsel3 {} bsel4 {} vbp_pr vbn_ota col} index {0 1 2 3 4 5 6} {
-    if {$net ne ""} {
-        set vline($net) [snap [expr {53.88 + $index * $line_pitch}]]
+foreach net {bsel3 {} bsel4 {} shield shield col} index {0 1 2 3 4 5 6} {
+    set x [snap [expr {53.88 + $index * $line_pitch}]]
+    if {$net eq "shield"} {
+        lappend shield_x $x
+    } elseif {$net ne ""} {
+        set vline($net) $x
     }
 }
+
+# The bias lines rise at the left edge, left of every phase line's tap, so that none
+# crosses the phase lines at the foot of the cell. vref_pr and vbp_pr rise through the
+# photoreceptor's gate taps, vcm and vbn_ota reach theirs on Metal3, and each has vss
+# on both sides (vdd on the right of vcm below the band).
+array set vline {vref_pr 1.9 vcm 3.975 vbn_ota 6.8 vbp_pr 8.53}
+lappend shield_x 1.3 3.3 5.4 7.6 9.115
 
 # The lines of buckets 1 and 2 cross under the gain stage on every other track, the
 # share lines lowest, and the lines of buckets 3 and 4 fill the tracks between them on
@@ -231,8 +236,20 @@ foreach net {bsel3 {} bsel4 {} vbp_pr vbn_ota col} index {0 1 2 3 4 5 6} {
 foreach net {shr1 trk3 shr2 trk4 trk1 shr3 trk2 shr4} index {0 1 2 3 4 5 6 7} {
     set hline($net) [snap [expr {0.6 + $index * $line_pitch}]]
 }
-foreach net {col rst bsel1 bsel2 bsel3 bsel4 col_rst vcm vref_pr vbp_pr vbn_ota vdd vss} index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
-    set hline($net) [snap [expr {28.6 + $index * $line_pitch}]]
+
+# Tap band: rst lowest, since it is tapped from below at both ends, and vss between a
+# bias line and any other. vbn_ota and col share a track at the two ends of the cell.
+# Each vss line ends past the bias lines beside it (x), to keep it off rst beyond them.
+set band_shields {}
+foreach nets {rst 37.5 {vbn_ota col} 46.0 vcm 46.0 bsel1 bsel2 bsel3 bsel4 col_rst vdd vss} index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+    set y [snap [expr {28.6 + $index * $line_pitch}]]
+    foreach net $nets {
+        if {[string is double $net]} {
+            lappend band_shields $y $net
+        } else {
+            set hline($net) $y
+        }
+    }
 }
 
 # DEMODULATOR
@@ -895,7 +912,7 @@ foreach name $names {
         set sel_pin [list $x 38.5]
     } else {
         vwire m2 $x $y $hline($gate_line($name))
-        line_via2 $x $hline($gate_line($name))
+        line_via2 $gate_line($name) $x
         set gate_pin($name) [list $x $hline($gate_line($name))]
     }
 }
@@ -925,14 +942,14 @@ lassign [dict get $pins(mc) S] x y
 via via2 $x $y {0.2 0.38} {0.38 0.38}
 via via3 $x $y {0.38 0.38} {0.2 0.38}
 vwire m4 $x $y $hline(vcm)
-line_via3 $x $hline(vcm)
+line_via3 vcm $x
 set vcm_pin [list $x $hline(vcm)]
 
 # substrate tie
 ptap 45.2 41.9
 via via1 45.2 41.9
 vwire m2 45.2 41.9 $hline(vss)
-line_via2 45.2 $hline(vss)
+line_via2 vss 45.2
 
 # source follower in its own well on its source
 device mf sg13_lv_pmos 48.0 42.6 w $follower_w l $follower_l nf 1 topc 1 botc 0
@@ -943,7 +960,7 @@ via via2 $x $y {0.2 0.2}
 rect m2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.45}]
 lassign [term mf S] x y
 vwire m2 $x $y $hline(vss)
-line_via2 $x $hline(vss)
+line_via2 vss $x
 hwire m3 $hline(vss) 45.2 $x
 set vss_pin [list $x $hline(vss)]
 select cell mf
@@ -969,13 +986,13 @@ lassign [dict get $pins(ms) S] x y
 via via2 $x $y {0.2 0.38} {0.38 0.38}
 via via3 $x $y {0.38 0.38} {0.2 0.38}
 vwire m4 $x $y $hline(col)
-line_via3 $x $hline(col)
+line_via3 col $x
 set col_pin [list $x $hline(col)]
 rect nwell 52.0 42.5 55.4 44.8
 ntap 54.6 43.4
 via via1 54.6 43.4
 vwire m2 54.6 43.4 $hline(vdd)
-line_via2 54.6 $hline(vdd)
+line_via2 vdd 54.6
 set vdd_pin [list 54.6 $hline(vdd)]
 
 # PORTS
@@ -1077,16 +1094,15 @@ vwire m4 $t_x $t_y 49.8
 ntap $x1 4.1
 vwire m1 $x1 4.1 5.0 0.3
 
-# vpr: amplifier drain, resistor head, feedback gate
+# vpr: amplifier drain, resistor head, feedback gate. It climbs on Metal2 by the cell
+# edge, which leaves Metal4 there to the bias lines.
 lassign [term mamp D] x y
-set vpr_x $x
-via via2 $x 20.0 {0.2 0.38}
-via via3 $x 20.0
+set vpr_x [snap [expr {$x - 0.2}]]
+set drain_y $y
 lassign $bottom(0) x y
-stack $x $y 2 4
-vwire m4 $vpr_x 20.0 $y
-hwire m4 $y $vpr_x $x
-via via3 $vpr_x $pr_vin_y
+vwire m2 $vpr_x $drain_y $y
+rect m2 [expr {$vpr_x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+via via2 $vpr_x $pr_vin_y
 hwire m3 $pr_vin_y $vpr_x 10.0
 lassign [term mfb G] x y
 vwire m2 $x $y 25.6
@@ -1109,7 +1125,7 @@ set y [expr {$y - 0.15}]
 via via2 $x $y {0.2 0.7}
 via via3 $x $y
 vwire m4 $x $y $hline(vdd)
-line_via3 $x $hline(vdd)
+line_via3 vdd $x
 set vdd_pin [list $x $hline(vdd)]
 lassign [term mamp S] x y
 ptap 3.3 18.0
@@ -1120,21 +1136,19 @@ via via2 $x 14.5 {0.2 0.38}
 hwire m3 14.5 $x 3.3
 via via3 3.3 14.5
 vwire m4 3.3 14.5 $hline(vss)
-line_via3 3.3 $hline(vss)
+line_via3 vss 3.3
 set vss_pin [list 3.3 $hline(vss)]
 lassign [term mt G] x y
 via via2 $x $y {0.2 0.2}
 rect m2 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.45}]
 via via3 $x $y
-vwire m4 $x $y $hline(vref_pr)
-line_via3 $x $hline(vref_pr)
-set vref_pin [list $x $hline(vref_pr)]
+hwire m4 $y $x $vline(vref_pr)
+set vref_pin [list $x $y]
 lassign [term mi G] x y
 via via2 $x $y {0.2 0.2}
 via via3 $x $y
-vwire m4 $x $y $hline(vbp_pr)
-line_via3 $x $hline(vbp_pr)
-set vbp_pin [list $x $hline(vbp_pr)]
+hwire m4 $y $x $vline(vbp_pr)
+set vbp_pin [list $x $y]
 lassign [term mi S] x y
 via via2 $x $y {0.2 0.2}
 hwire m3 $y $x 4.65
@@ -1166,9 +1180,9 @@ rect m3 8.0 4.31 [mirror_x 8.0] 4.69
 
 # ground shields between the inner share gate lines and the gain stage: bucket 1's
 # faces the held + input of the OTA, bucket 3's the local inverter and vpr
-rect m2 17.95 4.31 18.15 16.5
+rect m2 17.95 4.31 18.15 17.43
 via via2 18.05 4.5
-rect m2 [mirror_x 18.15] 4.31 [mirror_x 17.95] 16.5
+rect m2 [mirror_x 18.15] 4.31 [mirror_x 17.95] 17.43
 via via2 [mirror_x 18.05] 4.5
 
 # bottom plates and the lower dummy row to ground
@@ -1181,8 +1195,8 @@ via via4 $vline(vss) 45.0 {0.2 0.38}
 
 # column lines of the demodulator
 foreach bucket {1 2 3 4} {
-    line_via2 $gate_x(trk$bucket) $hline(trk$bucket)
-    line_via2 $gate_x(shr$bucket) $hline(shr$bucket)
+    line_via2 trk$bucket $gate_x(trk$bucket)
+    line_via2 shr$bucket $gate_x(shr$bucket)
 }
 
 # gain stage: inverting input on the left vsum drop, bias and supplies
@@ -1191,24 +1205,24 @@ hwire m3 $ota_vinn_y 28.0 $vsum_left_x
 lassign $tail_gate x y
 stack $x [expr {$y + 0.1}] 2 4
 vwire m4 $x [expr {$y + 0.1}] $hline(vbn_ota)
-line_via3 $x $hline(vbn_ota)
+line_via3 vbn_ota $x
 
 set x 42.4
 stack $x $rst_y 2 4
 vwire m4 $x $rst_y $hline(rst)
-line_via3 $x $hline(rst)
+line_via3 rst $x
 hwire m3 $ota_vdd_y 44.0 45.6
 via via3 45.6 $ota_vdd_y
 vwire m4 45.6 $ota_vdd_y $hline(vdd)
-line_via3 45.6 $hline(vdd)
+line_via3 vdd 45.6
 
 # mirror degeneration on vdd
-line_via3 {*}$deg_vdd_pin
+via via3 {*}$deg_vdd_pin {0.38 0.2} {0.2 0.38}
 
 # common-mode sample: switch on vcm and rst, hold plate on the sampling capacitor's plate
 lassign [dict get $pins(m12) D] x y
 vwire m2 $x $y $hline(vcm)
-line_via2 $x $hline(vcm)
+line_via2 vcm $x
 # rst climbs left of bucket 1's sampling node, which it would otherwise cross; the kick of
 # its falling edge onto that node alone is a residual in Q
 lassign $sample_gate x y
@@ -1217,7 +1231,7 @@ set rst_climb_x 14.6
 vwire m4 $x $y $rst_jog_y
 hwire m4 $rst_jog_y $rst_climb_x $x
 vwire m4 $rst_climb_x $rst_jog_y $hline(rst)
-line_via3 $rst_climb_x $hline(rst)
+line_via3 rst $rst_climb_x
 rect m5 [expr {$edge + $hold_plate - 0.5}] 15.5 [expr {$cs_left + 0.5}] 16.5
 
 # photoreceptor output on the array input, feedback gate on vpr
@@ -1228,6 +1242,10 @@ via via2 $x $pr_vin_y
 
 # global lines
 foreach net $global_nets {
+    rect m4 [expr {$vline($net) - 0.1}] 0 [expr {$vline($net) + 0.1}] $pixel_height
+    if {![info exists hline($net)]} {
+        continue
+    }
     if {$net in {vdd vss}} {
         set x1 0
         set x2 $pixel_width
@@ -1237,9 +1255,37 @@ foreach net $global_nets {
         set x2 [expr {[tcl::mathfunc::max {*}$ends] + 0.19}]
     }
     rect m3 $x1 [expr {$hline($net) - 0.1}] $x2 [expr {$hline($net) + 0.1}]
-    rect m4 [expr {$vline($net) - 0.1}] 0 [expr {$vline($net) + 0.1}] $pixel_height
     via via3 $vline($net) $hline($net) {0.38 0.2} {0.2 0.38}
 }
+
+# vss shields: risers beside the bias lines and over the right bucket risers, and
+# Metal3 lines between the bias lines and the switched lines of the tap band
+foreach x $shield_x {
+    rect m4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] $pixel_height
+    via via3 $x $hline(vss) {0.38 0.2} {0.2 0.38}
+}
+foreach {y end} $band_shields {
+    rect m3 0 [expr {$y - 0.1}] $end [expr {$y + 0.1}]
+    foreach x $shield_x {
+        if {$x < $end - 0.3} {
+            via via3 $x $y {0.38 0.2} {0.2 0.38}
+        }
+    }
+}
+
+# ground shield between the gate of Mi (vbp_pr) and the gate of bucket 2's track
+# switch, from poly to Metal3, on the shield line above the demodulator's column lines
+set x 9.35
+rect m3 [expr {$x - 0.1}] 0.3 [expr {$x + 0.1}] 9.0
+rect m2 [expr {$x - 0.1}] 0.3 [expr {$x + 0.1}] 9.0
+rect m2 [expr {$x - 0.19}] 4.31 [expr {$x + 0.19}] 5.19
+via via2 $x 4.5
+via via1 $x 5.0
+rect m1 [expr {$x - 0.1}] 5.0 [expr {$x + 0.1}] 9.15
+rect m1 [expr {$x - 0.15}] 8.85 [expr {$x + 0.15}] 9.15
+rect poly [expr {$x - 0.1}] 5.0 [expr {$x + 0.1}] 9.3
+rect poly [expr {$x - 0.15}] 8.85 [expr {$x + 0.15}] 9.15
+rect pc [expr {$x - 0.08}] 8.92 [expr {$x + 0.08}] 9.08
 
 # PORTS
 foreach net {pd sel sel_n} pin [list $pd_pin $sel_pin $sel_n_pin] layer {m3 m2 m2} {
