@@ -1219,10 +1219,16 @@ line_via3 vdd 45.6
 # mirror degeneration on vdd
 via via3 {*}$deg_vdd_pin {0.38 0.2} {0.2 0.38}
 
-# common-mode sample: switch on vcm and rst, hold plate on the sampling capacitor's plate
+# common-mode sample: switch on vcm and rst, hold plate on the sampling capacitor's plate.
+# vcm climbs on Metal4 above the switch, away from bucket 1's riser and the held + input
+# on Metal2.
 lassign [dict get $pins(m12) D] x y
-vwire m2 $x $y $hline(vcm)
-line_via2 vcm $x
+set vcm_turn_y 16.0
+vwire m2 $x $y $vcm_turn_y
+via via2 $x $vcm_turn_y {0.2 0.38}
+via via3 $x $vcm_turn_y
+vwire m4 $x $vcm_turn_y $hline(vcm)
+line_via3 vcm $x
 # rst climbs left of bucket 1's sampling node, which it would otherwise cross; the kick of
 # its falling edge onto that node alone is a residual in Q
 lassign $sample_gate x y
