@@ -11,13 +11,13 @@ proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
 
-proc rect {layer x1 y1 x2 y2} {
+proc rect {layer x1 y1 x2 y2 {action paint}} {
     set left [snap [expr {min($x1, $x2)}]]
     set right [snap [expr {max($x1, $x2)}]]
     set bottom [snap [expr {min($y1, $y2)}]]
     set top [snap [expr {max($y1, $y2)}]]
     box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
+    $action $layer
 }
 
 proc hwire {layer y x1 x2 {width 0.2}} {
@@ -237,11 +237,12 @@ foreach net {shr1 trk3 shr2 trk4 trk1 shr3 trk2 shr4} index {0 1 2 3 4 5 6 7} {
     set hline($net) [snap [expr {0.6 + $index * $line_pitch}]]
 }
 
-# Tap band: rst lowest, since it is tapped from below at both ends, and vss between a
-# bias line and any other. vbn_ota and col share a track at the two ends of the cell.
+# Tap band: rst lowest, since it is tapped from below at both ends, vss between a bias
+# line and any other, and a free track above col_rst. vbn_ota and col share a track at
+# the two ends of the cell.
 # Each vss line ends past the bias lines beside it (x), to keep it off rst beyond them.
 set band_shields {}
-foreach nets {rst 37.5 {vbn_ota col} 46.0 vcm 46.0 bsel1 bsel2 bsel3 bsel4 col_rst vdd vss} index {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+foreach nets {rst 37.5 {vbn_ota col} 46.0 vcm 46.0 bsel1 bsel2 bsel3 bsel4 col_rst {} vdd vss} index {0 1 2 3 4 5 6 7 8 9 10 11 12 13} {
     set y [snap [expr {28.6 + $index * $line_pitch}]]
     foreach net $nets {
         if {[string is double $net]} {
@@ -1245,6 +1246,44 @@ hwire m3 $pr_vin_y 10.0 $vin_x
 lassign $fb_pin x y
 vwire m2 $x $y $pr_vin_y
 via via2 $x $pr_vin_y
+
+# vss fill around the bias risers, kept off the photoreceptor's own Metal4 and off pd.
+# The bias lines lose the capacitance that their neighbours gave them, and the fill
+# gives it back to vss. It is drawn before the risers, which its openings would erase.
+# Its openings leave 0.245 um, since a Metal4 wider than 0.195 um needs 0.24 um.
+set fill_left 1.1
+set fill_right 9.4
+set fill_gap 0.345
+rect m4 $fill_left 0 $fill_right $pixel_height
+foreach net {vref_pr vcm vbn_ota vbp_pr} {
+    rect m4 [expr {$vline($net) - $fill_gap}] 0 [expr {$vline($net) + $fill_gap}] $pixel_height erase
+}
+set pad_gap [expr {$fill_gap + 0.09}]
+foreach pin [list $vref_pin $vbp_pin [lrange $hold_exit 0 1]] {
+    lassign $pin x y
+    rect m4 [expr {$x - $pad_gap}] [expr {$y - $pad_gap}] [expr {$x + $pad_gap}] [expr {$y + $pad_gap}] erase
+}
+lassign $vdd_pin x y
+rect m4 [expr {$x - $pad_gap}] [expr {4.87 - $pad_gap}] [expr {$x + $pad_gap}] [expr {$y + $pad_gap}] erase
+rect m4 [expr {$t_x - $pad_gap}] [expr {$t_y - $pad_gap}] $fill_right [expr {49.8 + $pad_gap}] erase
+rect m4 $fill_left 17.6 5.3 23.7 erase
+
+# Metal3 under the fill above the tap band, off t's line to the resistor, and vref_pr
+# and vbp_pr widened over it to the next vss riser
+set plate_bottom [snap [expr {$hline(vss) + 0.6}]]
+rect m3 $fill_left $plate_bottom $fill_right $pixel_height
+foreach {net left right} {vref_pr 0 0.5 vbp_pr 0.48 0} {
+    set x1 [expr {$vline($net) - 0.1 - $left}]
+    set x2 [expr {$vline($net) + 0.1 + $right}]
+    rect m4 [expr {$x1 - $fill_gap + 0.1}] [expr {$plate_bottom - $fill_gap}] [expr {$x2 + $fill_gap - 0.1}] $pixel_height erase
+    rect m4 $x1 $plate_bottom $x2 $pixel_height
+}
+rect m3 [expr {$t_x - 0.45}] [expr {49.8 - 0.45}] $fill_right [expr {49.8 + 0.45}] erase
+foreach y {40.0 60.0 80.0} {
+    foreach x {1.3 3.3 5.4} {
+        via via3 $x $y
+    }
+}
 
 # global lines
 foreach net $global_nets {
