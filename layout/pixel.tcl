@@ -1088,10 +1088,11 @@ hwire m3 $t_y $x1 $t_x
 via via3 $t_x $t_y
 lassign $bottom([expr {$bars - 1}]) x y
 stack $x $y 2 3
-vwire m3 $x $y 49.8
-hwire m3 49.8 $t_x $x
-via via3 $t_x 49.8
-vwire m4 $t_x $t_y 49.8
+set t_line_y 49.8
+vwire m3 $x $y $t_line_y
+hwire m3 $t_line_y $t_x $x
+via via3 $t_x $t_line_y
+vwire m4 $t_x $t_y $t_line_y
 ntap $x1 4.1
 vwire m1 $x1 4.1 5.0 0.3
 
@@ -1156,6 +1157,7 @@ hwire m3 $y $x 4.65
 lassign $vdd_pin vdd_x
 via via3 $vdd_x $y
 vwire m4 $vdd_x $y 17.0
+set vdd_foot_y $y
 ntap $x 4.1
 vwire m1 $x 4.1 $y 0.3
 
@@ -1264,25 +1266,26 @@ foreach pin [list $vref_pin $vbp_pin [lrange $hold_exit 0 1]] {
     rect m4 [expr {$x - $pad_gap}] [expr {$y - $pad_gap}] [expr {$x + $pad_gap}] [expr {$y + $pad_gap}] erase
 }
 lassign $vdd_pin x y
-rect m4 [expr {$x - $pad_gap}] [expr {4.87 - $pad_gap}] [expr {$x + $pad_gap}] [expr {$y + $pad_gap}] erase
-rect m4 [expr {$t_x - $pad_gap}] [expr {$t_y - $pad_gap}] $fill_right [expr {49.8 + $pad_gap}] erase
+rect m4 [expr {$x - $pad_gap}] [expr {$vdd_foot_y - $pad_gap}] [expr {$x + $pad_gap}] [expr {$y + $pad_gap}] erase
+rect m4 [expr {$t_x - $pad_gap}] [expr {$t_y - $pad_gap}] $fill_right [expr {$t_line_y + $pad_gap}] erase
 rect m4 $fill_left 17.6 5.3 23.7 erase
 
-# Metal3 under the fill above the tap band, off t's line to the resistor, and vref_pr
-# and vbp_pr widened over it to the next vss riser
+# Metal3 under the fill above the tap band, off t's line to the resistor
 set plate_bottom [snap [expr {$hline(vss) + 0.6}]]
 rect m3 $fill_left $plate_bottom $fill_right $pixel_height
+rect m3 [expr {$t_x - 0.45}] [expr {$t_line_y - 0.45}] $fill_right [expr {$t_line_y + 0.45}] erase
+foreach y {40.0 60.0 80.0} {
+    foreach x {1.3 3.3 5.4} {
+        via via3 $x $y
+    }
+}
+
+# vref_pr and vbp_pr widened over the plate towards the next vss riser
 foreach {net left right} {vref_pr 0 0.5 vbp_pr 0.48 0} {
     set x1 [expr {$vline($net) - 0.1 - $left}]
     set x2 [expr {$vline($net) + 0.1 + $right}]
     rect m4 [expr {$x1 - $fill_gap + 0.1}] [expr {$plate_bottom - $fill_gap}] [expr {$x2 + $fill_gap - 0.1}] $pixel_height erase
     rect m4 $x1 $plate_bottom $x2 $pixel_height
-}
-rect m3 [expr {$t_x - 0.45}] [expr {49.8 - 0.45}] $fill_right [expr {49.8 + 0.45}] erase
-foreach y {40.0 60.0 80.0} {
-    foreach x {1.3 3.3 5.4} {
-        via via3 $x $y
-    }
 }
 
 # global lines
