@@ -6,7 +6,12 @@ BUILD := build
 all: rtl
 
 # RTL for the d_cosim runs
-rtl: $(BUILD)/rtl/sequencer_cosim.vvp
+rtl: $(BUILD)/rtl/sequencer_cosim.vvp $(BUILD)/rtl/clock.txt
+
+# Clock and rst_n of the clocked decks: 20 us held reset, 320 us of run
+$(BUILD)/rtl/clock.txt: tcl/clock_vectors.tcl
+	mkdir -p $(BUILD)/rtl
+	tclsh tcl/clock_vectors.tcl 20e-6 500e-9 320e-6 $@
 
 $(BUILD)/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(BUILD)/rtl

@@ -11,6 +11,7 @@ namespace eval model {
 }
 
 source [file join $model::root tcl lockin.tcl]
+source [file join $model::root tcl clock_vectors.tcl]
 
 # NUMBERS
 
@@ -261,35 +262,6 @@ proc model::check_log {log} {
             error "$log: '$match'"
         }
     }
-}
-
-# Vectors of rst_n and the clock for the pixel deck's d_source, one line per change. The
-# clock starts low and its first rising edge comes 2 ns after 1 us, about where the
-# analog clock of the pixel bench crosses the bridge threshold. rst_n rises 1 ns after
-# start less half a period, ahead of that falling edge of the clock.
-proc model::clock_vectors {start period tstop} {
-    set clock_start 1e-6
-    set periods [expr {($start - $clock_start) / $period}]
-    if {$periods < 1 || abs($periods - round($periods)) > 1e-6} {
-        error "start [format %.6g $start] s is not a whole number of periods after the clock starts"
-    }
-    set release [expr {$start - $period / 2 + 1e-9}]
-    set lines [list "0 0s 0s"]
-    set clock 0
-    set reset 0
-    for {set edge 0} {1} {incr edge} {
-        set time [expr {$clock_start + 2e-9 + $edge * $period / 2}]
-        if {!$reset && $release < $time} {
-            set reset 1
-            lappend lines [format "%.9g 1s %ds" $release $clock]
-        }
-        if {$time > $tstop} {
-            break
-        }
-        set clock [expr {1 - $clock}]
-        lappend lines [format "%.9g %ds %ds" $time $reset $clock]
-    }
-    join $lines \n
 }
 
 proc model::simulate {deck log names} {

@@ -176,9 +176,65 @@ the last column.
        cannot bring them to vamp, so that frame is not valid.
      - minor
      - The sequencer holds every pixel in reset while rst_n is low, so the buckets follow
-       vamp from power-up. The first frame after rst_n rises is valid once the
-       photoreceptor has settled (start-up 30.4, 41.7 and 20.1 us at tt, ss_cold and
-       ff_hot at 10 nA). The benches release rst_n 50 us after the supply ramp and judge
-       that first frame.
-     - ``column`` and ``pixel`` benches (first frame after a 50 us held reset);
+       vamp from power-up, and the bias block bypasses its filters while rst_n is low.
+       The clocked benches release rst_n 20 us after the supply ramp and judge a frame
+       that follows a whole frame, as in a running column; the column bench prints the
+       first frame beside it.
+     - ``column`` and ``pixel`` benches; ``startup`` bench (rst_n held for 20 us);
        ``sequencer`` testbench (held in reset); ``doc/datasheet.rst``
+   * - R19
+     - The reduced extraction grounded every coupling to vcm, vref_pr, vbp_pr and
+       vbn_ota, which eight pixels share behind MOhm filters. Kept, they gave the
+       unmodulated pixels 2.7 mV at tt (col to vbn_ota 18.4 fF a pixel, bsel4 to vbp_pr
+       6.7 fF, 65 aF of net phase-line coupling on vbp_pr), and vbn_ota was the node
+       from which vbp_pr and vbp_col were mirrored.
+     - fatal
+     - ``layout/reduce_pex.py`` keeps every coupling to a shared line and col. The bias
+       lines rise at the pixel's left edge between vss risers, away from every switched
+       line, with no listed coupling to a phase line on vref_pr and vbp_pr. The bias
+       block mirrors from a diode that stays inside it, and the array's vbn_ota is an RC
+       copy of it.
+     - ``column`` bench at every corner on eight drawn pixels with every shared-line
+       coupling, printing ``vbp_pr_ripple_uv``, ``vref_pr_ripple_uv`` and
+       ``unmodulated_residual_pct``
+   * - R20
+     - The power row was judged on the first frame after a held reset, which misses the
+       line edges into reset and the lines' settling; the second frame read above
+       1.5 uW a pixel.
+     - serious
+     - The column bench runs two frames and judges the second, printing the first beside
+       it. Power was taken back in the bias block (50 nA reference, 50 nA branches, a
+       divider of 4.5 MOhm units) and the column source.
+     - ``column`` bench, ``power`` row on the second frame, ``first_power_uw_per_pixel``
+   * - R21
+     - gain_sigma, residual and residual_mismatch ran on the pixel's blocks without the
+       drawn couplings, so the drawn residual and the mismatch residual were never seen
+       together.
+     - serious
+     - The pixel bench simulates the reduced extraction, with the seven other pixels'
+       line loads and seven times the drawn pixel's couplings from every column line
+       and col to each shared line (``pixel_neighbours``), over three frames, judging
+       the second and third.
+     - ``pixel`` bench: ``gain_sigma``, ``residual``, ``residual_mismatch``
+   * - R22
+     - The phase variation was the drawn residual: the amplitude fell from pixel 0 to
+       pixel 3.
+     - serious
+     - Fixed with R19; no separate fix.
+     - ``phase_variation`` row on the ``column`` bench
+   * - R23
+     - Figures typed into the README and the datasheet drifted from the run that they
+       named, and a plot of the drawn column was titled with the schematic blocks.
+     - minor
+     - ``make results`` writes ``doc/results.rst`` from the reports of the last whole
+       run, the datasheet includes it and the README points to it; ``make plots`` draws
+       from the same run and names each plot's netlist.
+     - ``make results``, ``make plots``, ``tests/test_results.tcl``
+   * - R29
+     - tile64 carried only the photoreceptor's, OTA's and gain stage's spread.
+     - minor
+     - Each tile pixel also gets a bucket and follower run with its own seed, and the
+       model scales each bucket's tracking and sharing and the follower gain by it.
+       tile64 prints the tile's gain sigma/mean beside N_eff/N. It stays below the
+       pixel bench's gain_sigma at ss_cold, which is written down in ``doc/notes.rst``.
+     - ``tile64`` bench, ``gain_sigma`` printed beside ``neff_ratio``

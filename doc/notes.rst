@@ -321,9 +321,84 @@ Layout
   40`` in the generator. Magic writes rppd and rhigh without EXTBlock and rhigh without
   nSD; ``layout/extblock.py`` adds them to the GDS.
 
+Shared lines
+------------
+
+Figures in this section come from single runs of ``signoff sim
+signoff/golockin_column.toml column|pixel --corner tt`` on the reduced extraction with
+every coupling to a shared line kept, while the design was changed; the rows' figures
+are in ``doc/results.rst``.
+
+- **Bias lines picked up the switched lines.** The four bias lines rose among the
+  switched lines at the 0.46 um pitch and ran side by side in the tap band. Magic gave
+  col 18.4 fF to vbn_ota, bsel4 6.7 fF to vbp_pr, rst 4.3 fF to vref_pr and 7.5 to 24 fF
+  between bias lines, and a net 500 kHz phase-line component of 65 aF on vbp_pr and
+  49 aF on vref_pr, mostly where the risers crossed the phase lines at the foot of the
+  cell and passed the gate lines of buckets 3 and 4. ``layout/reduce_pex.py`` moved all of
+  them to ground, so no bench saw them. With them kept, the column read an unmodulated
+  residual of 2.7 mV. Fix: the reduction keeps every coupling to vcm, vref_pr, vbp_pr,
+  vbn_ota and col. The bias lines now rise at the left edge, left of every phase line's
+  tap, each between vss risers; vref_pr and vbp_pr rise through the photoreceptor's gate
+  taps, vcm and vbn_ota reach their taps on Metal3 between vss lines, rst runs lowest in
+  the band, a grounded strip from poly to Metal3 separates Mi's gate from bucket 2's
+  track gate, and vcm climbs from the common-mode switch on Metal4. A vss fill around
+  the left risers gives the bias lines back the capacitance their neighbours gave them.
+  The extraction lists no coupling from a phase line to vref_pr or vbp_pr (each under
+  1 aF), at most 11.2 aF of phase-line component on vbn_ota, at most 0.23 fF from a
+  switched line to a bias line and 0.04 fF between bias lines. The switched lines'
+  totals moved by -4 to +4%, and DRC, LVS and the layout fault still pass.
+- **Every mirror copied the array's vbn_ota.** With col kicking vbn_ota by tens of mV in
+  readout, vbp_pr and vbp_col followed. Fix: the bias block's diode (vbn_root, its
+  ``iref`` node) stays inside the block and feeds the photoreceptor and column mirrors;
+  the array takes vbn_ota through the 6.5 MOhm filter, which divides a kick by about 20
+  against the diode's 1/gm. Before the layout fix this alone brought the column at tt
+  from a phase error of 157 deg to 9.4 deg.
+- **Power 1.512 uW in the steady-state frame.** The first frame after a 50 us held reset
+  read 1.461 uW, the second 1.512 uW: the lines had not settled after 50 us, and the
+  first frame has no readout before it. Fixes, each in the bias block or readout: the
+  reference is 50 nA into one tail finger (the mirrors see the same current density), the
+  column diode and the load reference branch run at about 50 nA instead of 70 nA, the vcm
+  divider's units are 4.5 MOhm, and the column source is 0.55 uA. A column source of
+  0.31 uA (W/L 4/4 against the 0.5/4 diode) read a read settling of 183 uV and a
+  phase error of 5.4 deg at tt, from pixel 0's first read after integrate, so it went back
+  to a short, small-gate device. Note that mirrors of unequal length do not scale with
+  W/L here: XMC at 4/2 against a 0.5/4 diode carried about 0.75 uA, and a 0.5/2 device
+  beside the diode carries 70 nA, not 50, from the higher VDS.
+- **vcm needed several frames.** Each reset samples vcm onto every pixel's 100 fF hold.
+  After a short held reset the holds sampled a line still rising from power-up, and at
+  the next reset they pulled it down by a third of their error (vplus 0.30, 0.47 and
+  0.52 V in frames 0 to 2 against 0.533 V). Fix: while rst_n is low a second divider of
+  nine 55 kOhm units holds vcm at the same ratio; it draws 2.4 uA only then.
+- **Start-up 47.7 us at ss_cold after the mirrors moved to the diode.** The array's line
+  then charged through its filter from the diode and drew the reference away from it for
+  several time constants, so every mirrored line crept. Fix: the filter of vbn_ota and
+  those of vbp_pr and vref_pr are bypassed while rst_n is low; start-up reads 34.8 us at
+  ss_cold with rst_n held for 20 us. Bypass switches alone do not settle the photoreceptor
+  lines in microseconds: they slew from the 50 to 70 nA of their branches into about
+  1.75 pF.
+- **Stage railed in frame 0 after a 10 us held reset.** The photoreceptor still moved
+  after the release, vamp railed at 1.2 V in frame 0, and the pseudo-resistor carried it
+  into frame 1 (vamp drifted 10 mV there and the reset step was 31 mV instead of 1 mV).
+  The clocked benches hold rst_n for 20 us, with the bypasses above.
+
 Benches and tools
 -----------------
 
+- **CI time of the drawn pixel bench.** The pixel bench on the reduced extraction with
+  its neighbours' couplings and three frames took 451 s at tt (``signoff sim ... pixel
+  --corner tt --samples 0 --at iref=5e-8``), and its 57 runs would have taken over
+  400 CPU-minutes. Most time points fall within 60 ns after each line edge, at steps of
+  4 to 300 ps. The first stage of each sg13g2_buf_1 driver, a small node with fast
+  edges, cost half the run, so the bench drives each line through the buffer's output
+  stage (sg13g2_inv_1, the same two devices) from an inverting bridge: I and Q moved by
+  under 0.3%. A charge tolerance of 1 pC (``chgtol``) took 45% more off and moved I and
+  Q by under 0.2%; the column bench uses 100 fC, which moved its figures by under 0.3%
+  against the default. A digital clock and rst_n from a d_source (``build/rtl/clock.txt``)
+  in place of an analog clock into a bridge took 18% off. Tried and dropped: a 40 ns
+  maximum step (0.13 mV on every reading), KLU (under 5%), trtol (no change), dropping
+  the neighbours' photoreceptors (12%, but it unloads the lines), merging the resistor
+  bars (4%), slower bridge edges (none), and an XSPICE d_osc clock, which stopped the
+  Icarus shim on time reversal. The bench now takes about 2 minutes a run at tt.
 - **Pixel bench with one pixel on the bias lines.** The pixel bench hung one pixel on the
   shared bias lines, so they settled after power-up faster than in the column. It now
   carries the seven other pixels' photoreceptors, OTA tails and common-mode samples on
