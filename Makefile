@@ -6,12 +6,7 @@ BUILD := build
 all: rtl
 
 # RTL for the d_cosim runs
-rtl: $(BUILD)/rtl/sequencer_cosim.vvp $(BUILD)/rtl/clock.txt
-
-# Clock and rst_n of the clocked decks: 20 us held reset, 320 us of run
-$(BUILD)/rtl/clock.txt: tcl/clock_vectors.tcl
-	mkdir -p $(BUILD)/rtl
-	tclsh tcl/clock_vectors.tcl 20e-6 500e-9 320e-6 $@
+rtl: $(BUILD)/rtl/sequencer_cosim.vvp
 
 $(BUILD)/rtl/sequencer_cosim.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	mkdir -p $(BUILD)/rtl
@@ -38,10 +33,12 @@ crossings: rtl
 # Printed figures that no row gates, so signoff run leaves their benches out; recorded
 # in doc/notes.rst and the datasheet
 psrr: rtl extracted
-	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) psrr --corner $$corner || status=1; done; exit $$status
+	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) psrr --corner $$corner --out $(BUILD)/signoff/golockin_column.sim.psrr.$$corner || status=1; done; \
+	tclsh tcl/sim_table.tcl $(BUILD) psrr doc/psrr.rst "vdd_mv_per_pct=vdd (mV of ripple per 1%)" "vdd_logic_mv_per_pct=vdd_logic (mV of ripple per 1%)" || status=1; exit $$status
 
 noise-iq: rtl extracted
-	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) noise_iq --corner $$corner || status=1; done; exit $$status
+	status=0; for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) noise_iq --corner $$corner --out $(BUILD)/signoff/golockin_column.sim.noise_iq.$$corner || status=1; done; \
+	tclsh tcl/sim_table.tcl $(BUILD) noise_iq doc/noise_iq.rst "in_fa_rthz_model=Demodulated, model (fA/rtHz)" "vamp_uv_rms_model=I noise at vamp, model (uV rms)" || status=1; exit $$status
 
 # Amplitude against reference current (model and extracted pixel, three corners) and
 # against depth (model and pixel bench, tt), outside CI; then the datasheet's plots, which

@@ -11,7 +11,6 @@ namespace eval model {
 }
 
 source [file join $model::root tcl lockin.tcl]
-source [file join $model::root tcl clock_vectors.tcl]
 
 # NUMBERS
 
@@ -330,9 +329,6 @@ proc model::main {} {
         lappend times @U_$bucket@ [format %.9g $end] @M_$bucket@ [format %.9g [expr {$end + $frame}]]
     }
     write_deck model_pixel.sp pixel.sp [concat $common $times]
-    set channel [open clock.txt w]
-    puts $channel [clock_vectors $start $period $tstop]
-    close $channel
     set pixel_run [open [list | ngspice -b pixel.sp >& pixel.log] w]
     set pixel_ids [pid $pixel_run]
 

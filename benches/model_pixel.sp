@@ -15,12 +15,13 @@ Vlogic vdd_logic 0 PWL(0 0 1u {vdd_logic})
 Ibias vdd iref PWL(0 0 1u {ibias})
 
 * CLOCK AND RESET
-* Digital, from the vectors that benches/model.tcl writes into clock.txt. The clock runs
-* from 1 us and rst_n rises half a period before start, as in the pixel bench, whose
-* analog clock forces time points at four PULSE corners a period (a fifth of the time of
-* a 30 us trial).
-abits [rst_n_d clk_d] clock_source
-.model clock_source d_source(input_file="clock.txt")
+* The clock runs from 1 us, so that the sequencer holds the pixel in reset until start,
+* which must lie a whole number of periods after it. A digital clock from a d_source
+* stopped the Icarus shim on a time reversal in the column bench at ss_cold.
+Vclk clk 0 PULSE(0 {vdd_logic} 1u 2n 2n {period/2-2n} {period})
+Vrst rst_n 0 PWL(0 0 {start-period/2} 0 {start-period/2+2n} {vdd_logic})
+abits [rst_n clk] [rst_n_d clk_d] logic_in
+.model logic_in adc_bridge in_low=0.5 in_high=0.5
 
 * SEQUENCER
 * d_cosim takes a vector's bits most significant first. ngspice lowercases the model
@@ -29,8 +30,6 @@ aseq [rst_n_d clk_d] [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d se
 .model sequencer d_cosim simulation="ivlng" sim_args=["./sequencer_cosim.vvp"]
 alines [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] [col_rst bsel4 bsel3 bsel2 bsel1 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rst shr4 shr3 shr2 shr1 trk4 trk3 trk2 trk1] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
-* rst_n also reaches the bias block, whose lines settle through bypass switches while it is low
-arst_n [rst_n_d] [rst_n] logic_out
 
 * LINE DRIVERS AND LOADS
 * Each line carries its wire and the switch gates of the seven pixels not simulated here.
@@ -133,10 +132,10 @@ XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 * before which the bench takes its reading (start+140*period-10n for bucket 1).
 .control
 set num_threads=1
-* Most time points fall within a few nanoseconds of the line edges. With the digital
-* clock, KLU, 40 Newton iterations before a point is cut back and reltol 1e-3 in place of
-* the configuration's 1e-4 took the run at tt from 385 s to 134 s, and moved the gain by
-* 0.04% at tt and ss_cold and 0.11% at ff_hot.
+* Most time points fall within a few nanoseconds of the line edges. KLU, 40 Newton
+* iterations before a point is cut back and reltol 1e-3 in place of the configuration's
+* 1e-4, with a digital clock that has since been dropped, took the run at tt from 385 s
+* to 134 s and moved the gain by 0.04% at tt and ss_cold and 0.11% at ff_hot.
 option klu
 option itl4=40
 option reltol=1e-3

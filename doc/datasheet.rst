@@ -43,7 +43,9 @@ rst             input     pixel reset, high for the reset phase
 col_rst         input     column reset, high for half a period before each read
 sel0 to sel7    input     pixel selects
 bsel1 to bsel4  input     bucket selects
-iref            input     reference current, 100 nA into the bias block
+iref            input     reference current, 50 nA into the bias block
+rst_n           input     reset, low holds every pixel in reset and bypasses the
+                          bias block's line filters; at least 20 us after power-up
 vdd             supply    1.08 to 1.32 V, analog
 vdd_logic       supply    equal to vdd, line drivers and sequencer
 vss             supply    ground
@@ -78,13 +80,14 @@ Readout    64      for each pixel and bucket two periods: col_rst in the second
     shr1   ________________|‾‾|__________________
 
 While rst_n is low the sequencer holds every pixel in reset, so the buckets follow vamp
-from power-up. The first frame after rst_n rises is valid once the photoreceptor has
-settled. The photoreceptor settles within 1 mV in 30.4, 41.7 and 20.1 us at tt, ss_cold
-and ff_hot at 10 nA after a 1 us supply ramp (``startup`` bench, schematic, eight pixels
-on the bias lines), so rst_n may rise 50 us after power-up at every corner and the
-first frame then ends 151 us after power-up. The column and pixel benches run exactly
-that and judge the first frame. A frame that starts before the photoreceptor has settled
-is not valid.
+from power-up, and the bias block bypasses the filters of vbn_ota, vbp_pr and vref_pr and
+holds vcm with a second, low-impedance divider. rst_n must stay low for at least 20 us
+after the supply is up. The clocked benches run exactly that: the column bench judges
+the second frame after rst_n rises, as every frame of a running column follows a readout,
+and prints the first frame's figures beside it (``first_*``, in its log of the last whole
+run); the pixel bench judges the second and third frames. The photoreceptor at 10 nA
+settles within 1 mV of its final value within the time of the ``photoreceptor_startup``
+row in ``doc/results.rst`` with rst_n held for 20 us.
 
 Results
 -------
@@ -113,18 +116,16 @@ model estimate (``benches/noise_iq.tcl``, ``make noise-iq``): the .noise spectru
 sampling node folded with the sampler's weights at the odd harmonics of 500 kHz, plus the
 kT/C of Cs and Ci.
 
-========= ============================ ===================================
-Corner    .noise at 500 kHz (fA/rtHz)  Demodulated, model (fA/rtHz)
-========= ============================ ===================================
-tt        192.3                        327.1
-ss_cold   199.5                        315.5
-ff_hot    198.5                        344.5
-========= ============================ ===================================
+The .noise figure at 500 kHz is the ``noise`` row of ``doc/results.rst``. The
+demodulated estimate of each corner is printed by ``make noise-iq`` (model estimate from
+the extracted pixel's spectrum); the table names the commit of its run.
+
+.. include:: noise_iq.rst
 
 The demodulated figure is referred to the input over the lock-in's noise bandwidth of
-20.9 kHz (32 cycles). At tt the noise of I at vamp is 140 uV rms against 1.48 mV for a 1%
-modulation. The largest contributors at 500 kHz are the photoreceptor's feedback device
-and amplifier and the OTA's input pair:
+20.9 kHz (32 cycles), and the table gives the noise of I at vamp beside it. The largest
+contributors at 500 kHz are the photoreceptor's feedback device and amplifier and the
+OTA's input pair:
 
 .. image:: noise_breakdown.png
 
@@ -132,18 +133,13 @@ Gain stage loop
 ---------------
 
 The five-transistor OTA reaches a DC gain of only 20 to 30 in this kit, so the loop gain
-of the gain-of-8 stage is about 2.5, and the stage gives 4.6 to 4.9 at 500 kHz where
-C1/C2 = 8. The gain is set by weak-inversion gm over current and capacitor ratios, not by a threshold, so it
+of the gain-of-8 stage is about 2.5, and the stage gives about 4.6 to 4.9 at 500 kHz
+where C1/C2 = 8. The gain is set by weak-inversion gm over current and capacitor ratios, not by a threshold, so it
 stays matched across pixels but moves with process and temperature (``gain_loop`` bench,
 schematic, biased by the bias block):
 
-========= ============= ================= =========================
-Corner    Phase margin  Loop gain, 10 kHz Closed-loop gain, 500 kHz
-========= ============= ================= =========================
-tt        121.2 deg     2.42              4.79
-ss_cold   118.6 deg     2.83              4.86
-ff_hot    128.4 deg     2.72              4.57
-========= ============= ================= =========================
+The phase margin is the ``gain_stage_stability`` row of ``doc/results.rst``; the
+``gain_loop`` bench prints ``loop_gain_dc`` and ``gain_500k`` beside it in the same run.
 
 The real-number model takes the closed-loop gain from the same block run at each
 corner.
@@ -156,28 +152,27 @@ driver of an acousto-optic head is such a source. The ``psrr`` bench (AC at 500 
 extracted pixel with the bias block, ``make psrr``) gives the ripple that moves vamp as
 much as a 1% modulation:
 
-========= ============================ ================================
-Corner    vdd (mV of ripple per 1%)    vdd_logic (mV of ripple per 1%)
-========= ============================ ================================
-tt        2.65                         377
-ss_cold   2.41                         286
-ff_hot    2.66                         602
-========= ============================ ================================
+.. include:: psrr.rst
 
-vdd must be kept clean at 500 kHz: 2.4 to 2.7 mV of ripple there equals a 1% modulation,
+vdd must be kept clean at 500 kHz: a few mV of ripple there equals a 1% modulation,
 mostly through the photoreceptor's current source. The specification sets no limit on it.
 
 Power
 -----
 
-At tt, 1.2 V and 50 nA the column bench draws 9.48 uA from vdd and 0.51 uA from
-vdd_logic for eight drawn pixels, 1.4986 uW per pixel (extracted). Of the vdd current, about
-432 nA a pixel is the photoreceptor, 688 nA the OTA and 51 nA the pixel's share of the
-bias block (post-reset operating point, ``doc/notes.rst``), and the rest the readout.
-The line drivers take 0.077 uW a pixel, most of it to charge the drawn lines. The
-sequencer is not in that figure (d_cosim simulates it without power): the routed sequencer draws 6.79 uW at 2 MHz at the typical
-corner (``flow`` bench, OpenSTA's default activity), 0.85 uW a pixel, so the column with
-its sequencer takes about 2.35 uW a pixel.
+The power row (``doc/results.rst``) is the steady-state frame of the column bench at tt,
+1.2 V and 50 nA, vdd and vdd_logic together, eight drawn pixels. At the post-reset
+operating point at tt (``headroom`` bench, device currents), a pixel's vdd current is
+about 432 nA in the photoreceptor (photocurrent and Mi), 688 nA in the OTA tail and
+about 30 nA as its share of the bias block with its 50 nA reference; the column source
+(0.55 uA while a pixel is read) and the line drivers take the rest. The sequencer is not
+in the row (d_cosim simulates it without power). The flow bench prints its power at
+2 MHz at the typical corner (``flow`` bench, OpenSTA's default activity), about
+0.85 uW a pixel.
+
+The power row has under 1% of margin, and the noise row under 1% at ss_cold: the OTA tail,
+the photoreceptor amplifier and the feedback device carry the current that the noise
+needs at ss_cold, and the corners do not let a current fall at tt alone.
 
 Layout
 ------
@@ -187,8 +182,9 @@ capacitors, with the devices drawn under the capacitors. It passes the kit's KLa
 and matches its schematic in LVS (``signoff run signoff/pixel.toml``). The column lines
 run on Metal4 from bottom to top of the pixel, so eight pixels abutted form the column,
 and a column placed beside it shares only vdd and vss. The pairs of track and share
-lines that carry the same pulses are drawn side by side, and the lines draw about 68 nW
-a pixel, worked from the extraction (``doc/notes.rst``).
+lines that carry the same pulses are drawn side by side. The bias lines rise at the left
+edge between vss risers, so that no switched line couples into them (``doc/notes.rst``,
+Shared lines).
 
 .. image:: pixel_layout.png
 

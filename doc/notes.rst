@@ -372,8 +372,9 @@ are in ``doc/results.rst``.
 - **Start-up 47.7 us at ss_cold after the mirrors moved to the diode.** The array's line
   then charged through its filter from the diode and drew the reference away from it for
   several time constants, so every mirrored line crept. Fix: the filter of vbn_ota and
-  those of vbp_pr and vref_pr are bypassed while rst_n is low; start-up reads 34.8 us at
-  ss_cold with rst_n held for 20 us. Bypass switches alone do not settle the photoreceptor
+  those of vbp_pr and vref_pr are bypassed while rst_n is low; start-up read 34.8 us at
+  ss_cold with rst_n held for 20 us and the 100 nA reference, and 45.9 us with the 50 nA
+  reference (``make crossings``), which charges the diode and the array's line slower. Bypass switches alone do not settle the photoreceptor
   lines in microseconds: they slew from the 50 to 70 nA of their branches into about
   1.75 pF.
 - **Stage railed in frame 0 after a 10 us held reset.** The photoreceptor still moved
@@ -393,12 +394,13 @@ Benches and tools
   stage (sg13g2_inv_1, the same two devices) from an inverting bridge: I and Q moved by
   under 0.3%. A charge tolerance of 1 pC (``chgtol``) took 45% more off and moved I and
   Q by under 0.2%; the column bench uses 100 fC, which moved its figures by under 0.3%
-  against the default. A digital clock and rst_n from a d_source (``build/rtl/clock.txt``)
-  in place of an analog clock into a bridge took 18% off. Tried and dropped: a 40 ns
-  maximum step (0.13 mV on every reading), KLU (under 5%), trtol (no change), dropping
-  the neighbours' photoreceptors (12%, but it unloads the lines), merging the resistor
-  bars (4%), slower bridge edges (none), and an XSPICE d_osc clock, which stopped the
-  Icarus shim on time reversal. The bench now takes about 2 minutes a run at tt.
+  against the default. Tried and dropped: a digital clock and rst_n from a d_source in
+  place of the analog clock into a bridge (18% off the pixel bench, but the column bench
+  at ss_cold stopped on "time reversal in Icarus Shim VPI", so the model bench went back
+  to the analog clock too), an XSPICE d_osc clock (the same error), a 40 ns maximum step
+  (0.13 mV on every reading), KLU (under 5%), trtol (no change), dropping the neighbours'
+  photoreceptors (12%, but it unloads the lines), merging the resistor bars (4%) and
+  slower bridge edges (none). The bench takes about 2.5 minutes a run at tt.
 - **Pixel bench with one pixel on the bias lines.** The pixel bench hung one pixel on the
   shared bias lines, so they settled after power-up faster than in the column. It now
   carries the seven other pixels' photoreceptors, OTA tails and common-mode samples on

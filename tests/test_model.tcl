@@ -143,32 +143,6 @@ test read-swapped {readings in the wrong order give a negative gain and fail} -b
 } -returnCodes error -match glob -result {*outside*}
 
 # CLOCK VECTORS
-test clock-start {the clock starts low and first rises 2 ns after 1 us} -body {
-    lrange [split [model::clock_vectors 50e-6 500e-9 60e-6] \n] 0 2
-} -result {{0 0s 0s} {1.002e-06 0s 1s} {1.252e-06 0s 0s}}
-
-test clock-release {rst_n rises on its own line, 1 ns before the falling edge half a period ahead of start} -body {
-    set lines [split [model::clock_vectors 50e-6 500e-9 60e-6] \n]
-    set index [lsearch -exact $lines {4.9751e-05 1s 1s}]
-    list [expr {$index > 0}] [lindex $lines [expr {$index - 1}]] [lindex $lines [expr {$index + 1}]] \
-         [llength [lsearch -all -glob $lines {* 0s *}]]
-} -result {1 {4.9502e-05 0s 1s} {4.9752e-05 1s 0s} 196}
-
-test clock-end {the last edge lies within the run, and the clock toggles at every line after the first} -body {
-    set lines [split [model::clock_vectors 50e-6 500e-9 60e-6] \n]
-    set toggles 1
-    set previous 0
-    foreach line [lrange $lines 1 end] {
-        lassign $line time reset clock
-        if {$time ne "4.9751e-05" && $clock eq $previous} { set toggles 0 }
-        set previous $clock
-    }
-    list [lindex $lines end] $toggles
-} -result {{5.9752e-05 1s 0s} 1}
-
-test clock-misaligned {a start that is not a whole number of periods after the clock starts fails} -body {
-    model::clock_vectors 50.1e-6 500e-9 60e-6
-} -returnCodes error -match glob -result {*not a whole number of periods*}
 
 # GAIN AND ERROR
 test gain-known {twice the bucket amplitude per percent, in mV} -body {

@@ -13,8 +13,8 @@ every device is a 1.2 V sg13_lv transistor or a kit passive.
 
 Every block is hand-written SPICE, and the sequencer is SystemVerilog running inside
 ngspice through d_cosim and Icarus. The pixel is drawn in Magic from the kit's device
-generators. The column and noise benches simulate its extraction, and the pixel bench's
-mismatch runs its blocks with the extraction's wire loads. A real-number SystemVerilog model of the pixel
+generators. The column, pixel and noise benches simulate its extraction, with every
+coupling to the lines that the eight pixels share. A real-number SystemVerilog model of the pixel
 and the column (`model/`) takes its parameters from block runs at each corner and is held
 against the extracted pixel, and it carries a 64-pixel tile to N_eff. The sequencer goes
 through the kit's stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet.rst`.
@@ -28,7 +28,7 @@ through the kit's stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet
           Mfb, Mamp,               C1 = 8 C2, OTA,       4 x (Cs, Ci)               bus, nMOS access,  0.4 uA source,
           rppd load                pseudo-R, vcm hold    trk k, shr k               pMOS follower      col_rst pull-up
 
- bias:      iref (100 nA) ──> vbn_ota, vbp_col, vbp_pr and vref_pr (RC filtered), vcm = 4/9 vdd
+ bias:      iref (50 nA) ──> vbn_ota, vbp_col, vbp_pr and vref_pr (RC filtered), vcm = 4/9 vdd; filters bypassed while rst_n is low
  sequencer: clk (2 MHz) ──> rtl/sequencer.sv ──> kit buffers ──> trk1-4, shr1-4, rst, bsel1-4, col_rst, sel0-7
 ```
 
@@ -41,8 +41,8 @@ through the kit's stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet
 | follower | cells/follower.spice | b1-4 bsel1-4 sel sel_n col_rst vcm col vdd vss |
 | pixel | cells/pixel.spice | pd col trk1-4 shr1-4 rst bsel1-4 sel sel_n col_rst vcm vref_pr vbp_pr vbn_ota vdd vss |
 | readout | cells/readout.spice | col out col_rst vbp_col vdd vss |
-| bias | cells/bias.spice | iref vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss |
-| column | cells/column.spice | pd0-7 out trk1-4 shr1-4 rst col_rst sel0-7 bsel1-4 iref vdd vdd_logic vss |
+| bias | cells/bias.spice | iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss |
+| column | cells/column.spice | pd0-7 out trk1-4 shr1-4 rst col_rst sel0-7 bsel1-4 iref rst_n vdd vdd_logic vss |
 
 The ports fb (photoreceptor) and vsum/vinn (gain stage) exist so that the loop benches can
 break the loops; the pixel ties them. The photoreceptor's load current comes from a pMOS
@@ -72,56 +72,30 @@ drawn on the left and 3 and 4 as their mirror images on the right, so the two bu
 that I or Q subtracts see the same couplings two quadrants apart. Each column line is a
 Metal4 riser from bottom to top, which joins the pixels of a column by abutment, with
 Metal3 only as far as its taps. The track and share lines that pulse together (trk k
-and shr k+2) are drawn in pairs 2 um apart at the right edge, so the lines draw about
-68 nW a pixel (`doc/notes.rst`, Layout). Side by side, columns share only vdd and vss.
+and shr k+2) are drawn in pairs 2 um apart at the right edge. The four bias lines rise at
+the left edge, each between vss risers and away from every switched line, because eight
+pixels share each of them behind a MOhm filter (`doc/notes.rst`, Shared lines). Side by
+side, columns share only vdd and vss.
 `signoff/pixel.toml` checks DRC (the kit's KLayout deck) and LVS of the pixel and the
 tile, extracts the pixel with capacitance only, and runs the noise deck on the
 extraction. `make extracted` also writes the reduced extraction
-(`layout/reduce_pex.py`) that the column deck includes as `pixel_drawn`.
+(`layout/reduce_pex.py`), which the column and pixel decks include as `pixel_drawn`, and
+the couplings and line loads of seven more pixels (`pixel_neighbours`) for the pixel
+bench. The reduction keeps every coupling to vcm, vref_pr, vbp_pr, vbn_ota and col.
 
 ![pixel](doc/pixel_layout.png) ![tile](doc/tile_layout.png)
 
 ## Results
 
-All figures come from one whole run of `make test` (`.ci/run` on a clean clone:
-`signoff run signoff/golockin_column.toml` and `signoff run signoff/pixel.toml`). The
-column bench simulates eight drawn pixels, each the pixel's Magic extraction as
-`layout/reduce_pex.py` reduces it. The noise and model benches simulate Magic's own
-extraction. The pixel bench, whose rows judge the transistors over 16 mismatch samples
-at each corner, simulates the pixel's blocks with the wire loads of its extraction
-(`benches/pixel_blocks.inc`). Everything else is on the schematic.
-
-The pixel bench run on the reduced extraction instead (the `pixel` instance in place of
-`pixel_blocks`, `signoff sim signoff/golockin_column.toml pixel --corner CORNER
---samples 0`, outside CI) reads a residual of 5.1, 4.4 and 5.2% at tt (10, 50 and
-200 nA), 4.2, 4.1 and 4.7% at ss_cold and 7.5, 6.1 and 6.8% at ff_hot, against 10%
-(`doc/notes.rst`, Layout).
-
 The figure of every row at each corner, with its limit, netlist and verdict, and the
 DRC, LVS and planted-fault checks are in [doc/results.rst](doc/results.rst), which `make
-results` writes from the reports of the last `signoff run` of both configurations.
-
-The I/Q table of the eight pixels at tt, from the same run (column bench, 50 nA, the
-first frame after a 50 us held reset, `tclsh tcl/iq_table.tcl` on its log):
-
-| Pixel | Modulation | I (mV) | Q (mV) | A (mV) | Phase (deg) |
-|---|---|---|---|---|---|
-| 0 | 1% at 0 deg | -2.343 | 1.238 | 2.650 | 152.2 |
-| 1 | 1% at 45 deg | -2.497 | -0.708 | 2.595 | -164.2 |
-| 2 | 1% at 90 deg | -1.237 | -2.184 | 2.510 | -119.5 |
-| 3 | 1% at 135 deg | 0.695 | -2.329 | 2.431 | -73.4 |
-| 4 to 7 | none | -0.078 to -0.079 | 0.065 to 0.075 | 0.102 to 0.108 | |
-
-The pixel's DRC (the kit's KLayout deck) is clean and its LVS matches, for the pixel and
-the tile, and the three planted faults are caught: the trk2/trk4 swap by the sequencer
-bench, the weak photoreceptor mirror by the noise row at every corner, and the missing
-C1 link by the pixel's LVS. The gain stage's loop gain is 2.4 to 2.8 at 10 kHz
-(`gain_loop`), so C1/C2 = 8 gives a closed-loop gain of 4.1 to 5.1 there. The model
-agrees with the extracted pixel within 4.6, 5.1 and 5.4% (model bench), the 64-pixel
-model tile gives N_eff/N of 0.9996 or more, and the routed sequencer meets its rows
-(`flow`, 6.79 uW at 2 MHz at typical). The datasheet is `doc/datasheet.rst`. `make crossings` found two rows
-missed at crossed corners (headroom and noise at ff, 1.08 V, 70 C, and noise at ss,
-1.32 V, 70 C); `doc/notes.rst` has its table and `signoff/pending` the open items.
+results` writes from the reports of the last whole `signoff run` of both configurations
+(`make test`, as `.ci/run` runs it). The column bench simulates eight drawn pixels, each
+the reduced extraction with every coupling to the shared lines, for two frames after a
+held reset, and judges the second. The pixel bench simulates one drawn pixel with the
+seven others' couplings on the column's lines over three frames, and judges the second
+and third. The noise and model benches simulate Magic's own extraction. Everything else
+is on the schematic. `make column` prints the I/Q table of the eight pixels at tt.
 
 ## Frame
 
@@ -131,9 +105,10 @@ shares, and 64 periods of readout. Each read lasts two periods. The pixel's sele
 the column reset rise in the middle of the first period, half a period after the last
 bucket select fell, the column reset lasts half a period, and the bucket select is high
 for the whole second period. While rst_n is low the sequencer holds every pixel in
-reset, so the first frame after rst_n rises is valid once the photoreceptors have settled
-(the benches release rst_n 50 us after the supply ramp). The column bench judges that
-first frame.
+reset and the bias block bypasses its line filters. The clocked benches release rst_n
+20 us after the supply ramp, and a frame is judged only after a whole frame has run
+before it, as in a running column. The column bench prints its first frame beside the
+judged one.
 
 ## Running
 
@@ -141,7 +116,7 @@ first frame.
 |---|---|---|
 | `make test` | builds the sequencer for d_cosim, draws the layout, runs the Tcl tests of the measurement code and the sequencer's Icarus benches, then `signoff run` on `signoff/golockin_column.toml` and `signoff/pixel.toml`, whole | see the closing line of the run |
 | `make layout` | draws the pixel and the tile into `build/layout/` | under a minute |
-| `make column` | the whole column at the typical corner, then the I/Q table of its eight pixels; nothing is printed until the table | about 6 minutes |
+| `make column` | the whole column at the typical corner, then the I/Q table of its eight pixels; nothing is printed until the table | about 10 minutes |
 | `make crossings` | the shortest bench of each block at the crossed corners (`signoff/crossings.toml`), outside CI; its results are in `doc/notes.rst` | about 10 minutes |
 | `make sequencer` | the sequencer's self-checking testbench around the model column, and its reset test | about 1 minute |
 | `make tcl-test` | the tests of the measurement code in `tcl/`, of the model bench and of the results generator | seconds |
