@@ -382,6 +382,16 @@ are in ``doc/results.rst``.
   into frame 1 (vamp drifted 10 mV there and the reset step was 31 mV instead of 1 mV).
   The clocked benches hold rst_n for 20 us, with the bypasses above.
 
+- **Reduction against Magic's own netlist.** The column bench at tt was run once, outside
+  CI, with Magic's netlist of the pixel (all 1191 capacitors, renamed ``pixel_drawn``) in
+  place of the reduction in the run folder of ``signoff sim signoff/golockin_column.toml
+  column --corner tt`` (a deck of that commit, which took its clock from a d_source),
+  14.7 minutes against 10.2. Magic's netlist against the reduction: 2.461 and 2.459 mV
+  per 1%, phase error 2.46 and 2.06 deg, phase variation 4.06 and 4.51%, unmodulated
+  amplitude 0.076 and 0.074 mV, 1.4951 and 1.4961 uW a pixel, read settling 20.2 and
+  20.7 uV, ripple on vbp_pr 5.2 and 6.4 uV. The reduction's figures are within 0.4 deg
+  and 0.5 points of variation of the unreduced pixel.
+
 Benches and tools
 -----------------
 
