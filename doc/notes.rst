@@ -506,28 +506,33 @@ extreme corners:
 Crossed corners
 ---------------
 
-``make crossings`` (``signoff run signoff/crossings.toml``, schematic, run once outside
-CI) reran the shortest bench of each block at ss, 1.08 V, 0 C (ss_cold), ff at 1.08 V and
-70 C, ss at 1.32 V and 70 C, ff at 1.32 V and 0 C, and tt with the resistors and
-capacitors at their slow and fast corners. It ended SIGNOFF FAIL with two rows missed:
+``make crossings`` (``signoff run signoff/crossings.toml``, schematic, outside CI) reruns
+the shortest bench of each block at ss, 1.08 V, 0 C (ss_cold), ff at 1.08 V and 70 C, ss at
+1.32 V and 70 C, ff at 1.32 V and 0 C, and tt with the resistors and capacitors at their
+slow and fast corners. It was run again on the design with the redrawn bias lines, the
+bypassed bias filters and the 50 nA reference (the pixel bench there is the drawn pixel
+with its neighbours' couplings). It ended SIGNOFF FAIL with the same two rows missed as
+the first time (headroom 45.5 mV, noise 202.0 and 200.5 fA/rtHz):
 
 =========================== ======= ========== =========== ============ ======== ========
 Figure                      ss_cold ff 1.08 V  ss 1.32 V   ff 1.32 V    tt, R C  tt, R C
                                     70 C       70 C        0 C          slow     fast
 =========================== ======= ========== =========== ============ ======== ========
-headroom (mV, worst)        57.3    45.5       133.3       129.8        91.1     132.8
-noise (fA/rtHz)             196.9   202.0      200.5       183.8        190.4    191.2
-pr_loop (deg, worst)        49.0    60.1       58.2        48.0         54.2     50.2
-gain_loop (deg)             118.6   127.8      124.3       121.0        120.8    122.0
-startup (us)                41.4    20.9       34.0        23.1         35.4     24.8
-pixel amplitude (mV per 1%) 2.25    2.64       2.52        2.46         2.48     2.54
-residual (%, worst)         0.11    2.38       0.13        0.28         0.05     0.17
+headroom (mV, worst)        57.3    45.5       133.3       129.8        91.0     132.8
+noise (fA/rtHz)             196.6   201.7      200.5       183.5        190.3    191.0
+pr_loop (deg, worst)        48.9    60.2       58.3        48.0         54.2     50.3
+gain_loop (deg)             118.6   127.9      124.3       121.0        120.8    122.0
+startup (us)                45.9    15.0       36.0        16.3         34.1     22.6
+pixel amplitude (mV per 1%) 2.12    2.77       2.55        2.56         2.50     2.62
+residual (%, worst)         3.10    3.97       3.37        4.38         2.94     3.37
 =========================== ======= ========== =========== ============ ======== ========
 
-The headroom miss at ff, 1.08 V, 70 C is the OTA input pair (45.7 mV at 50 nA): the low
-supply puts the mirror node low while the fast corner's threshold keeps the tail high.
-The noise misses are 1% over the limit at the two hot crossings. Both are listed in
-``signoff/pending``; the circuit is not changed for them yet.
+The headroom miss at ff, 1.08 V, 70 C is the OTA input pair: the low supply puts the
+mirror node low while the fast corner's threshold keeps the tail high. The noise misses
+are under 1% over the limit at the two hot crossings. Both stay in ``signoff/pending``.
+The attempts on headroom (a narrower Mfb or Mamp, under Photoreceptor) cost noise, which
+has no margin at these corners either, and more OTA current costs power, which has under
+1% of margin at tt.
 
 Sequencer flow
 --------------
