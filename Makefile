@@ -46,8 +46,10 @@ noise-iq: rtl extracted
 sweeps: rtl extracted
 	tclsh tcl/sweeps.tcl $(CONFIG)
 
-plots:
+plots: layout
 	tclsh doc/plots.tcl $(BUILD)
+	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/pixel.gds doc/pixel_layout.png
+	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/tile.gds doc/tile_layout.png
 
 # The results page from the reports of the last whole signoff run of both configurations
 results:

@@ -512,7 +512,8 @@ the shortest bench of each block at ss, 1.08 V, 0 C (ss_cold), ff at 1.08 V and 
 slow and fast corners. It was run again on the design with the redrawn bias lines, the
 bypassed bias filters and the 50 nA reference (the pixel bench there is the drawn pixel
 with its neighbours' couplings). It ended SIGNOFF FAIL with the same two rows missed as
-the first time (headroom 45.5 mV, noise 202.0 and 200.5 fA/rtHz):
+the first time (then 45.5 mV, and 202.0 and 200.5 fA/rtHz); its pixel bench then took its
+clock from a d_source:
 
 =========================== ======= ========== =========== ============ ======== ========
 Figure                      ss_cold ff 1.08 V  ss 1.32 V   ff 1.32 V    tt, R C  tt, R C

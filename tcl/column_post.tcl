@@ -34,31 +34,30 @@ proc frame_figures {record prefix depth_pct} {
     list $amplitudes $phases [tcl::mathfunc::max {*}$residuals]
 }
 
+# Prints a frame's figures, each name after the prefix; the judged frame prints the rows'
+proc print_frame {record readings current prefix depth_pct} {
+    lassign [frame_figures $record $readings $depth_pct] amplitudes phases unmodulated
+    set mean [expr {[::tcl::mathop::+ {*}$amplitudes] / 4.0}]
+    set supplies [list [list [dict get $record ${current}i_vdd] [dict get $record supply_v]] \
+                       [list [dict get $record ${current}i_logic] [dict get $record logic_v]]]
+    puts [format "%samp_mv_per_pct = %.6g" $prefix [tcl::mathfunc::min {*}$amplitudes]]
+    puts [format "%sphase_error_deg = %.6g" $prefix [lockin::phase_error $phases 45.0]]
+    puts [format "%sphase_var_pct = %.6g" $prefix [lockin::variation_pct $amplitudes]]
+    puts [format "%sunmodulated_amp_mv = %.6g" $prefix $unmodulated]
+    puts [format "%sunmodulated_residual_pct = %.6g" $prefix [expr {100.0 * $unmodulated / ($mean * $depth_pct)}]]
+    puts [format "%spower_uw_per_pixel = %.6g" $prefix [lockin::power_uw $supplies 8]]
+    return [list $amplitudes $phases]
+}
+
 # JUDGED FRAME
-lassign [frame_figures $record v $depth_pct] amplitudes phases unmodulated
+lassign [print_frame $record v "" "" $depth_pct] amplitudes phases
 for {set pixel 0} {$pixel < 4} {incr pixel} {
     puts [format "pixel%d_amp_mv = %.6g" $pixel [lindex $amplitudes $pixel]]
     puts [format "pixel%d_phase_deg = %.6g" $pixel [lindex $phases $pixel]]
 }
-set mean [expr {[::tcl::mathop::+ {*}$amplitudes] / 4.0}]
-set supplies [list [list [dict get $record i_vdd] [dict get $record supply_v]] \
-                   [list [dict get $record i_logic] [dict get $record logic_v]]]
-puts [format "amp_mv_per_pct = %.6g" [tcl::mathfunc::min {*}$amplitudes]]
-puts [format "phase_error_deg = %.6g" [lockin::phase_error $phases 45.0]]
-puts [format "phase_var_pct = %.6g" [lockin::variation_pct $amplitudes]]
-puts [format "unmodulated_amp_mv = %.6g" $unmodulated]
-puts [format "unmodulated_residual_pct = %.6g" [expr {100.0 * $unmodulated / ($mean * $depth_pct)}]]
-puts [format "power_uw_per_pixel = %.6g" [lockin::power_uw $supplies 8]]
 
 # FIRST FRAME
-lassign [frame_figures $record f $depth_pct] amplitudes phases unmodulated
-set supplies [list [list [dict get $record first_i_vdd] [dict get $record supply_v]] \
-                   [list [dict get $record first_i_logic] [dict get $record logic_v]]]
-puts [format "first_amp_mv_per_pct = %.6g" [tcl::mathfunc::min {*}$amplitudes]]
-puts [format "first_phase_error_deg = %.6g" [lockin::phase_error $phases 45.0]]
-puts [format "first_phase_var_pct = %.6g" [lockin::variation_pct $amplitudes]]
-puts [format "first_unmodulated_amp_mv = %.6g" $unmodulated]
-puts [format "first_power_uw_per_pixel = %.6g" [lockin::power_uw $supplies 8]]
+print_frame $record f first_ first_ $depth_pct
 
 # READ SETTLING
 set settling {}
