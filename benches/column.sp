@@ -1,9 +1,10 @@
 golockin-column: whole column with its sequencer, two frames after a held reset from the supply ramp
 
 .param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n depth=0.01
-.param period=500n start=20u frame={202*period}
-* The sequencer holds the pixels in reset until start, while the bias lines settle through
-* their bypass switches.
+.param period=500n start=50u frame={202*period}
+* The sequencer holds the pixels in reset until start, while the photoreceptors settle.
+* Released after 20 us at ss_cold, the stages railed in frame 0 and the buckets were still
+* off vcm two frames later.
 * The second frame, which follows a readout as every frame of a running column does, is
 * judged, and its first integrated quadrant is the phase origin. A frame is 50.5
 * modulation cycles, so the first frame reads every phase 180 degrees off.

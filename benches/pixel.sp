@@ -1,10 +1,10 @@
 golockin-column: one drawn pixel with readout and bias, an unmodulated frame and a 1% frame in steady state
 
 .param vdd=1.2 vdd_logic=1.2 iref=50n ibias=50n depth=0.01
-.param period=500n start=20u frame={202*period}
-* The sequencer holds the pixel in reset until start, while the bias lines settle through
-* their bypass switches; released at 10 us, the photoreceptor still moved enough to rail
-* the stage in frame 0, and its pseudo-resistor carried that into frame 1. Frame 0 gives frame 1 a readout before it, as every frame of a running
+.param period=500n start=50u frame={202*period}
+* The sequencer holds the pixel in reset until start, while the photoreceptor settles;
+* released earlier, the photoreceptor still moves enough to rail the stage in frame 0,
+* and the buckets and the pseudo-resistor carry that into the next frames. Frame 0 gives frame 1 a readout before it, as every frame of a running
 * column has. Frame 1 is unmodulated, frame 2 carries the modulation from its first
 * integrated quadrant.
 .param t0={start+2*frame+8*period}

@@ -1,5 +1,5 @@
 photoreceptor start-up from the supply ramp
-.param vdd=1.2 vdd_logic=1.2 iref=10n ibias=50n start=20u
+.param vdd=1.2 vdd_logic=1.2 iref=10n ibias=50n start=50u
 
 * SUPPLY AND BIAS
 * rst_n is held low until start, as in the clocked benches.

@@ -45,7 +45,7 @@ sel0 to sel7    input     pixel selects
 bsel1 to bsel4  input     bucket selects
 iref            input     reference current, 50 nA into the bias block
 rst_n           input     reset, low holds every pixel in reset and bypasses the
-                          bias block's line filters; at least 20 us after power-up
+                          bias block's line filters; at least 50 us after power-up
 vdd             supply    1.08 to 1.32 V, analog
 vdd_logic       supply    equal to vdd, line drivers and sequencer
 vss             supply    ground
@@ -81,13 +81,13 @@ Readout    64      for each pixel and bucket two periods: col_rst in the second
 
 While rst_n is low the sequencer holds every pixel in reset, so the buckets follow vamp
 from power-up, and the bias block bypasses the filters of vbn_ota, vbp_pr and vref_pr and
-holds vcm with a second, low-impedance divider. rst_n must stay low for at least 20 us
+holds vcm with a second, low-impedance divider. rst_n must stay low for at least 50 us
 after the supply is up. The clocked benches run exactly that: the column bench judges
 the second frame after rst_n rises, as every frame of a running column follows a readout,
 and prints the first frame's figures beside it (``first_*``, in its log of the last whole
 run); the pixel bench judges the second and third frames. The photoreceptor at 10 nA
 settles within 1 mV of its final value within the time of the ``photoreceptor_startup``
-row in ``doc/results.rst`` with rst_n held for 20 us.
+row in ``doc/results.rst`` with rst_n held for 50 us.
 
 Results
 -------

@@ -177,10 +177,10 @@ the last column.
      - minor
      - The sequencer holds every pixel in reset while rst_n is low, so the buckets follow
        vamp from power-up, and the bias block bypasses its filters while rst_n is low.
-       The clocked benches release rst_n 20 us after the supply ramp and judge a frame
+       The clocked benches release rst_n 50 us after the supply ramp and judge a frame
        that follows a whole frame, as in a running column; the column bench prints the
        first frame beside it.
-     - ``column`` and ``pixel`` benches; ``startup`` bench (rst_n held for 20 us);
+     - ``column`` and ``pixel`` benches; ``startup`` bench (rst_n held for 50 us);
        ``sequencer`` testbench (held in reset); ``doc/datasheet.rst``
    * - R19
      - The reduced extraction grounded every coupling to vcm, vref_pr, vbp_pr and

@@ -380,7 +380,10 @@ are in ``doc/results.rst``.
 - **Stage railed in frame 0 after a 10 us held reset.** The photoreceptor still moved
   after the release, vamp railed at 1.2 V in frame 0, and the pseudo-resistor carried it
   into frame 1 (vamp drifted 10 mV there and the reset step was 31 mV instead of 1 mV).
-  The clocked benches hold rst_n for 20 us, with the bypasses above.
+  Held for 20 us, the column at ss_cold railed in frame 0 the same way; the buckets were
+  still off vcm two frames later (0.956 V at out, 0.78 mV per 1%), since each bus reset
+  in readout pulled vcm down by up to 50 mV and a reset of 4 us did not bring the
+  stage back. The clocked benches and the start-up bench hold rst_n for 50 us.
 
 - **Reduction against Magic's own netlist.** The column bench at tt was run once, outside
   CI, with Magic's netlist of the pixel (all 1191 capacitors, renamed ``pixel_drawn``) in

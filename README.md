@@ -106,7 +106,7 @@ the column reset rise in the middle of the first period, half a period after the
 bucket select fell, the column reset lasts half a period, and the bucket select is high
 for the whole second period. While rst_n is low the sequencer holds every pixel in
 reset and the bias block bypasses its line filters. The clocked benches release rst_n
-20 us after the supply ramp, and a frame is judged only after a whole frame has run
+50 us after the supply ramp, and a frame is judged only after a whole frame has run
 before it, as in a running column. The column bench prints its first frame beside the
 judged one.
 
