@@ -82,12 +82,12 @@ Readout    64      for each pixel and bucket two periods: col_rst in the second
 While rst_n is low the sequencer holds every pixel in reset, so the buckets follow vamp
 from power-up, and the bias block bypasses the filters of vbn_ota, vbp_pr and vref_pr and
 holds vcm with a second, low-impedance divider. rst_n must stay low for at least 50 us
-after the supply is up. The clocked benches run exactly that: the column bench judges
-the second frame after rst_n rises, as every frame of a running column follows a readout,
-and prints the first frame's figures beside it (``first_*``, in its log of the last whole
-run); the pixel bench judges the second and third frames. The photoreceptor at 10 nA
-settles within 1 mV of its final value within the time of the ``photoreceptor_startup``
-row in ``doc/results.rst`` with rst_n held for 50 us.
+after the supply is up. The first frame after rst_n rises can miss the phase-error limit
+at ss_cold, because it has no readout before it and the lines still move, so the first
+valid frame is the second: it starts 101 to 101.5 us after rst_n rises (the ``sequencer``
+testbench checks this), and every frame after it is valid. The column bench runs exactly
+that, judges the second frame and prints the first frame's figures beside it
+(``first_*`` in its log). The pixel bench judges its second and third frames.
 
 Results
 -------

@@ -204,13 +204,18 @@ module sequencer_tb;
   always @(posedge trk[0] or posedge shr[0]) if (rst_n && clk) fail("track or share rose on a clock rise");
 
   // FRAMES
-  realtime reset_edge;
+  realtime reset_edge, release_edge;
   initial begin
     clear_counts();
     // Released 10 ns after a rising clock edge, as a rising-edge register would
     #(3.5 * PERIOD + 10) rst_n = 1'b1;
+    release_edge = $realtime;
     @(posedge rst);
     reset_edge = $realtime;
+    // The datasheet gives the second frame, the first valid one, as starting between one
+    // frame and one frame and a period (101 to 101.5 us) after rst_n rises.
+    if ($realtime - release_edge < FRAME_PERIODS * PERIOD || $realtime - release_edge > (FRAME_PERIODS + 1) * PERIOD)
+      fail($sformatf("second frame started %0.0f ns after rst_n rose", $realtime - release_edge));
     clear_counts();
     repeat (FRAMES) begin
       @(posedge rst);
