@@ -74,7 +74,8 @@ Xreadout col out col_rst_line vbp_col vdd 0 readout
 * shared line seven times, since one pixel alone puts only an eighth of the column's
 * charge on the shared lines. Their photoreceptors load vbp_pr and vref_pr, their OTA
 * tails vbn_ota (drains to vdd), and their common-mode samples vcm and rst, so that the
-* lines settle as they do in the column. The rest of their gain stages loads no line.
+* lines settle as they do in the column. The rest of their gain stages loads no line, and
+* their switch gates, under 0.5 fF a line each, are left out.
 Xneighbours bsel1_line bsel2_line bsel3_line bsel4_line col_rst_line rst_line shr1_line shr2_line shr3_line shr4_line trk1_line trk2_line trk3_line trk4_line col vbn_ota vbp_pr vcm vref_pr 0 pixel_neighbours
 XWvcm vcm 0 cparasitic c=5f
 XWvref_pr vref_pr 0 cparasitic c=5f

@@ -1,10 +1,10 @@
 .subckt bias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss
 
 * REFERENCE INPUT
-* vbn_root, the diode that every mirror of this block copies, never leaves the block. The
-* tails of the array take an RC-filtered copy of it (vbn_ota), so a kick that the column
-* line couples into the array's line reaches the other lines divided by the filter
-* resistor against the diode's 1/gm, about 20 times.
+* The diode on iref, which every mirror of this block copies, never leaves the block. The
+* tails of the array take an RC-filtered copy of it (vbn_ota), so a kick coupled into the
+* array's line reaches the other lines divided by the filter resistor against the
+* diode's 1/gm, about 20 times.
 XMref iref iref vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one OTA tail finger at 50 nA, so each tail mirrors 13 times
 
 * OTA TAIL LINE
