@@ -395,6 +395,13 @@ are in ``doc/results.rst``.
   20.7 uV, ripple on vbp_pr 5.2 and 6.4 uV. The reduction's figures are within 0.4 deg
   and 0.5 points of variation of the unreduced pixel.
 
+- **One mismatch sample misses the residual at ss_cold.** With the pixel bench on the
+  drawn pixel and its neighbours' couplings (whole run of ``make test``), sample 9 of 16
+  at ss_cold reads a residual of 14.7% against 10%; every other sample at every corner
+  reads 1.1 to 7.3%. No fix has been tried yet, and the row stands in ``signoff/pending``.
+  The bias_pr_mirror_weak fault patch was regenerated for the new bias block; with it the
+  noise bench reads 347.7, 357.5 and 357.2 fA/rtHz at tt, ss_cold and ff_hot.
+
 Benches and tools
 -----------------
 
