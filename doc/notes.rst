@@ -402,6 +402,12 @@ are in ``doc/results.rst``.
   The bias_pr_mirror_weak fault patch was regenerated for the new bias block; with it the
   noise bench reads 347.7, 357.5 and 357.2 fA/rtHz at tt, ss_cold and ff_hot.
 
+- **tile64 lost its operating point in two of six runs.** In the whole run at 3cc2220,
+  tile64 stopped at tt sample 1 (and one more run) with "the front end of pixel N is not
+  at the post-reset operating point", after the bias block moved to the 50 nA reference
+  and the rst_n port; the stretch row neff_tile64 reads "not measured" in
+  ``doc/results.rst``. Not yet looked into.
+
 Benches and tools
 -----------------
 
