@@ -191,9 +191,12 @@ Shared lines).
 Open items
 ----------
 
-These stay in ``signoff/pending``:
+These stay in ``signoff/pending``, with their figures in ``doc/results.rst``:
 
-- the headroom project row, 43.6 mV at ff_hot and 10 nA (Mamp), three attempts recorded;
-- the crossed-corner misses of headroom and noise (``make crossings``);
-- phase variation, 10.81% at ff_hot on the drawn column against 10%: the drawn pixel's
-  unmodulated residual (6.1 to 7.5% at ff_hot) adds to each phase's vector.
+- the headroom project row at ff_hot and 10 nA (Mamp), three attempts recorded;
+- the residual_mismatch project row, one mismatch sample of 16 at ss_cold;
+- the crossed-corner misses of headroom and noise (``make crossings``, ``doc/notes.rst``).
+
+The plots of amplitude against phase, reference current and depth and the noise breakdown
+were not redrawn for this design (``make sweeps`` and ``make plots`` were not run), so they
+show an earlier state of the column; their titles name the run that made them.
