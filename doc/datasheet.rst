@@ -199,4 +199,5 @@ These stay in ``signoff/pending``, with their figures in ``doc/results.rst``:
 
 The plots of amplitude against phase, reference current and depth and the noise breakdown
 were not redrawn for this design (``make sweeps`` and ``make plots`` were not run), so they
-show an earlier state of the column; their titles name the run that made them.
+show an earlier state of the column, and the amplitude against phase is still titled with
+the schematic blocks of that state.
