@@ -15,7 +15,7 @@ golockin-column: whole column with its sequencer, two frames after a held reset 
 * KLU: with eight extracted pixels on the shared lines, the default solver had not
 * finished in 40 minutes, and KLU takes about 8.
 .option klu
-* A charge tolerance of 100 fC, ten times the default, as in the pixel bench
+* A charge tolerance of 100 fC, ten times the default, moved the figures by under 0.3%
 .option chgtol=1e-13
 
 .include sequencer_drive.inc

@@ -133,8 +133,8 @@ Gain stage loop
 ---------------
 
 The five-transistor OTA reaches a DC gain of only 20 to 30 in this kit, so the loop gain
-of the gain-of-8 stage is about 2.5, and the stage gives about 4.6 to 4.9 at 500 kHz
-where C1/C2 = 8. The gain is set by weak-inversion gm over current and capacitor ratios, not by a threshold, so it
+of the gain-of-8 stage is about 2.5, and the stage gives well under the C1/C2 = 8 of an
+ideal amplifier at 500 kHz. The gain is set by weak-inversion gm over current and capacitor ratios, not by a threshold, so it
 stays matched across pixels but moves with process and temperature (``gain_loop`` bench,
 schematic, biased by the bias block):
 

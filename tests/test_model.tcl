@@ -142,8 +142,6 @@ test read-swapped {readings in the wrong order give a negative gain and fail} -b
     model::read_fit 0.543 0.533 0.523 0.8692 0.879 0.8888
 } -returnCodes error -match glob -result {*outside*}
 
-# CLOCK VECTORS
-
 # GAIN AND ERROR
 test gain-known {twice the bucket amplitude per percent, in mV} -body {
     near [model::gain_mv [sinusoid 0.879 0.0 0.0] [sinusoid 0.879 1.2e-3 30.0] 1.0] 2.4 1e-9
