@@ -50,13 +50,21 @@ XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 * LINE RIPPLE PROBES
 * The 500 kHz part of vbp_pr and vref_pr over 32 modulation cycles of the judged
 * integrate, as the products with the modulation's cosine and sine
-Bripple_pr_cos ripple_pr_cos 0 V=v(xcolumn.vbp_pr)*cos(2*pi*5e5*(time-{t0}))
-Bripple_pr_sin ripple_pr_sin 0 V=v(xcolumn.vbp_pr)*sin(2*pi*5e5*(time-{t0}))
-Bripple_ref_cos ripple_ref_cos 0 V=v(xcolumn.vref_pr)*cos(2*pi*5e5*(time-{t0}))
-Bripple_ref_sin ripple_ref_sin 0 V=v(xcolumn.vref_pr)*sin(2*pi*5e5*(time-{t0}))
+* Each line is high-passed first (20 us, behind a buffer that draws no current): the
+* product of its DC level with the cosine integrated to an error that followed the time steps.
+Ehp_pr hp_pr_in 0 xcolumn.vbp_pr 0 1
+Chp_pr hp_pr_in hp_pr 1n
+Rhp_pr hp_pr 0 20k
+Ehp_ref hp_ref_in 0 xcolumn.vref_pr 0 1
+Chp_ref hp_ref_in hp_ref 1n
+Rhp_ref hp_ref 0 20k
+Bripple_pr_cos ripple_pr_cos 0 V=v(hp_pr)*cos(2*pi*5e5*(time-{t0}))
+Bripple_pr_sin ripple_pr_sin 0 V=v(hp_pr)*sin(2*pi*5e5*(time-{t0}))
+Bripple_ref_cos ripple_ref_cos 0 V=v(hp_ref)*cos(2*pi*5e5*(time-{t0}))
+Bripple_ref_sin ripple_ref_sin 0 V=v(hp_ref)*sin(2*pi*5e5*(time-{t0}))
 
 .save v(out) v(vdd) v(vdd_logic) i(Vdd) i(Vlogic) v(ripple_pr_cos) v(ripple_pr_sin) v(ripple_ref_cos) v(ripple_ref_sin)
-.tran 5n {tstop} 0 20n
+.tran 5n {tstop} 0 50n
 
 * READINGS
 * Read r of pixel r/4 and bucket r%4+1 ends 140+2r periods into the frame: v of the

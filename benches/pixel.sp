@@ -129,13 +129,23 @@ XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 * The 500 kHz part of vbp_pr and vref_pr over 32 modulation cycles of the unmodulated
 * frame's integrate, as the products with a cosine and a sine
 .param t1={start+frame+8*period}
-Bripple_pr_cos ripple_pr_cos 0 V=v(vbp_pr)*cos(2*pi*5e5*(time-{t1}))
-Bripple_pr_sin ripple_pr_sin 0 V=v(vbp_pr)*sin(2*pi*5e5*(time-{t1}))
-Bripple_ref_cos ripple_ref_cos 0 V=v(vref_pr)*cos(2*pi*5e5*(time-{t1}))
-Bripple_ref_sin ripple_ref_sin 0 V=v(vref_pr)*sin(2*pi*5e5*(time-{t1}))
+* Each line is high-passed first (20 us, behind a buffer that draws no current): the
+* product of its DC level with the cosine integrated to an error that followed the time steps.
+Ehp_pr hp_pr_in 0 vbp_pr 0 1
+Chp_pr hp_pr_in hp_pr 1n
+Rhp_pr hp_pr 0 20k
+Ehp_ref hp_ref_in 0 vref_pr 0 1
+Chp_ref hp_ref_in hp_ref 1n
+Rhp_ref hp_ref 0 20k
+Bripple_pr_cos ripple_pr_cos 0 V=v(hp_pr)*cos(2*pi*5e5*(time-{t1}))
+Bripple_pr_sin ripple_pr_sin 0 V=v(hp_pr)*sin(2*pi*5e5*(time-{t1}))
+Bripple_ref_cos ripple_ref_cos 0 V=v(hp_ref)*cos(2*pi*5e5*(time-{t1}))
+Bripple_ref_sin ripple_ref_sin 0 V=v(hp_ref)*sin(2*pi*5e5*(time-{t1}))
 
 .save v(out) v(ripple_pr_cos) v(ripple_pr_sin) v(ripple_ref_cos) v(ripple_ref_sin)
-.tran 5n {tstop} 0 20n
+* A maximum step of 50 ns against 20 ns moved the gain by 0.07% and the residual by
+* 0.08 points (ss_cold, sample 1).
+.tran 5n {tstop} 0 50n
 
 * READINGS
 * Bucket k of pixel 0 is read from period 138+2(k-1) and ends two periods later: z in

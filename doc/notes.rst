@@ -395,12 +395,28 @@ are in ``doc/results.rst``.
   20.7 uV, ripple on vbp_pr 5.2 and 6.4 uV. The reduction's figures are within 0.4 deg
   and 0.5 points of variation of the unreduced pixel.
 
-- **One mismatch sample misses the residual at ss_cold.** With the pixel bench on the
-  drawn pixel and its neighbours' couplings (whole run of ``make test``), sample 9 of 16
-  at ss_cold reads a residual of 14.7% against 10%; every other sample at every corner
-  reads 1.1 to 7.3%. No fix has been tried yet, and the row stands in ``signoff/pending``.
-  The bias_pr_mirror_weak fault patch was regenerated for the new bias block; with it the
-  noise bench reads 347.7, 357.5 and 357.2 fA/rtHz at tt, ss_cold and ff_hot.
+- **A share switch that barely conducted at ss_cold.** In the whole run of 3cc2220
+  (pixel bench on the drawn pixel with its neighbours' couplings), mismatch sample 9 of
+  16 at ss_cold read a residual of 14.7% against 10%, and the next worst samples 8.2 and
+  7.5%. The sample's waveforms (its run folder rerun with the buckets saved) showed
+  bucket 3's share still 16% short of its end when the half period closed, a time
+  constant of about 130 ns against 15 ns in sample 8. An unsettled share scales up the
+  switch charge that the share leaves on Ci, and it differs from bucket to bucket. The
+  minimum switches (0.15/0.13 um) pass the 0.48 V bucket level with a 1.08 V gate at
+  ss_cold, about 0.1 V of overdrive, which a Vt draw of +2 to +3 sigma (28 mV sigma at
+  that area) nearly removes. On the same draws, the share switches at 0.3 um gave 6.0%
+  and all eight switches at 0.3 um 1.4%, while ff_hot sample 14 read 7.3% before and
+  after and tt sample 4 6.4 and 6.6%. Fix: the track and share switches are 0.3/0.13 um
+  in the schematic and the layout (DRC, LVS and the layout fault pass). The layout change
+  reordered the extraction's devices, so every mismatch sample is a new draw; at ss_cold
+  the 16 new samples read 3.0 to 8.1% (``signoff sim signoff/golockin_column.toml pixel
+  --corner ss_cold --samples 16``).
+- **Ripple probes followed the time step.** The pixel bench's vbp_pr ripple read 5.5 uV
+  with a 20 ns maximum step and 31.6 uV with 50 ns, because the line's DC level times
+  the cosine does not integrate to zero over unequal steps. Fix: each probe high-passes
+  its line first (20 us, behind a voltage buffer that draws nothing), after which 20 and
+  50 ns read 0.395 and 0.393 uV on vbp_pr and 8.49 and 8.46 uV on vref_pr (ss_cold,
+  sample 1).
 
 - **tile64 lost its operating point in two of six runs.** In the whole run at 3cc2220,
   tile64 stopped at tt sample 1 (and one more run) with "the front end of pixel N is not

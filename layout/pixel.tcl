@@ -258,7 +258,7 @@ foreach nets {rst 37.5 {vbn_ota col} 46.0 vcm 46.0 bsel1 bsel2 bsel3 bsel4 col_r
 # or Q subtracts are mirror images and see the same edges two quadrants apart. Each
 # bucket's switches sit under its sampling capacitor, next to the capacitor's top plate
 # drop.
-set switch_w 0.15
+set switch_w 0.3
 set switch_l 0.13
 set vamp_y 23.5
 array set reach_x {1 38.65 2 40.05 3 0 4 0}
