@@ -229,9 +229,24 @@ proc model::error_pct {model transistor} {
     expr {100.0 * abs($model - $transistor) / $transistor}
 }
 
-# Readings of the model testbench: names u<p>_<k> and m<p>_<k>
-proc model::frame_readings {record pixel prefix} {
-    lmap bucket {1 2 3 4} {dict get $record ${prefix}${pixel}_$bucket}
+# Figures of three frames from a log of readings, each name made by the format from the
+# frame (z, u, m) and the bucket: the amplitude per 1% of the modulated frame m against
+# the unmodulated frame u, which is the judged pair, and against the first frame z after
+# the held reset, and the length in mV of the (I, Q) vector of u and of z
+proc model::frame_gains {log name depth_pct} {
+    set names {}
+    foreach frame {z u m} {
+        foreach bucket {1 2 3 4} {
+            lappend names [format $name $frame $bucket]
+        }
+    }
+    set record [lockin::read_log $log $names]
+    foreach frame {z u m} {
+        set $frame [lmap bucket {1 2 3 4} {dict get $record [format $name $frame $bucket]}]
+    }
+    dict create gain_mv [gain_mv $u $m $depth_pct] first_gain_mv [gain_mv $z $m $depth_pct] \
+        unmodulated_mv [expr {1e3 * [lockin::amplitude [lockin::iq $u]]}] \
+        first_unmodulated_mv [expr {1e3 * [lockin::amplitude [lockin::iq $z]]}]
 }
 
 # RUNS
@@ -322,11 +337,14 @@ proc model::main {} {
     # TRANSISTOR PIXEL
     # It is the long run, so it starts first and the block runs share the time.
     set frame [expr {$frame_periods * $period}]
-    set tstop [expr {$start + $frame + 148 * $period + 50e-9}]
+    set tstop [expr {$start + 2 * $frame + 148 * $period + 50e-9}]
     set times [list @TSTOP@ [format %.6g $tstop]]
     foreach bucket {1 2 3 4} {
         set end [expr {$start + (138 + 2 * $bucket) * $period - 10e-9}]
-        lappend times @U_$bucket@ [format %.9g $end] @M_$bucket@ [format %.9g [expr {$end + $frame}]]
+        foreach name {Z U M} {
+            lappend times @${name}_$bucket@ [format %.9g $end]
+            set end [expr {$end + $frame}]
+        }
     }
     write_deck model_pixel.sp pixel.sp [concat $common $times]
     set pixel_run [open [list | ngspice -b pixel.sp >& pixel.log] w]
@@ -392,14 +410,7 @@ proc model::main {} {
         if {[catch {exec vvp -n model.vvp >& model.log} message]} {
             error "the model's simulation failed (see model.log): $message"
         }
-        set names {}
-        foreach prefix {u m} {
-            foreach bucket {1 2 3 4} {
-                lappend names ${prefix}0_$bucket
-            }
-        }
-        set model_run [lockin::read_log model.log $names]
-        set model_mv [gain_mv [frame_readings $model_run 0 u] [frame_readings $model_run 0 m] 1.0]
+        set model_gains [frame_gains model.log %s0_%d 1.0]
     } message options]} {
         catch {exec kill {*}$pixel_ids}
         catch {close $pixel_run}
@@ -411,14 +422,17 @@ proc model::main {} {
         error "ngspice failed on pixel.sp (see pixel.log): $message"
     }
     check_log pixel.log
-    set pixel_record [lockin::read_log pixel.log {u_1 u_2 u_3 u_4 m_1 m_2 m_3 m_4}]
-    set transistor_mv [gain_mv [lmap name {u_1 u_2 u_3 u_4} {dict get $pixel_record $name}] \
-                               [lmap name {m_1 m_2 m_3 m_4} {dict get $pixel_record $name}] 1.0]
+    set transistor_gains [frame_gains pixel.log %s_%d 1.0]
 
     # FIGURES
-    figure error_pct [error_pct $model_mv $transistor_mv]
-    figure model_mv_per_pct $model_mv
-    figure transistor_mv_per_pct $transistor_mv
+    foreach prefix {"" first_} {
+        set model_mv [dict get $model_gains ${prefix}gain_mv]
+        set transistor_mv [dict get $transistor_gains ${prefix}gain_mv]
+        figure ${prefix}error_pct [error_pct $model_mv $transistor_mv]
+        figure ${prefix}model_mv_per_pct $model_mv
+        figure ${prefix}transistor_mv_per_pct $transistor_mv
+        figure ${prefix}transistor_unmodulated_mv [dict get $transistor_gains ${prefix}unmodulated_mv]
+    }
     figure pr_conversion_mv [expr {1e3 * [dict get $photoreceptor gain]}]
     figure pr_pole_mhz [expr {1e-6 * [dict get $photoreceptor pole_hz]}]
     figure pr_500k_mv [expr {1e3 * [dict get $stage_run pr_500k]}]

@@ -1,4 +1,4 @@
-model: the extracted pixel with readout and bias, an unmodulated frame and a 1% frame
+model: the extracted pixel with readout and bias, an unmodulated frame and a 1% frame in steady state
 
 .include @HEADER@
 .include @NETLIST@
@@ -6,8 +6,9 @@ model: the extracted pixel with readout and bias, an unmodulated frame and a 1% 
 .param iref=@IREF@ ibias=50n depth=0.01
 .param period=500n start=50u frame={202*period}
 * The sequencer holds the pixel in reset until start, while the photoreceptor settles.
-* Frame 0 is unmodulated, frame 1 carries the modulation from its first integrated quadrant.
-.param t0={start+frame+8*period}
+* Frame 0 gives frame 1 a readout before it, as every frame of a running column has.
+* Frame 1 is unmodulated, frame 2 carries the modulation from its first integrated quadrant.
+.param t0={start+2*frame+8*period}
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 PWL(0 0 1u {vdd})
@@ -28,25 +29,30 @@ abits [rst_n clk] [rst_n_d clk_d] logic_in
 * line, so the bench links the sequencer's image into the run folder under a lowercase name.
 aseq [rst_n_d clk_d] [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["./sequencer_cosim.vvp"]
-alines [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d sel3_d sel2_d sel1_d sel0_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] [col_rst bsel4 bsel3 bsel2 bsel1 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 rst shr4 shr3 shr2 shr1 trk4 trk3 trk2 trk1] logic_out
+alines [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d rst_d shr4_d shr3_d shr2_d shr1_d trk4_d trk3_d trk2_d trk1_d] [col_rst bsel4 bsel3 bsel2 bsel1 rst shr4 shr3 shr2 shr1 trk4 trk3 trk2 trk1] logic_inverted
+.model logic_inverted dac_bridge out_low={vdd_logic} out_high=0 t_rise=1n t_fall=1n
+asel [sel0_d] [sel0] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
 
 * LINE DRIVERS AND LOADS
 * Each line carries its wire and the switch gates of the seven pixels not simulated here.
-Xdrive_trk1 trk1_line trk1 vdd_logic 0 sg13g2_buf_1
-Xdrive_trk2 trk2_line trk2 vdd_logic 0 sg13g2_buf_1
-Xdrive_trk3 trk3_line trk3 vdd_logic 0 sg13g2_buf_1
-Xdrive_trk4 trk4_line trk4 vdd_logic 0 sg13g2_buf_1
-Xdrive_shr1 shr1_line shr1 vdd_logic 0 sg13g2_buf_1
-Xdrive_shr2 shr2_line shr2 vdd_logic 0 sg13g2_buf_1
-Xdrive_shr3 shr3_line shr3 vdd_logic 0 sg13g2_buf_1
-Xdrive_shr4 shr4_line shr4 vdd_logic 0 sg13g2_buf_1
-Xdrive_rst rst_line rst vdd_logic 0 sg13g2_buf_1
-Xdrive_bsel1 bsel1_line bsel1 vdd_logic 0 sg13g2_buf_1
-Xdrive_bsel2 bsel2_line bsel2 vdd_logic 0 sg13g2_buf_1
-Xdrive_bsel3 bsel3_line bsel3 vdd_logic 0 sg13g2_buf_1
-Xdrive_bsel4 bsel4_line bsel4 vdd_logic 0 sg13g2_buf_1
-Xdrive_col_rst col_rst_line col_rst vdd_logic 0 sg13g2_buf_1
+* The column's sg13g2_buf_1 drivers are simulated as their output stage, the two devices
+* of sg13g2_inv_1, from the inverting bridge above. The first stage's small internal node
+* cost 30 to 38% of the run, and the amplitude moved by under 0.02% at the three corners.
+Xdrive_trk1 trk1_line trk1 vdd_logic 0 sg13g2_inv_1
+Xdrive_trk2 trk2_line trk2 vdd_logic 0 sg13g2_inv_1
+Xdrive_trk3 trk3_line trk3 vdd_logic 0 sg13g2_inv_1
+Xdrive_trk4 trk4_line trk4 vdd_logic 0 sg13g2_inv_1
+Xdrive_shr1 shr1_line shr1 vdd_logic 0 sg13g2_inv_1
+Xdrive_shr2 shr2_line shr2 vdd_logic 0 sg13g2_inv_1
+Xdrive_shr3 shr3_line shr3 vdd_logic 0 sg13g2_inv_1
+Xdrive_shr4 shr4_line shr4 vdd_logic 0 sg13g2_inv_1
+Xdrive_rst rst_line rst vdd_logic 0 sg13g2_inv_1
+Xdrive_bsel1 bsel1_line bsel1 vdd_logic 0 sg13g2_inv_1
+Xdrive_bsel2 bsel2_line bsel2 vdd_logic 0 sg13g2_inv_1
+Xdrive_bsel3 bsel3_line bsel3 vdd_logic 0 sg13g2_inv_1
+Xdrive_bsel4 bsel4_line bsel4 vdd_logic 0 sg13g2_inv_1
+Xdrive_col_rst col_rst_line col_rst vdd_logic 0 sg13g2_inv_1
 Xdrive_sel0 sel_n0 sel0 vdd_logic 0 sg13g2_inv_1
 Xdrive_sel_p0 sel_p0 sel_n0 vdd_logic 0 sg13g2_inv_1
 XWtrk1 trk1_line 0 cparasitic c=28f
@@ -129,7 +135,8 @@ XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 
 * READINGS
 * Bucket k of pixel 0 is read from period 138+2(k-1) and ends two periods later, 10 ns
-* before which the bench takes its reading (start+140*period-10n for bucket 1).
+* before which the bench takes its reading (start+140*period-10n for bucket 1): z in
+* frame 0, u in frame 1, m in frame 2.
 .control
 set num_threads=1
 * Most time points fall within a few nanoseconds of the line edges. KLU, 40 Newton
@@ -139,8 +146,15 @@ set num_threads=1
 option klu
 option itl4=40
 option reltol=1e-3
+* A charge tolerance of 1 pC, a hundred times the default, took 34 to 46% more off and
+* moved the amplitude by under 0.03%.
+option chgtol=1e-12
 save v(out)
 tran 5n @TSTOP@ 0 20n
+meas tran z_1 find v(out) at=@Z_1@
+meas tran z_2 find v(out) at=@Z_2@
+meas tran z_3 find v(out) at=@Z_3@
+meas tran z_4 find v(out) at=@Z_4@
 meas tran u_1 find v(out) at=@U_1@
 meas tran u_2 find v(out) at=@U_2@
 meas tran u_3 find v(out) at=@U_3@
@@ -149,5 +163,6 @@ meas tran m_1 find v(out) at=@M_1@
 meas tran m_2 find v(out) at=@M_2@
 meas tran m_3 find v(out) at=@M_3@
 meas tran m_4 find v(out) at=@M_4@
+rusage time tranpoints accept rejected
 .endc
 .end

@@ -1,4 +1,4 @@
-// Testbench of the column model: the sequencer runs it through an unmodulated frame and a modulated one.
+// Testbench of the column model: the sequencer runs it through a first frame, an unmodulated frame and a modulated one.
 `timescale 1ns / 1ps
 
 module column_tb #(
@@ -14,7 +14,7 @@ module column_tb #(
   localparam int FRAME_PERIODS = 202;
   localparam int RESET_PERIODS = 8;
   localparam real START_NS = 10250.0;     // first period of frame 0, on a rising clock edge
-  localparam real MODULATION_START_NS = START_NS + (FRAME_PERIODS + RESET_PERIODS) * PERIOD_NS;
+  localparam real MODULATION_START_NS = START_NS + (2 * FRAME_PERIODS + RESET_PERIODS) * PERIOD_NS;
   localparam real TWO_PI = 6.283185307179586;
 
   logic       clk = 1'b0;
@@ -51,8 +51,8 @@ module column_tb #(
 
   // READINGS
   // A reading is the column output at the end of its bucket select, taken at the clock
-  // edge that ends it and before the sequencer's lines move. Frame 0 prints as u, frame 1
-  // as m.
+  // edge that ends it and before the sequencer's lines move. Frame 0 prints as z, frame 1
+  // as u and frame 2 as m.
   int frame = -1;
   always @(negedge rst) if (rst_n) frame++;
 
@@ -60,8 +60,8 @@ module column_tb #(
     for (int p = 0; p < 8; p++) begin
       for (int k = 0; k < 4; k++) begin
         if (sel[p] && bsel[k]) begin
-          $display("%s%0d_%0d = %.9e", frame == 0 ? "u" : "m", p, k + 1, out);
-          if (frame == 1 && p == 7 && k == 3) $finish;
+          $display("%s%0d_%0d = %.9e", frame == 0 ? "z" : frame == 1 ? "u" : "m", p, k + 1, out);
+          if (frame == 2 && p == 7 && k == 3) $finish;
         end
       end
     end

@@ -1,28 +1,21 @@
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 source [file join $here .. benches model.tcl]
 
-# Writes readings as the model testbench prints them, into a file of the temporary folder
-proc frames_log {unmodulated modulated} {
+# Writes the readings of frames z, u and m into a file of the temporary folder, named as
+# the model testbench names them unless a format is given; an empty frame is left out
+proc frames_log {first unmodulated modulated {name %s0_%d}} {
     set path [file join [temporaryDirectory] model_frames.log]
     set channel [open $path w]
-    foreach prefix {u m} readings [list $unmodulated $modulated] {
+    foreach prefix {z u m} readings [list $first $unmodulated $modulated] {
         foreach value $readings bucket {1 2 3 4} {
-            puts $channel [format "%s0_%d = %.9e" $prefix $bucket $value]
+            if {$value eq ""} {
+                continue
+            }
+            puts $channel [format "$name = %.9e" $prefix $bucket $value]
         }
     }
     close $channel
     return $path
-}
-
-proc frames_gain {path} {
-    set names {}
-    foreach prefix {u m} {
-        foreach bucket {1 2 3 4} {
-            lappend names ${prefix}0_$bucket
-        }
-    }
-    set record [lockin::read_log $path $names]
-    model::gain_mv [model::frame_readings $record 0 u] [model::frame_readings $record 0 m] 1.0
 }
 
 # NUMBERS
@@ -170,16 +163,36 @@ test error-zero {no transistor amplitude fails} -body {
 
 # RECORDS
 test frames-known {readings of the model testbench give the known gain} -body {
-    near [frames_gain [frames_log [sinusoid 0.879 0.0 0.0] [sinusoid 0.8785 1.2e-3 -150.0]]] 2.4 1e-6
+    set gains [model::frame_gains [frames_log [sinusoid 0.879 0.0 0.0] [sinusoid 0.879 0.0 0.0] \
+                                              [sinusoid 0.8785 1.2e-3 -150.0]] %s0_%d 1.0]
+    list [near [dict get $gains gain_mv] 2.4 1e-6] [near [dict get $gains first_gain_mv] 2.4 1e-6] \
+         [near [dict get $gains unmodulated_mv] 0.0]
+} -result {1 1 1}
+
+test frames-judged {the judged gain is taken against frame u, the first gain against frame z} -body {
+    set gains [model::frame_gains [frames_log [sinusoid 0.879 0.3e-3 30.0] [sinusoid 0.879 0.1e-3 30.0] \
+                                              [sinusoid 0.8785 1.3e-3 30.0]] %s0_%d 1.0]
+    list [near [dict get $gains gain_mv] 2.4 1e-6] [near [dict get $gains first_gain_mv] 2.0 1e-6] \
+         [near [dict get $gains unmodulated_mv] 0.2 1e-6] [near [dict get $gains first_unmodulated_mv] 0.6 1e-6]
+} -result {1 1 1 1}
+
+test frames-pixel {readings named as the transistor pixel's log names them} -body {
+    set gains [model::frame_gains [frames_log [sinusoid 0.879 0.0 0.0] [sinusoid 0.879 0.1e-3 210.0] \
+                                              [sinusoid 0.879 1.1e-3 30.0] {%s_%d             }] %s_%d 1.0]
+    near [dict get $gains gain_mv] 2.4 1e-6
 } -result 1
 
 test frames-garbled {a garbled model reading fails} -body {
-    frames_gain [file join $cases model_frames_garbled.log]
+    model::frame_gains [file join $cases model_frames_garbled.log] %s0_%d 1.0
 } -returnCodes error -match glob -result {*garbled value for m0_3*}
 
 test frames-missing {a missing model reading fails} -body {
-    frames_gain [file join $cases model_frames_missing.log]
+    model::frame_gains [file join $cases model_frames_missing.log] %s0_%d 1.0
 } -returnCodes error -match glob -result {*no value for m0_2}
+
+test frames-first-missing {a log without the first frame fails} -body {
+    model::frame_gains [frames_log {} [sinusoid 0.879 0.0 0.0] [sinusoid 0.8785 1.2e-3 -150.0]] %s0_%d 1.0
+} -returnCodes error -match glob -result {*no value for z0_1}
 
 test log-timestep {a transient that stopped fails although a reading was printed} -body {
     model::check_log [file join $cases model_timestep.log]
