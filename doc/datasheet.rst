@@ -87,7 +87,7 @@ at ss_cold, because it has no readout before it and the lines still move, so the
 valid frame is the second: it starts 101 to 101.5 us after rst_n rises (the ``sequencer``
 testbench checks this), and every frame after it is valid. The column bench runs exactly
 that, judges the second frame and prints the first frame's figures beside it
-(``first_*`` in its log). The pixel bench judges its second and third frames.
+(``first_*`` in its log). The pixel and model benches judge their second and third frames.
 
 Results
 -------

@@ -408,9 +408,15 @@ are in ``doc/results.rst``.
   and all eight switches at 0.3 um 1.4%, while ff_hot sample 14 read 7.3% before and
   after and tt sample 4 6.4 and 6.6%. Fix: the track and share switches are 0.3/0.13 um
   in the schematic and the layout (DRC, LVS and the layout fault pass). The layout change
-  reordered the extraction's devices, so every mismatch sample is a new draw; at ss_cold
-  the 16 new samples read 3.0 to 8.1% (``signoff sim signoff/golockin_column.toml pixel
-  --corner ss_cold --samples 16``).
+  reordered the extraction's devices, so every mismatch sample is a new draw. The 16 new
+  samples read 3.0 to 8.1% at ss_cold, 2.6 to 9.1% at tt and 0.6 to 9.3% at ff_hot
+  (``signoff sim signoff/golockin_column.toml pixel --corner CORNER --samples 16`` at
+  19a43e4, before the clock gap of Benches and tools). The worst, sample 2 at every
+  corner, is held by vamp itself: the line edges at the start of each track kick vamp
+  up by about 2 mV, and the stage has not recovered when the track ends (0.8 to 1.0 mV
+  left at tt), so each bucket samples a different remainder. Its buckets 1 and 3 end
+  their tracks 0.21 mV apart at vamp, while the switches' own charge differs by 12 uV
+  between them. The aim of 6% in every sample is missed for this reason.
 - **Ripple probes followed the time step.** The pixel bench's vbp_pr ripple read 5.5 uV
   with a 20 ns maximum step and 31.6 uV with 50 ns, because the line's DC level times
   the cosine does not integrate to zero over unequal steps. Fix: each probe high-passes
@@ -443,6 +449,22 @@ Benches and tools
   (0.13 mV on every reading), KLU (under 5%), trtol (no change), dropping the neighbours'
   photoreceptors (12%, but it unloads the lines), merging the resistor bars (4%) and
   slower bridge edges (none). The bench takes about 2.5 minutes a run at tt.
+- **CI over 30 minutes and 200 CPU-minutes.** The whole run of 3cc2220 took 30.6 minutes
+  and 200.3 CPU-minutes on 8 cores, two thirds of it in the pixel bench's 57 runs. Three
+  savings, each checked on one run against the same deck without it:
+
+  * A 50 ns maximum step in the pixel and column benches, against 20 ns, takes 16% of
+    the pixel bench's time points off. It moves every reading by 23 to 35 uV alike,
+    which cancels in I and Q: the gain moved by 0.07% and the residual by 0.08 points
+    (ss_cold, sample 1). The 40 ns step that was dropped earlier had been judged on the
+    readings themselves. It needed the ripple probes high-passed (see Shared lines).
+  * The clock stops in the held reset from eight periods after 1 us until eight periods
+    before start (``benches/sequencer_drive.inc``), 5% fewer time points, and no reading
+    moved by more than 3 uV.
+  * The model bench's transistor pixel drives its lines through the buffers' output
+    stage with a 1 pC charge tolerance, as the pixel bench does, which took about a
+    third off it although it now runs three frames (see Model).
+
 - **Pixel bench with one pixel on the bias lines.** The pixel bench hung one pixel on the
   shared bias lines, so they settled after power-up faster than in the column. It now
   carries the seven other pixels' photoreceptors, OTA tails and common-mode samples on
@@ -954,27 +976,20 @@ FOLLOWER_GAIN, FOLLOWER_OFFSET_V ``model_read.sp``: Ci held at 4/9 vdd and 10 mV
                                  sequencer's order through kit buffers and inverters.
 ================================ ====================================================
 
-The bench also runs ``model_pixel.sp``, the ``pixel`` bench's deck with the drawn pixel
-in place of ``pixel_blocks`` (Magic's extraction), for an unmodulated and a 1% frame at
-50 nA. It prints ``error_pct`` = 100 x \|A_model - A_transistor\| / A_transistor, where each
-A is the gain per 1% of ``tcl/pixel_post.tcl`` (the (I, Q) vector of the 1% frame less
-that of the unmodulated frame). The block runs take seconds. The extracted pixel takes
-about five minutes and runs beside them, so at most two ngspice processes run at once.
+The bench also runs ``model_pixel.sp``, the ``pixel`` bench's deck with Magic's
+extraction of the drawn pixel, for three frames at 50 nA after the 50 us held reset, as
+the pixel bench does: frame 0 printed only, frame 1 unmodulated and frame 2 at 1%. The
+model runs the same three frames. It prints ``error_pct`` = 100 x \|A_model -
+A_transistor\| / A_transistor on frames 1 and 2, where each A is the gain per 1% of
+``tcl/pixel_post.tcl`` (the (I, Q) vector of the 1% frame less that of the unmodulated
+frame), and ``first_error_pct`` on frame 2 against frame 0. The block runs take seconds
+and the extracted pixel about 100 s of CPU, since its line drivers are the buffers'
+output stage and its charge tolerance is 1 pC (each moved the amplitude by under 0.02%).
+The model's figures at each corner are in ``doc/results.rst``.
 
-Results
-~~~~~~~
-
-``signoff sim signoff/golockin_column.toml model --corner CORNER``, one run at each
-corner. The amplitudes come from the model and from the extracted pixel.
-
-========= ========== =========== ========= ========
-Corner    Model      Extracted   Error     Wall
-          (mV/1%)    (mV/1%)     (%)       time (s)
-========= ========== =========== ========= ========
-tt        2.429      2.519       3.60      291
-ss_cold   2.169      2.249       3.56      310
-ff_hot    2.579      2.699       4.43      378
-========= ========== =========== ========= ========
+The block figures below are from the bench's first complete run, before the layout and
+bias changes of the Shared lines section, and were not rerun for this page; the bench
+prints them in its log.
 
 ========================== ======= ======= =======
 Block figure               tt      ss_cold ff_hot
@@ -992,7 +1007,7 @@ follower gain              0.982   0.975   0.985
 follower offset (mV)       345.7   410.2   261.2
 ========================== ======= ======= =======
 
-The model reads 3.6 to 4.4% below the extracted pixel at every corner. The stage run
+The model reads a few percent below the extracted pixel at every corner. The stage run
 keeps bucket 1 tracking, the load on vamp at the moment of sampling, but in operation no
 Cs loads vamp in the first half of each quadrant. A hand run of the stage deck at tt
 with no bucket tracking read 4.834 at 500 kHz and 31.20 mV per e-fold, against 4.584

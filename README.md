@@ -108,7 +108,7 @@ for the whole second period. While rst_n is low the sequencer holds every pixel 
 reset and the bias block bypasses its line filters. The clocked benches release rst_n
 50 us after the supply ramp, and a frame is judged only after a whole frame has run
 before it, as in a running column. The column bench prints its first frame beside the
-judged one.
+judged one, and the model bench judges the same frames as the pixel bench.
 
 ## Running
 
