@@ -64,7 +64,7 @@ Bripple_ref_cos ripple_ref_cos 0 V=v(hp_ref)*cos(2*pi*5e5*(time-{t0}))
 Bripple_ref_sin ripple_ref_sin 0 V=v(hp_ref)*sin(2*pi*5e5*(time-{t0}))
 
 .save v(out) v(vdd) v(vdd_logic) i(Vdd) i(Vlogic) v(ripple_pr_cos) v(ripple_pr_sin) v(ripple_ref_cos) v(ripple_ref_sin)
-.tran 5n {tstop} 0 50n
+.tran 5n {tstop} 0 20n
 
 * READINGS
 * Read r of pixel r/4 and bucket r%4+1 ends 140+2r periods into the frame: v of the

@@ -453,11 +453,13 @@ Benches and tools
   and 200.3 CPU-minutes on 8 cores, two thirds of it in the pixel bench's 57 runs. Three
   savings, each checked on one run against the same deck without it:
 
-  * A 50 ns maximum step in the pixel and column benches, against 20 ns, takes 16% of
-    the pixel bench's time points off. It moves every reading by 23 to 35 uV alike,
-    which cancels in I and Q: the gain moved by 0.07% and the residual by 0.08 points
-    (ss_cold, sample 1). The 40 ns step that was dropped earlier had been judged on the
-    readings themselves. It needed the ripple probes high-passed (see Shared lines).
+  * A 50 ns maximum step in the pixel bench, against 20 ns, takes 16% of its time
+    points off. It moves every reading by 23 to 35 uV alike, which cancels in I and Q:
+    the gain moved by 0.07% and the residual by 0.08 points (ss_cold, sample 1). The
+    40 ns step that was dropped earlier had been judged on the readings themselves. It
+    needed the ripple probes high-passed (see Shared lines). In the column bench at tt
+    the same step saved only 4% of the run and moved the phase error by 0.11 deg and the
+    amplitude by 0.15%, so the column bench keeps 20 ns.
   * The clock stops in the held reset from eight periods after 1 us until eight periods
     before start (``benches/sequencer_drive.inc``), 5% fewer time points, and no reading
     moved by more than 3 uV.
