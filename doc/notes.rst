@@ -565,11 +565,11 @@ Crossed corners
 ``make crossings`` (``signoff run signoff/crossings.toml``, schematic, outside CI) reruns
 the shortest bench of each block at ss, 1.08 V, 0 C (ss_cold), ff at 1.08 V and 70 C, ss at
 1.32 V and 70 C, ff at 1.32 V and 0 C, and tt with the resistors and capacitors at their
-slow and fast corners. It was run again on the design with the redrawn bias lines, the
-bypassed bias filters and the 50 nA reference (the pixel bench there is the drawn pixel
-with its neighbours' couplings). It ended SIGNOFF FAIL with the same two rows missed as
-the first time (then 45.5 mV, and 202.0 and 200.5 fA/rtHz); its pixel bench then took its
-clock from a d_source:
+slow and fast corners. It was run again at c1512fe, on the design with the 0.3 um bucket
+switches, the redrawn bias lines, the bypassed bias filters and the 50 nA reference (the
+pixel bench there is the drawn pixel with its neighbours' couplings, 50 ns maximum step).
+It took 12.1 minutes and 50 CPU-minutes, and ended SIGNOFF FAIL with the same two rows
+missed as the first time:
 
 =========================== ======= ========== =========== ============ ======== ========
 Figure                      ss_cold ff 1.08 V  ss 1.32 V   ff 1.32 V    tt, R C  tt, R C
@@ -579,9 +579,9 @@ headroom (mV, worst)        57.3    45.5       133.3       129.8        91.0    
 noise (fA/rtHz)             196.6   201.7      200.5       183.5        190.3    191.0
 pr_loop (deg, worst)        48.9    60.2       58.3        48.0         54.2     50.3
 gain_loop (deg)             118.6   127.9      124.3       121.0        120.8    122.0
-startup (us)                45.9    15.0       36.0        16.3         34.1     22.6
-pixel amplitude (mV per 1%) 2.12    2.77       2.55        2.56         2.50     2.62
-residual (%, worst)         3.10    3.97       3.37        4.38         2.94     3.37
+startup (us)                31.0    15.0       25.6        16.3         24.0     19.4
+pixel amplitude (mV per 1%) 2.26    2.77       2.57        2.56         2.52     2.62
+residual (%, worst)         4.57    3.71       3.68        4.24         4.30     3.36
 =========================== ======= ========== =========== ============ ======== ========
 
 The headroom miss at ff, 1.08 V, 70 C is the OTA input pair: the low supply puts the
