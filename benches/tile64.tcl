@@ -20,30 +20,34 @@ set columns 8
 set rows 8
 
 # FRONT-END DECKS
-# One deck for each of the 64 pixels: its front end frozen as the noise bench freezes
-# pixel 0 (reset open at the idle level, vamp tracking into one sampling capacitor), on a
-# bias block that also carries seven front ends held in reset, as a column's lines do.
-# More than one frozen front end in a deck lost the DC point under mismatch. Each deck
-# takes the header with its own seed, so every pixel draws its own mismatch; the bias
-# block then draws once for each pixel, where a column shares one.
+# One deck for each of the 64 pixels: its front end in integrate with vamp tracking into
+# one sampling capacitor, on a bias block that also carries seven front ends held in
+# reset, as a column's lines do. Each deck takes the header with its own seed, so every
+# pixel draws its own mismatch; the bias block then draws once for each pixel, where a
+# column shares one.
 set seed [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne "" ? $env(SIGNOFF_SEED) : 0}]
 set channel [open $env(SIGNOFF_HEADER)]
 set header [read $channel]
 close $channel
 if {$seed > 0 && ![regexp {seed=\d+} $header]} { error "tile64: the header of a mismatch run has no seed" }
 
-proc pixel_deck {pixel header rows iref} {
-    global env root
+# The measured front end's reset and common-mode sample are open, as in integrate, and two
+# 1 GH inductors close them for the operating point alone: across the reset switch, and
+# from vcm to the OTA's held + input. That is the DC point that a reset leaves, whatever
+# each switch draws. With the gates at the open-switch level of idle_level.inc instead, a
+# switch that drew 100 mV above the level's replica was left at hundreds of GOhm, and
+# picoamperes moved vamp or the hold by tens of mV. At 500 kHz an inductor is 3e15 Ohm.
+proc pixel_deck {header rows iref} {
+    global env
     set deck [list "golockin-column: one front end at 500 kHz for the tile's N_eff" $header \
         ".include $env(SIGNOFF_NETLIST)" \
         ".param vdd=$env(SIGNOFF_VDD) iref=$iref ibias=50n" \
-        ".include [file join $root benches idle_level.inc]" \
-        "Vdd vdd 0 {vdd}" "Ibias vdd iref {ibias}" ".option rshunt=1e13" \
+        "Vdd vdd 0 {vdd}" "Voff off 0 0" "Ibias vdd iref {ibias}" ".option rshunt=1e13" \
         "Xbias iref vdd vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias" \
         "XWvcm vcm 0 cparasitic c=25f" "XWvref_pr vref_pr 0 cparasitic c=25f" \
         "XWvbp_pr vbp_pr 0 cparasitic c=25f" "XWvbn_ota vbn_ota 0 cparasitic c=25f"]
     for {set row 0} {$row < $rows} {incr row} {
-        set reset [expr {$row == 0 ? "idle" : "vdd"}]
+        set reset [expr {$row == 0 ? "off" : "vdd"}]
         set ac [expr {$row == 0 ? 1 : 0}]
         lappend deck "Iph$row pd$row 0 dc {iref} ac $ac" "Cpd$row pd$row 0 0.5p" \
             "Xpr$row pd$row vpr$row vpr$row vbp_pr vref_pr vdd 0 photoreceptor" \
@@ -52,15 +56,16 @@ proc pixel_deck {pixel header rows iref} {
             "XWvpr$row vpr$row 0 cparasitic c=26f" "XWvamp$row vamp$row 0 cparasitic c=13f" \
             "XWvsum$row vsum$row 0 cparasitic c=5f" "XWvsum_vpr$row vsum$row vpr$row cparasitic c=8f"
     }
-    lappend deck ".nodeset v(vcm)={4*vdd/9} v(vamp0)={4*vdd/9} v(vsum0)={4*vdd/9}"
+    lappend deck "Lreset vamp0 vsum0 1G" "Lhold vcm xgain0.vplus 1G" \
+        ".nodeset v(vcm)={4*vdd/9} v(vamp0)={4*vdd/9} v(vsum0)={4*vdd/9}"
 
-    # The AC run keeps no node voltages, so vamp's DC level comes from the OTA's output
-    # device and tail, to show that the run found the post-reset DC point
-    lappend deck ".control" "set num_threads=1" "ac lin 1 500k 500k" \
-        "let gain = mag(v(vamp0))" "echo gain = \$&gain" \
-        "let output = @n.xgain0.xota.xm2.nsg13_lv_nmos\[vds\]" \
-        "let tail = @n.xgain0.xota.xm5.nsg13_lv_nmos\[vds\]" \
-        "let offset = output + tail - 4 * $env(SIGNOFF_VDD) / 9" "echo offset = \$&offset" \
+    # The + input is read through the OTA's input device and tail: at vcm, it shows that
+    # the hold inductor reached the node inside the gain stage.
+    lappend deck ".control" "set num_threads=1" "op" \
+        "let offset = v(vamp0) - 4 * $env(SIGNOFF_VDD) / 9" "echo offset = \$&offset" \
+        "let hold_error = @n.xgain0.xota.xm1.nsg13_lv_nmos\[vgs\] + @n.xgain0.xota.xm5.nsg13_lv_nmos\[vds\] - v(vcm)" \
+        "echo hold_error = \$&hold_error" \
+        "ac lin 1 500k 500k" "let gain = mag(v(vamp0))" "echo gain = \$&gain" \
         ".endc" ".end"
     return [join $deck "\n"]
 }
@@ -112,30 +117,29 @@ set gains {}
 set settles {}
 set alphas {}
 set followers {}
-set retries 0
 for {set pixel 0} {$pixel < $columns * $rows} {incr pixel} {
     set name pixel$pixel
     regsub {seed=\d+} $header "seed=[expr {1000 * $seed + $pixel}]" pixel_header
-    set deck [pixel_deck $pixel $pixel_header $rows $iref]
-
-    # A few mismatch draws lose the DC point at the idle level's 5 pA and find it at
-    # 20 pA, which moves a gain by under 0.1%; the retry is counted and printed
-    set found 0
-    foreach idle {5p 20p} {
-        set channel [open [file join $work $name.sp] w]
-        puts $channel [string map [list ".option rshunt=1e13" ".option rshunt=1e13\n.param iidle=$idle"] $deck]
-        close $channel
-        if {[catch {exec env PDK=ihp-sg13g2 sh -c "cd [list $work] && ngspice -b $name.sp > $name.log 2>&1"} problem]} {
-            error "tile64: ngspice failed on pixel $pixel: $problem"
-        }
-        set record [lockin::read_log [file join $work $name.log] {offset gain}]
-        if {abs([dict get $record offset]) <= 0.03} {
-            set found 1
-            break
-        }
-        incr retries
+    set channel [open [file join $work $name.sp] w]
+    puts $channel [pixel_deck $pixel_header $rows $iref]
+    close $channel
+    if {[catch {exec env PDK=ihp-sg13g2 sh -c "cd [list $work] && ngspice -b $name.sp > $name.log 2>&1"} problem]} {
+        error "tile64: ngspice failed on pixel $pixel: $problem"
     }
-    if {!$found} { error "tile64: the front end of pixel $pixel is not at the post-reset operating point" }
+    model::check_log [file join $work $name.log]
+    set channel [open [file join $work $name.log]]
+    set text [read $channel]
+    close $channel
+    if {[string match "*Transient op started*" $text]} {
+        error "tile64: the operating point of the front end of pixel $pixel fell back to a transient one"
+    }
+    set record [lockin::read_log [file join $work $name.log] {offset hold_error gain}]
+    if {abs([dict get $record hold_error]) > 1e-3} {
+        error "tile64: the OTA's + input of pixel $pixel is not at vcm, so the hold inductor missed the node"
+    }
+    if {abs([dict get $record offset]) > 0.03} {
+        error "tile64: the front end of pixel $pixel is not at the post-reset operating point"
+    }
     lappend gains [dict get $record gain]
 
     # BUCKETS AND FOLLOWER
@@ -284,4 +288,3 @@ puts [format "frontend_sigma = %.6g" [sigma_ratio $gains]]
 puts [format "track_sigma = %.6g" [sigma_ratio $track_scales]]
 puts [format "alpha_sigma = %.6g" [sigma_ratio $alpha_scales]]
 puts [format "follower_sigma = %.6g" [sigma_ratio $followers]]
-puts "idle_retries = $retries"
