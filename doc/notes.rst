@@ -424,11 +424,34 @@ are in ``doc/results.rst``.
   50 ns read 0.395 and 0.393 uV on vbp_pr and 8.49 and 8.46 uV on vref_pr (ss_cold,
   sample 1).
 
-- **tile64 lost its operating point in two of six runs.** In the whole run at 3cc2220,
-  tile64 stopped at tt sample 1 (and one more run) with "the front end of pixel N is not
-  at the post-reset operating point", after the bias block moved to the 50 nA reference
-  and the rst_n port; the stretch row neff_tile64 reads "not measured" in
-  ``doc/results.rst``. Not yet looked into.
+- **tile64 lost its operating point in two of six runs.** In the whole run of 3cc2220,
+  tile64 stopped at tt and ss_cold, sample 1, on pixel 21 ("the front end of pixel N is
+  not at the post-reset operating point"). The measured front end held its reset and
+  common-mode switches at the open-switch gate level of ``benches/idle_level.inc``, set
+  by a replica device with its own mismatch draw. Pixel 21's reset switch drew a
+  threshold 115 mV above the replica's (0.581 against 0.466 V at tt), so it passed only
+  picoamperes and leakage put vamp 46 mV above vsum; in pixel 6 the common-mode switch
+  left the held + input 20 mV below vcm. The new bias block shifted every later draw,
+  which is why it appeared then. Fix: both gates are at 0 V, as in integrate, and two
+  1 GH inductors (across the reset switch, and from vcm to the + input) give the DC point
+  that a reset leaves and are open at 500 kHz. The 30 mV check stays, and the bench also
+  stops if the + input is more than 1 mV from vcm or the operating point fell back to a
+  transient one. All six runs give a value (``signoff sim ... tile64 --corner C`` at
+  8df0a93). The worst pixel at ff_hot reads 27 mV against the 30 mV bar: vcm sits 6 mV
+  high from the leakage of the fast divider's open switches (about 0.8 nA), and the OTA
+  adds about 11 mV.
+- **The pixel bench's gain spread is mostly its bias draws.** The tile's gain sigma
+  (2.0 to 2.9%) is about half the pixel bench's. Sample 7 of the pixel bench (the highest
+  gain at every corner), rerun with mismatch in one block at a time, moved only with the
+  bias block's photoreceptor source pair (XMn_pr, XMp_pr): 2.808 mV per 1% with mismatch
+  there alone, 2.536 with none. That draw puts vbp_pr at 0.792 V instead of 0.761 V and
+  the photoreceptor's Mt falls from 56 nA to 4.5 nA, which lifts the gain by 11%. A
+  nominal front end under each sample's bias draw tracks the 16 pixel-bench gains with a
+  correlation of 0.95 to 0.99. Seeds 1 to 16 spread vbp_pr by 15.2 mV, against 8.8 mV
+  for seeds 17 to 80 and 9.3 mV in the tile, so with typical draws the pixel bench
+  would read a gain sigma of about 1.9, 2.7 and 1.7% at tt, ss_cold and ff_hot. In a
+  column the bias block is shared by its eight pixels, so this part of the spread is a
+  column-to-column gain difference. The tile draws one bias block for each pixel.
 
 Benches and tools
 -----------------
