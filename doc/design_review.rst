@@ -235,6 +235,8 @@ the last column.
      - minor
      - Each tile pixel also gets a bucket and follower run with its own seed, and the
        model scales each bucket's tracking and sharing and the follower gain by it.
-       tile64 prints the tile's gain sigma/mean beside N_eff/N. It stays below the
-       pixel bench's gain_sigma at ss_cold, which is written down in ``doc/notes.rst``.
+       tile64 prints the tile's gain sigma/mean beside N_eff/N. It stays about half the
+       pixel bench's gain_sigma, because the pixel bench's 16 seeds drew the bias block's
+       photoreceptor source pair unusually wide; the runs that show it are in
+       ``doc/notes.rst`` (Shared lines).
      - ``tile64`` bench, ``gain_sigma`` printed beside ``neff_ratio``
