@@ -55,19 +55,23 @@ plots: layout
 results:
 	tclsh tcl/results.tcl $(BUILD) doc/results.rst
 
-# Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic
-# leaves out; then the pixel's extraction, reduced for the benches (layout/reduce_pex.py)
+# Each block, the pixel and the 2 x 2 tile from their Magic scripts, one session a cell,
+# with the resistor layers that Magic leaves out; then the pixel's extraction, reduced for
+# the benches (layout/reduce_pex.py)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := photoreceptor ota gain_stage demodulator follower pixel tile
+# Cells that hold rppd or rhigh
+RESISTOR_CELLS := photoreceptor ota gain_stage pixel tile
 
 layout:
 	mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
-	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/pixel.tcl < /dev/null
-	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/tile.tcl < /dev/null
-	test -s $(BUILD)/layout/pixel.gds
-	test -s $(BUILD)/layout/tile.gds
-	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
+	rm -f $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+	for cell in $(LAYOUT_CELLS); do \
+		LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/$$cell.tcl < /dev/null || exit 1; \
+		test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds"; exit 1; }; \
+	done
+	$(PYTHON_EXE) layout/extblock.py $(RESISTOR_CELLS:%=$(BUILD)/layout/%.gds)
 
 extracted: layout
 	signoff extract signoff/pixel.toml pixel

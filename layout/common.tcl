@@ -1,8 +1,15 @@
 # Usage: source from a block's layout script, in a Magic session with the kit's rcfile.
-# LAYOUT_DIR names the output folder and LAYOUT_TOP the one cell that the session writes.
+# LAYOUT_DIR names the output folder and LAYOUT_TOP the one cell that the session writes,
+# by default the cell of the script that the session runs.
 
+if {[info exists layout_dir]} {
+    return
+}
+set layout_dir [file dirname [file normalize [info script]]]
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-set top_cell [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "pixel"}]
+set top_cell [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : ""}]
+set script_depth 0
+set drawn_cells {}
 file mkdir $out_dir
 drc off
 crashbackups stop
@@ -77,6 +84,12 @@ proc port_label {name layer x y} {
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make
+    keep_point $name $x $y
+}
+
+# Points of a cell that the cells placing it draw to, in the cell's own coordinates
+proc keep_point {name x y} {
+    set ::points($::cell,$name) [list $x $y]
 }
 
 # Substrate tie: one contact on p+ active under Metal1
@@ -114,16 +127,53 @@ proc small_terms {instance gate_side} {
     return $result
 }
 
-# Magic leaves pSD out of a cell that an earlier GDS write of the same session already
-# holds, so each run writes one top cell (LAYOUT_TOP, a block for checking it alone).
-proc write_top {name} {
-    if {$::top_cell eq $name} {
-        gds write $::out_dir/$name.gds
+# Top plate exit: TopMetal1 tab over the plate edge, TopVia1 on a Metal5 island 0.4 um
+# from the plate, and a via stack down to Metal2
+set exit_offset 0.71
+proc top_plate_exit {x y direction} {
+    set tab [expr {0.21 + 0.42}]
+    switch $direction {
+        e { rect m6 [expr {$x - 2.0}] [expr {$y - 0.82}] [expr {$x + $tab}] [expr {$y + 0.82}] }
+        w { rect m6 [expr {$x - $tab}] [expr {$y - 0.82}] [expr {$x + 2.0}] [expr {$y + 0.82}] }
+        n { rect m6 [expr {$x - 0.82}] [expr {$y - 2.0}] [expr {$x + 0.82}] [expr {$y + $tab}] }
+        s { rect m6 [expr {$x - 0.82}] [expr {$y - $tab}] [expr {$x + 0.82}] [expr {$y + 2.0}] }
     }
+    via via5 $x $y
+    stack $x $y 2 5
 }
 
+# CELLS
 proc new_cell {name} {
     cellname create $name
     load $name
     box values 0 0 0 0
+    set ::cell $name
+}
+
+# Draws a cell from its own script, once a session
+proc require {name} {
+    if {$name in $::drawn_cells} {
+        return
+    }
+    incr ::script_depth
+    uplevel #0 [list source [file join $::layout_dir $name.tcl]]
+    incr ::script_depth -1
+}
+
+# Magic leaves pSD out of a cell that an earlier GDS write of the same session already
+# holds, so each session writes one top cell.
+proc write_top {name} {
+    set top [expr {$::top_cell ne "" ? $::top_cell : ($::script_depth == 0 ? $name : "")}]
+    if {$top eq $name} {
+        gds write $::out_dir/$name.gds
+    }
+}
+
+# The session ends with the script that it ran
+proc finish_cell {name} {
+    lappend ::drawn_cells $name
+    write_top $name
+    if {$::script_depth == 0} {
+        quit -noprompt
+    }
 }

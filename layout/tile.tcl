@@ -1,10 +1,8 @@
 # Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tile.tcl
 
-# The pixel is drawn in this session too, and only the tile is written, since a second
-# GDS write in one session loses pSD.
-set keep_open 1
-set env(LAYOUT_TOP) tile
-source [file join [file dirname [info script]] pixel.tcl]
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] floorplan.tcl]
+require pixel
 
 # TILE
 # Four pixels, 2 x 2, each neighbour mirrored about the edge it shares: two columns of
@@ -45,8 +43,8 @@ proc tile_point {index x y} {
 # Each pixel's own ports carry its index, and each column's lines the column's side.
 # The supplies are labelled once, on the lower left pixel's Metal4.
 foreach index {0 1 2 3} {
-    foreach net {pd sel sel_n} pin [list $pd_pin $sel_pin $sel_n_pin] layer {m3 m2 m2} {
-        lassign [tile_point $index {*}$pin] x y
+    foreach net {pd sel sel_n} layer {m3 m2 m2} {
+        lassign [tile_point $index {*}[point pixel $net]] x y
         rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         port_label $net$index $layer $x $y
     }
@@ -64,5 +62,4 @@ foreach net $global_nets {
 }
 box values 0 0 ${tile_width}um ${tile_height}um
 property FIXED_BBOX [box values]
-write_top tile
-quit -noprompt
+finish_cell tile
