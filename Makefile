@@ -55,7 +55,7 @@ plots: layout
 results:
 	tclsh tcl/results.tcl $(BUILD) doc/results.rst
 
-# Pixel and 2 x 2 tile from their Magic scripts, with the resistor layers that Magic
+# Pixel, 2 x 2 tile and bias block from their Magic scripts, with the resistor layers that Magic
 # leaves out; then the pixel's extraction, reduced for the benches (layout/reduce_pex.py)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -68,14 +68,18 @@ layout:
 	test -s $(BUILD)/layout/pixel.gds
 	test -s $(BUILD)/layout/tile.gds
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/pixel.gds $(BUILD)/layout/tile.gds
+	rm -f $(BUILD)/layout/bias.gds
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/bias.tcl < /dev/null
+	test -s $(BUILD)/layout/bias.gds
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/bias.gds
 
 extracted: layout
 	signoff extract signoff/pixel.toml pixel
 	$(PYTHON_EXE) layout/reduce_pex.py $(BUILD)/extracted/pixel.spice $(BUILD)/extracted/pixel_reduced.spice $(BUILD)/extracted/pixel_neighbours.spice
 
-# Both configurations run, whatever the first one's verdict
+# Every configuration runs, whatever the others' verdicts
 test: rtl extracted tcl-test sequencer
-	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/pixel.toml || status=1; exit $$status
+	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/pixel.toml || status=1; signoff run signoff/bias.toml || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)
