@@ -320,6 +320,26 @@ Layout
   those devices without vias and adds its own. A cap_cmim over 30 um needs ``wmax 40 lmax
   40`` in the generator. Magic writes rppd and rhigh without EXTBlock and rhigh without
   nSD; ``layout/extblock.py`` adds them to the GDS.
+- **Blocks cut from the pixel's script failed DRC and LVS alone.** With one script a
+  block and each block checked on its own (``signoff run signoff/pixel.toml``), the
+  follower and the photoreceptor broke M3.d (8 and 2 errors): a tap's Metal3 pad onto a
+  line is under Metal3's minimum area once the pixel's line is not there. Each tap now
+  draws a 0.57 um stub of its line toward the riser, inside the pixel's line. The OTA's
+  degeneration resistors reached vdd only through the pixel's vdd lines, the gain
+  stage's sample switch met the other rst gates only on the pixel's rst line, and C3's
+  bottom plate reached vss only through the pixel's Metal5 bridge, so each block now
+  draws those pieces itself. Every added piece lies on geometry the pixel already had:
+  the pixel's extraction is byte-identical to the one before the split, and a
+  layer-by-layer comparison of the flattened pixel and tile GDS shows no shape moved.
+- **Bias block DRC.** Drawing the bias block (``layout/bias.tcl``) met M2.b on the larger
+  generated devices, whose gate contact's Metal2 ends 0.2 um from the drain's (drain
+  wires now start 0.1 um outward), M3.b between via pads on 0.55 um tracks (0.6 um pitch
+  now), M2.b and V2.b where the pMOS generator puts its terminals 0.31 um further right
+  than an nMOS of the same x (placement uses each device's own offsets), and EXTB.b and
+  EXTB.c where the EXTBlock boxes of neighbouring rhigh instances at 0.48 um came
+  0.08 um apart (1.0 um between instances now). Its start-up row first gave no value,
+  since signoff supplies a bench only the cells it lists; the photoreceptor, gain stage
+  and OTA schematics are in the configuration's ``[spice] include``.
 
 Shared lines
 ------------
