@@ -56,13 +56,11 @@ results:
 	tclsh tcl/results.tcl $(BUILD) doc/results.rst
 
 # Each block, the pixel, the 2 x 2 tile and the bias block from their Magic scripts, one
-# session a cell, with the resistor layers that Magic leaves out; then the pixel's
-# extraction, reduced for the benches (layout/reduce_pex.py)
+# session a cell, with the resistor layers that Magic leaves out and no timestamps; then
+# the pixel's extraction, reduced for the benches (layout/reduce_pex.py)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := photoreceptor ota gain_stage demodulator follower pixel tile bias
-# Cells that hold rppd or rhigh
-RESISTOR_CELLS := photoreceptor ota gain_stage pixel tile bias
 
 layout:
 	mkdir -p $(BUILD)/layout
@@ -71,7 +69,7 @@ layout:
 		LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/$$cell.tcl < /dev/null || exit 1; \
 		test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds"; exit 1; }; \
 	done
-	$(PYTHON_EXE) layout/extblock.py $(RESISTOR_CELLS:%=$(BUILD)/layout/%.gds)
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 
 extracted: layout
 	signoff extract signoff/pixel.toml pixel

@@ -12,6 +12,8 @@ NSD = (7, 0)
 EXTBLOCK = (111, 0)
 MARGIN_UM = 0.2
 
+# Every GDS is written back without timestamps, so that a rebuilt layout is byte-identical
+# to the one a signoff run read, as make results and make plots check.
 for path in sys.argv[1:]:
     layout = db.Layout()
     layout.read(path)
@@ -28,4 +30,6 @@ for path in sys.argv[1:]:
         cell.shapes(marker).insert(region.bbox().enlarged(margin, margin))
         if cell.name.startswith("rhigh"):
             cell.shapes(nsd).insert(db.Region(cell.shapes(psd)))
-    layout.write(path)
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(path, options)
