@@ -50,6 +50,7 @@ plots: layout
 	tclsh doc/plots.tcl $(BUILD)
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/pixel.gds doc/pixel_layout.png
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/tile.gds doc/tile_layout.png
+	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/bias.gds doc/bias_layout.png 200
 
 # The results page from the reports of the last whole signoff run of both configurations
 results:

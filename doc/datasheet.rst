@@ -188,6 +188,13 @@ Shared lines).
 
 .. image:: pixel_layout.png
 
+The bias block (``layout/bias.tcl``, 68.84 x 389.6 um) is drawn for the foot of the column,
+with the vcm divider's nine units side by side at the bottom, the devices above them and
+the four 1.35 pF capacitors beside the straight filter resistors at the top, where its
+lines leave on Metal4 at the x of the pixel's bias risers (``signoff/bias.toml``).
+
+.. image:: bias_layout.png
+
 Open items
 ----------
 
