@@ -54,6 +54,9 @@ XWvref_pr vref_pr vss cparasitic c=5f
 XWvbp_pr vbp_pr vss cparasitic c=5f
 XWvbn_ota vbn_ota vss cparasitic c=5f
 
+* COLUMN LINE
+XWcol col vss cparasitic c=150f ; estimate of eight pixel pitches of wire until the column is drawn
+
 Xbias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss bias
 Xreadout col out col_rst_line vbp_col vdd vss readout
 

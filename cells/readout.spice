@@ -8,7 +8,6 @@ XMRN reset_n col_rst vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.05
 XMRP reset_n col_rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum inverter
 XMR col reset_n vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak pull-up limits the follower current while in reset
 
-* COLUMN WIRE
-XW1 col vss cparasitic c=150f ; eight pixel pitches
-XR1 col out vss rppd w=1u l=1u ; wire to the converter
+* OUTPUT
+XR1 col out vss rppd w=1u l=1u ; the wire to the converter, drawn here so that col and out stay two nets
 .ends readout
