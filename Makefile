@@ -55,14 +55,14 @@ plots: layout
 results:
 	tclsh tcl/results.tcl $(BUILD) doc/results.rst
 
-# Each block, the pixel, the 2 x 2 tile and the bias block from their Magic scripts, one
-# session a cell, with the resistor layers that Magic leaves out; then the pixel's
-# extraction, reduced for the benches (layout/reduce_pex.py)
+# Each block, the pixel, the 2 x 2 tile, the bias block and the readout from their Magic
+# scripts, one session a cell, with the resistor layers that Magic leaves out; then the
+# pixel's extraction, reduced for the benches (layout/reduce_pex.py)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := photoreceptor ota gain_stage demodulator follower pixel tile bias
+LAYOUT_CELLS := photoreceptor ota gain_stage demodulator follower pixel tile bias readout
 # Cells that hold rppd or rhigh
-RESISTOR_CELLS := photoreceptor ota gain_stage pixel tile bias
+RESISTOR_CELLS := photoreceptor ota gain_stage pixel tile bias readout
 
 layout:
 	mkdir -p $(BUILD)/layout
@@ -79,7 +79,7 @@ extracted: layout
 
 # Every configuration runs, whatever the others' verdicts
 test: rtl extracted tcl-test sequencer
-	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/pixel.toml || status=1; signoff run signoff/bias.toml || status=1; exit $$status
+	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/pixel.toml || status=1; signoff run signoff/bias.toml || status=1; signoff run signoff/readout.toml || status=1; exit $$status
 
 clean:
 	rm -rf $(BUILD)
