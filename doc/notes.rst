@@ -340,6 +340,14 @@ Layout
   0.08 um apart (1.0 um between instances now). Its start-up row first gave no value,
   since signoff supplies a bench only the cells it lists; the photoreceptor, gain stage
   and OTA schematics are in the configuration's ``[spice] include``.
+- **Readout's wire estimate failed LVS.** The 150 fF column-wire estimate in
+  ``cells/readout.spice`` is an ideal element, which LVS of the drawn readout refuses. It
+  moved to ``cells/column.spice`` and to each bench that instantiates the readout, so
+  every bench simulates the same circuit (the column bench at tt read the same 109
+  measures before and after). The rppd from col to out stays and is drawn. The
+  readout's first drawing was 128.4 um2 instead of 120, because ``hwire`` and ``vwire``
+  run half a width past their ends; its rails are plain rectangles to the cell edge.
+  col couples 0.27 fF to vbp_col next to the column source's drain strap.
 
 Shared lines
 ------------

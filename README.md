@@ -40,7 +40,7 @@ through the kit's stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet
 | demodulator | cells/demodulator.spice | vamp trk1-4 shr1-4 b1-4 vss | model (bucket runs), tile64 | layout/demodulator.tcl |
 | follower | cells/follower.spice | b1-4 bsel1-4 sel sel_n col_rst vcm col vdd vss | model (read run), headroom | layout/follower.tcl |
 | pixel | cells/pixel.spice | pd col trk1-4 shr1-4 rst bsel1-4 sel sel_n col_rst vcm vref_pr vbp_pr vbn_ota vdd vss | pixel, noise, model | layout/pixel.tcl, layout/tile.tcl |
-| readout | cells/readout.spice | col out col_rst vbp_col vdd vss | column | not drawn |
+| readout | cells/readout.spice | col out col_rst vbp_col vdd vss | column, readout (read settling on its extraction in signoff/readout.toml) | layout/readout.tcl |
 | bias | cells/bias.spice | iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss | startup (on its extraction in signoff/bias.toml), every bench | layout/bias.tcl |
 | column | cells/column.spice | pd0-7 out trk1-4 shr1-4 rst col_rst sel0-7 bsel1-4 iref rst_n vdd vdd_logic vss | column | not drawn |
 
@@ -59,7 +59,8 @@ Each block of the pixel is drawn by its own script (Magic, the kit's device gene
 with the shared helpers in `layout/common.tcl` and the pixel's frame and tracks in
 `layout/floorplan.tcl`. `layout/pixel.tcl` places the blocks and draws the pixel's lines,
 and `layout/tile.tcl` places the pixel 2 x 2 with mirroring, so the column lines abut.
-The bias block is drawn by `layout/bias.tcl` for the foot of the column. `make layout`
+The bias block (`layout/bias.tcl`) and the readout (`layout/readout.tcl`) are drawn for
+the foot of the column. `make layout`
 writes one GDS a cell to `build/layout/`, and `make test` draws them before sign-off.
 
 | Cell | Size | Area |
@@ -67,6 +68,7 @@ writes one GDS a cell to `build/layout/`, and `make test` draws them before sign
 | pixel | 68.84 x 96.44 um | 6638.9 um2 |
 | tile (2 x 2 pixels) | 137.68 x 192.88 um | 26556 um2 |
 | bias | 68.84 x 389.6 um | 26820 um2 |
+| readout | 12.5 x 9.6 um | 120 um2 |
 
 The four 1.5 pF integration capacitors dominate the area, with devices drawn under them.
 C1 and C2 are a 3 x 3 array of 15 fF units with C2 in the centre and a ring of dummies,
@@ -83,7 +85,8 @@ side, columns share only vdd and vss.
 `signoff/pixel.toml` checks DRC (the kit's KLayout deck) and LVS of each block, the pixel
 and the tile, extracts the pixel with capacitance only, and runs the noise deck on the
 extraction. `signoff/bias.toml` checks DRC and LVS of the bias block and runs the
-photoreceptor start-up on its extraction. `make extracted` also writes the reduced extraction
+photoreceptor start-up on its extraction, and `signoff/readout.toml` checks the readout and
+its read settling on its extraction. `make extracted` also writes the reduced extraction
 (`layout/reduce_pex.py`), which the column and pixel decks include as `pixel_drawn`, and
 the couplings and line loads of seven more pixels (`pixel_neighbours`) for the pixel
 bench. The reduction keeps every coupling to vcm, vref_pr, vbp_pr, vbn_ota and col.
@@ -119,8 +122,8 @@ judged one, and the model bench judges the same frames as the pixel bench.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | builds the sequencer for d_cosim, draws the layout, runs the Tcl tests of the measurement code and the sequencer's Icarus benches, then `signoff run` on `signoff/golockin_column.toml`, `signoff/pixel.toml` and `signoff/bias.toml`, whole | see the closing line of the run |
-| `make layout` | draws every block, the pixel, the tile and the bias block into `build/layout/` | under a minute |
+| `make test` | builds the sequencer for d_cosim, draws the layout, runs the Tcl tests of the measurement code and the sequencer's Icarus benches, then `signoff run` on `signoff/golockin_column.toml`, `signoff/pixel.toml`, `signoff/bias.toml` and `signoff/readout.toml`, whole | see the closing line of the run |
+| `make layout` | draws every block, the pixel, the tile, the bias block and the readout into `build/layout/` | under a minute |
 | `make column` | the whole column at the typical corner, then the I/Q table of its eight pixels; nothing is printed until the table | about 10 minutes |
 | `make crossings` | the shortest bench of each block at the crossed corners (`signoff/crossings.toml`), outside CI; its results are in `doc/notes.rst` | about 10 minutes |
 | `make sequencer` | the sequencer's self-checking testbench around the model column, and its reset test | about 1 minute |
