@@ -76,9 +76,19 @@ extracted: layout
 	signoff extract signoff/pixel.toml pixel
 	$(PYTHON_EXE) layout/reduce_pex.py $(BUILD)/extracted/pixel.spice $(BUILD)/extracted/pixel_reduced.spice $(BUILD)/extracted/pixel_neighbours.spice
 
-# Every configuration runs, whatever the others' verdicts
+# Every configuration runs, whatever the others' verdicts. The drawn blocks' configurations
+# take a few minutes together, so they run beside the column's, and their logs are printed
+# after it.
+BLOCK_CONFIGS := pixel bias readout
 test: rtl extracted tcl-test sequencer
-	status=0; signoff run $(CONFIG) || status=1; signoff run signoff/pixel.toml || status=1; signoff run signoff/bias.toml || status=1; signoff run signoff/readout.toml || status=1; exit $$status
+	status=0; \
+	signoff run $(CONFIG) & column=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+		signoff run signoff/$$config.toml > $(BUILD)/$$config.signoff.log 2>&1 || status=1; \
+	done; \
+	wait $$column || status=1; \
+	for config in $(BLOCK_CONFIGS); do cat $(BUILD)/$$config.signoff.log; done; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
