@@ -52,7 +52,7 @@ plots: layout
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/tile.gds doc/tile_layout.png
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/bias.gds doc/bias_layout.png 200
 
-# The results page from the reports of the last whole signoff run of both configurations
+# The results page from the reports of the last whole signoff run of every configuration
 results:
 	tclsh tcl/results.tcl $(BUILD) doc/results.rst
 

@@ -260,7 +260,7 @@ test report-partial {with --partial the page says what was run} -body {
 
 test report-partial-whole {--partial on whole runs fails} -body {
     results::page $good abc1234 "Two short benches only."
-} -returnCodes error -result {--partial given, but both runs are whole}
+} -returnCodes error -result {--partial given, but every run is whole}
 
 test report-fault-missing {a fault of the configuration that was not tried fails} -body {
     results::page [changed_build {weak_mirror other_fault}] abc1234 ""

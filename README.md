@@ -97,7 +97,7 @@ bench. The reduction keeps every coupling to vcm, vref_pr, vbp_pr, vbn_ota and c
 
 The figure of every row at each corner, with its limit, netlist and verdict, and the
 DRC, LVS and planted-fault checks are in [doc/results.rst](doc/results.rst), which `make
-results` writes from the reports of the last whole `signoff run` of both configurations
+results` writes from the reports of the last whole `signoff run` of every configuration
 (`make test`, as `.ci/run` runs it). The column bench simulates eight drawn pixels, each
 the reduced extraction with every coupling to the shared lines, for two frames after a
 held reset, and judges the second. The pixel bench simulates one drawn pixel with the
@@ -132,7 +132,7 @@ judged one, and the model bench judges the same frames as the pixel bench.
 | `make noise-iq` | the model estimate of the demodulated I and Q noise at the three corners, outside CI | under a minute |
 | `make sweeps` | amplitude against reference current (model bench, three corners) and against depth (model and pixel bench, tt), outside CI, into `build/sweeps/` | about 40 minutes |
 | `make plots` | the datasheet's plots from the last `signoff run` and `make sweeps` | about 1 minute |
-| `make results` | `doc/results.rst` from the reports of the last whole `signoff run` of both configurations | seconds |
+| `make results` | `doc/results.rst` from the reports of the last whole `signoff run` of every configuration | seconds |
 
 The project needs `signoff`, the sign-off tool installed on these machines, together with
 ngspice (with XSPICE and d_cosim), Icarus Verilog, Magic, KLayout's Python module
