@@ -93,7 +93,7 @@ Results
 -------
 
 The results below are ``doc/results.rst``, which ``make results`` writes from the reports
-of the last ``signoff run`` of both configurations.
+of the last ``signoff run`` of every configuration.
 
 .. include:: results.rst
 
