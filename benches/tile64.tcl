@@ -110,6 +110,21 @@ proc bucket_figures {record} {
     list $settles $alphas
 }
 
+# One deck in the work folder, stopped on a failed run or an operating point that fell
+# back to a transient one
+proc run_deck {work name what} {
+    if {[catch {exec env PDK=ihp-sg13g2 sh -c "cd [list $work] && ngspice -b $name.sp > $name.log 2>&1"} problem]} {
+        error "tile64: ngspice failed on $what: $problem"
+    }
+    model::check_log [file join $work $name.log]
+    set channel [open [file join $work $name.log]]
+    set text [read $channel]
+    close $channel
+    if {[string match "*Transient op started*" $text]} {
+        error "tile64: the operating point of $what fell back to a transient one"
+    }
+}
+
 # TRANSISTOR RUNS
 # Run by hand, ngspice needs the kit's init file for its compiled device models.
 file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $work
@@ -123,16 +138,7 @@ for {set pixel 0} {$pixel < $columns * $rows} {incr pixel} {
     set channel [open [file join $work $name.sp] w]
     puts $channel [pixel_deck $pixel_header $rows $iref]
     close $channel
-    if {[catch {exec env PDK=ihp-sg13g2 sh -c "cd [list $work] && ngspice -b $name.sp > $name.log 2>&1"} problem]} {
-        error "tile64: ngspice failed on pixel $pixel: $problem"
-    }
-    model::check_log [file join $work $name.log]
-    set channel [open [file join $work $name.log]]
-    set text [read $channel]
-    close $channel
-    if {[string match "*Transient op started*" $text]} {
-        error "tile64: the operating point of the front end of pixel $pixel fell back to a transient one"
-    }
+    run_deck $work $name "the front end of pixel $pixel"
     set record [lockin::read_log [file join $work $name.log] {offset hold_error gain}]
     if {abs([dict get $record hold_error]) > 1e-3} {
         error "tile64: the OTA's + input of pixel $pixel is not at vcm, so the hold inductor missed the node"
@@ -150,16 +156,7 @@ for {set pixel 0} {$pixel < $columns * $rows} {incr pixel} {
     close $channel
     model::write_deck model_tile_buckets.sp [file join $work $name.sp] \
         [list @HEADER@ [file join $work $name.header.spice] @NETLIST@ $env(SIGNOFF_NETLIST) @IREF@ $iref]
-    if {[catch {exec env PDK=ihp-sg13g2 sh -c "cd [list $work] && ngspice -b $name.sp > $name.log 2>&1"} problem]} {
-        error "tile64: ngspice failed on the buckets of pixel $pixel: $problem"
-    }
-    model::check_log [file join $work $name.log]
-    set channel [open [file join $work $name.log]]
-    set text [read $channel]
-    close $channel
-    if {[string match "*Transient op started*" $text]} {
-        error "tile64: an operating point of the buckets of pixel $pixel fell back to a transient one"
-    }
+    run_deck $work $name "the buckets of pixel $pixel"
     set record [lockin::read_log [file join $work $name.log] $bucket_names]
     foreach polarity {p n} {
         foreach bucket {1 2 3 4} {
