@@ -194,10 +194,7 @@ Open items
 These stay in ``signoff/pending``, with their figures in ``doc/results.rst``:
 
 - the headroom project row at ff_hot and 10 nA (Mamp), three attempts recorded;
-- the residual_mismatch project row, one mismatch sample of 16 at ss_cold;
 - the crossed-corner misses of headroom and noise (``make crossings``, ``doc/notes.rst``).
 
-The plots of amplitude against phase, reference current and depth and the noise breakdown
-were not redrawn for this design (``make sweeps`` and ``make plots`` were not run), so they
-show an earlier state of the column, and the amplitude against phase is still titled with
-the schematic blocks of that state.
+Every plot was redrawn by ``make plots`` from the same signoff run as ``doc/results.rst``
+and from ``make sweeps`` at the same commit; each plot's title names its netlist.

@@ -482,7 +482,9 @@ Benches and tools
     40 ns step that was dropped earlier had been judged on the readings themselves. It
     needed the ripple probes high-passed (see Shared lines). In the column bench at tt
     the same step saved only 4% of the run and moved the phase error by 0.11 deg and the
-    amplitude by 0.15%, so the column bench keeps 20 ns.
+    amplitude by 0.15%, so the column bench keeps 20 ns. A charge tolerance of 1 pC in
+    the column bench (against its 100 fC) took 33% off the run at tt but moved the phase
+    error by 0.19 deg and the phase variation by 0.10 points, and was dropped too.
   * The clock stops in the held reset from eight periods after 1 us until eight periods
     before start (``benches/sequencer_drive.inc``), 5% fewer time points, and no reading
     moved by more than 3 uV.
