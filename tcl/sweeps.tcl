@@ -74,12 +74,19 @@ foreach depth {0.001 0.002 0.005 0.01 0.02 0.05 0.1} {
 close $channel
 
 # AMPLITUDE AGAINST DEPTH, TRANSISTORS
+# The pixel bench's rows hold at 1%, so at another depth signoff sim reports them missed
+# and exits non-zero. Its verdict is printed and set aside, and the figure is read from the
+# run's own log, which the run folder, emptied first, holds only if the run gave it.
 set channel [open [file join $out depth_transistors.dat] w]
-puts $channel "# depth (%), amplitude (mV), pixel bench at tt and 50 nA (schematic blocks); written by tcl/sweeps.tcl"
+puts $channel "# depth (%), amplitude (mV), pixel bench at tt and 50 nA (reduced extraction, seven neighbours' couplings); written by tcl/sweeps.tcl"
 foreach depth {0.002 0.01 0.05} {
     # The pixel bench's rows run it at 10, 50 and 200 nA; the 50 nA run is kept
-    signoff_sim $config pixel --corner tt --samples 0 --at depth=$depth
     set directory [file join build signoff golockin_column.sim.pixel spec pixel tt_depth_${depth}_iref_5e-08]
+    file delete -force $directory
+    if {[catch {exec signoff sim $config pixel --corner tt --samples 0 --at depth=$depth 2>@1} result]} {
+        puts "sweeps: signoff sim at depth $depth judged rows made for 1%:"
+    }
+    puts $result
     set record [figures [file join $directory post.log] {gain_mv_per_pct}]
     puts $channel "[expr {$depth * 100}] [dict get $record gain_mv_per_pct]"
 }
