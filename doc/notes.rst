@@ -55,17 +55,9 @@ Photoreceptor
   took 52.0 us at ss_cold (vref_pr slews on half the current), and Mi kept only 46 to 52 mV
   at ss_cold and 200 nA. A 0.7 pF vref_pr filter capacitor gave 50.6 us. Not kept.
 
-Loop figures with eight pixels on the bias lines (``pr_loop``, phase margin in degrees):
-
-======== ===== ===== ======
-Corner   10 nA 50 nA 200 nA
-======== ===== ===== ======
-tt       59.6  52.6  60.2
-ss_cold  51.5  49.0  60.7
-ff_hot   72.7  60.7  63.8
-======== ===== ===== ======
-
-Start-up (``startup``, 10 nA) takes 30.4 us at tt, 41.7 us at ss_cold and 20.1 us at ff_hot.
+The loop's phase margin with eight pixels on the bias lines (``pr_loop``) and the
+start-up at 10 nA (``startup``) are the photoreceptor_stability and
+photoreceptor_startup rows of ``doc/results.rst``.
 
 Gain stage
 ----------
@@ -101,13 +93,15 @@ Gain stage
   block, drives it from a photoreceptor and hangs eight gain stages and photoreceptors on
   the lines. The DC loop gain is read at 10 kHz, above the pseudo-resistor's corner.
 
-======== ========= ============= ========= ==========
-Corner   PM (deg)  loop gain     gain 10k  gain 500k
-======== ========= ============= ========= ==========
-tt       121.2     2.42          4.97      4.79
-ss_cold  118.6     2.83          5.16      4.86
-ff_hot   128.4     2.72          4.07      4.57
-======== ========= ============= ========= ==========
+======== ============= ========= ==========
+Corner   loop gain     gain 10k  gain 500k
+======== ============= ========= ==========
+tt       2.42          4.97      4.79
+ss_cold  2.83          5.16      4.86
+ff_hot   2.72          4.07      4.57
+======== ============= ========= ==========
+
+  The phase margin is the gain_stage_stability row of ``doc/results.rst``.
 
   These are with the 3/1 um pair, on the bench as it now stands, which drives the stage from
   a photoreceptor in integrate.
