@@ -23,7 +23,7 @@ alines [col_rst_d bsel4_d bsel3_d bsel2_d bsel1_d sel7_d sel6_d sel5_d sel4_d se
 .model logic_out dac_bridge out_low=0 out_high={vdd_logic} t_rise=1n t_fall=1n
 
 .include ../build/extracted/pixel_reduced.spice
-.include ../cells/column.spice
+.include column_estimate.inc
 
 * PHOTODIODES
 * Pixels 0 to 3 carry 1% at 0, 45, 90 and 135 degrees, pixels 4 to 7 no modulation.

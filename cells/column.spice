@@ -32,39 +32,17 @@ Xdrive_sel_p5 sel_p5 sel_n5 vdd_logic vss sg13g2_inv_1
 Xdrive_sel_p6 sel_p6 sel_n6 vdd_logic vss sg13g2_inv_1
 Xdrive_sel_p7 sel_p7 sel_n7 vdd_logic vss sg13g2_inv_1
 
-* LINE LOADS
-* Inside the array the lines are the pixels' own Metal4, which the extracted pixel
-* carries. What is left is the run from the drivers to the first pixel, about 30 um.
-XWtrk1 trk1_line vss cparasitic c=5f
-XWtrk2 trk2_line vss cparasitic c=5f
-XWtrk3 trk3_line vss cparasitic c=5f
-XWtrk4 trk4_line vss cparasitic c=5f
-XWshr1 shr1_line vss cparasitic c=5f
-XWshr2 shr2_line vss cparasitic c=5f
-XWshr3 shr3_line vss cparasitic c=5f
-XWshr4 shr4_line vss cparasitic c=5f
-XWrst rst_line vss cparasitic c=5f
-XWbsel1 bsel1_line vss cparasitic c=5f
-XWbsel2 bsel2_line vss cparasitic c=5f
-XWbsel3 bsel3_line vss cparasitic c=5f
-XWbsel4 bsel4_line vss cparasitic c=5f
-XWcol_rst col_rst_line vss cparasitic c=5f
-XWvcm vcm vss cparasitic c=5f
-XWvref_pr vref_pr vss cparasitic c=5f
-XWvbp_pr vbp_pr vss cparasitic c=5f
-XWvbn_ota vbn_ota vss cparasitic c=5f
-
 Xbias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss bias
 Xreadout col out col_rst_line vbp_col vdd vss readout
 
 * PIXELS
-Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
-Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p1 sel_n1 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
-Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p2 sel_n2 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
-Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p3 sel_n3 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
-Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p4 sel_n4 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
-Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p5 sel_n5 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
-Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p6 sel_n6 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
-Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p7 sel_n7 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel_drawn
+Xpixel0 pd0 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel1 pd1 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p1 sel_n1 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel2 pd2 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p2 sel_n2 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel3 pd3 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p3 sel_n3 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel4 pd4 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p4 sel_n4 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel5 pd5 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p5 sel_n5 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel6 pd6 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p6 sel_n6 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
+Xpixel7 pd7 col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p7 sel_n7 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd vss pixel
 
 .ends
