@@ -56,8 +56,9 @@ results:
 	tclsh tcl/results.tcl $(BUILD) doc/results.rst
 
 # Each block, the pixel, the 2 x 2 tile and the bias block from their Magic scripts, one
-# session a cell, with the resistor layers that Magic leaves out; then the pixel's
-# extraction, reduced for the benches (layout/reduce_pex.py)
+# session a cell, with the resistor layers that Magic leaves out, then the column, which
+# reads the finished GDS of the pixel and the bias block; then the pixel's extraction,
+# reduced for the benches (layout/reduce_pex.py)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := photoreceptor ota gain_stage demodulator follower pixel tile bias
@@ -72,6 +73,9 @@ layout:
 		test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds"; exit 1; }; \
 	done
 	$(PYTHON_EXE) layout/extblock.py $(RESISTOR_CELLS:%=$(BUILD)/layout/%.gds)
+	rm -f $(BUILD)/layout/column.gds
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/column.tcl < /dev/null
+	test -s $(BUILD)/layout/column.gds || { echo "layout: no column.gds"; exit 1; }
 
 extracted: layout
 	signoff extract signoff/pixel.toml pixel
