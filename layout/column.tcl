@@ -35,9 +35,12 @@ proc place_cell {cell name x y {flip 0}} {
 # line, and the driver row. The select lines run down a channel right of the array. The
 # readout's place is the empty upper right corner of the bias block (x 50.8 to 68.84,
 # y 377.8 to 389.6), under the ends of the array's col and col_rst risers.
+# The select channel's pitch is twice the array's. At 0.46 um its sixteen lines held
+# 2.4 pF, about 4 nW a pixel at two edges a frame, which is all the power row has left;
+# at 0.92 um they hold 1.1 pF.
 set column_pixels 8
 set channel_x [snap [expr {$pixel_width + 0.66}]]
-set channel_pitch 0.46
+set channel_pitch 0.92
 set fan_gap 1.0
 set track_pitch 0.6
 set rail_to_track 1.2
