@@ -1,19 +1,20 @@
 # Usage: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl
-# after the pixel and the bias block are written to LAYOUT_DIR
+# after the pixel, the bias block and the readout are written to LAYOUT_DIR
 
 set env(LAYOUT_TOP) column
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] floorplan.tcl]
 
 # CELLS
-# The pixel and the bias block are read from their finished GDS, which holds the resistor
-# layers that Magic leaves out, and the line drivers from the kit's library. Read-only
-# cells are written back as read. The generator cells that two files share are named by
-# their parameters, so the first copy read stands for both.
+# The pixel, the bias block and the readout are read from their finished GDS, which
+# holds the resistor layers that Magic leaves out, and the line drivers from the kit's
+# library. Read-only cells are written back as read. The generator cells that two files
+# share are named by their parameters, so the first copy read stands for both.
 gds readonly true
 gds noduplicates true
 gds read [file join $out_dir pixel.gds]
 gds read [file join $out_dir bias.gds]
+gds read [file join $out_dir readout.gds]
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 new_cell column
@@ -61,6 +62,46 @@ for {set k 0} {$k < $column_pixels} {incr k} {
     place_cell pixel pixel_$k 0 [snap [expr {$array_y + $k * $pixel_height}]] [expr {$k % 2}]
 }
 set array_top [snap [expr {$array_y + $column_pixels * $pixel_height}]]
+
+# READOUT
+# In the bias block's empty upper right corner, 1 um under the array, with its col
+# riser under the array's. col_rst comes down from its riser's foot round the readout's
+# right side, vbp_col from the bias block's track up beside the block's vdd riser, and
+# the readout's rails join the block's vdd and vss risers.
+set readout_width 12.5          ;# layout/readout.tcl's block
+set readout_height 9.6
+set readout_col_x 4.2           ;# its col riser
+set readout_x [snap [expr {$vline(col) - $readout_col_x}]]
+set readout_y [snap [expr {$array_y - 1.0 - $readout_height}]]
+place_cell readout readout_0 $readout_x $readout_y
+
+lassign [term readout_0 col] x y
+vwire m4 $x $y $array_y
+
+set under_array [snap [expr {$array_y - 0.5}]]
+set reset_x [snap [expr {$readout_x + $readout_width + 0.56}]]
+lassign [term readout_0 col_rst] x y
+vwire m4 $vline(col_rst) $under_array $array_y
+via via3 $vline(col_rst) $under_array {0.38 0.2} {0.2 0.38}
+hwire m3 $under_array $vline(col_rst) $reset_x
+via via2 $reset_x $under_array {0.2 0.38} {0.38 0.2}
+vwire m2 $reset_x $y $under_array
+hwire m2 $y $x $reset_x
+
+lassign [term bias_0 vbp_col] x1 y1
+lassign [term readout_0 vbp_col] x2 y2
+set climb_x [snap [expr {$vline(vdd) + 0.9}]]
+hwire m3 $y1 $x1 $climb_x
+via via3 $climb_x $y1 {0.38 0.2} {0.2 0.38}
+vwire m4 $climb_x $y1 $y2
+via via3 $climb_x $y2 {0.38 0.2} {0.2 0.38}
+hwire m3 $y2 $climb_x $x2
+
+foreach net {vdd vss} {
+    lassign [term readout_0 $net] x y
+    hwire m3 $y $vline($net) $readout_x
+    via via3 $vline($net) $y {0.38 0.2} {0.2 0.38}
+}
 
 # DRIVER ROW
 # An inverter pair for each pixel, a fill cell under the vss tie, which keeps the well
@@ -191,6 +232,9 @@ for {set k 0} {$k < $column_pixels} {incr k} {
     rect m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     port_label pd$k m3 $x $y
 }
+lassign [term readout_0 out] x y
+rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+port_label out m2 $x $y
 foreach net {iref rst_n} {
     lassign [term bias_0 $net] x y
     rect m3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
