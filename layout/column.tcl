@@ -34,8 +34,9 @@ proc place_cell {cell name x y {flip 0}} {
 # FLOORPLAN
 # From the bottom: the bias block, the eight pixels, a fan band of one Metal3 track a
 # line, and the driver row. The select lines run down a channel right of the array. The
-# readout's place is the empty upper right corner of the bias block (x 50.8 to 68.84,
-# y 377.8 to 389.6), under the ends of the array's col and col_rst risers.
+# readout sits in the empty upper right corner of the bias block (x 50.8 to 68.84,
+# y 377.8 to 389.6), under the feet of the array's col and col_rst risers.
+#
 # The select channel's pitch is twice the array's. At 0.46 um its sixteen lines held
 # 2.4 pF, about 4 nW a pixel at two edges a frame, which is all the power row has left;
 # at 0.92 um they hold 1.1 pF.
@@ -49,7 +50,7 @@ set cell_height 3.78
 set pin_reach 0.72              ;# input Metal2 above the row's vdd_logic rail
 
 # sel and sel_n leave the pixel on Metal3 at these heights in pixel coordinates, through
-# the gap above the tap band; sel first drops on Metal2 from its pin
+# the gap above the tap band; sel reaches its height from its pin on Metal2
 set stub_y(sel) 37.3
 set stub_y(sel_n) 38.5
 
