@@ -50,20 +50,19 @@ plots: layout
 	tclsh doc/plots.tcl $(BUILD)
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/pixel.gds doc/pixel_layout.png
 	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/tile.gds doc/tile_layout.png
+	$(PYTHON_EXE) layout/snapshot.py $(BUILD)/layout/bias.gds doc/bias_layout.png 200
 
 # The results page from the reports of the last whole signoff run of both configurations
 results:
 	tclsh tcl/results.tcl $(BUILD) doc/results.rst
 
 # Each block, the pixel, the 2 x 2 tile, the bias block and the readout from their Magic
-# scripts, one session a cell, with the resistor layers that Magic leaves out, then the
-# column, which reads the finished GDS of the pixel, the bias block and the readout; then
-# the pixel's extraction, reduced for the benches (layout/reduce_pex.py)
+# scripts, one session a cell, with the resistor layers that Magic leaves out and no
+# timestamps, then the column, which reads their finished GDS (its own keeps Magic's
+# timestamps); then the pixel's extraction, reduced for the benches (layout/reduce_pex.py)
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := photoreceptor ota gain_stage demodulator follower pixel tile bias readout
-# Cells that hold rppd or rhigh
-RESISTOR_CELLS := photoreceptor ota gain_stage pixel tile bias readout
 
 layout:
 	mkdir -p $(BUILD)/layout
@@ -72,7 +71,7 @@ layout:
 		LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/$$cell.tcl < /dev/null || exit 1; \
 		test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds"; exit 1; }; \
 	done
-	$(PYTHON_EXE) layout/extblock.py $(RESISTOR_CELLS:%=$(BUILD)/layout/%.gds)
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
 	rm -f $(BUILD)/layout/column.gds
 	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) layout/column.tcl < /dev/null
 	test -s $(BUILD)/layout/column.gds || { echo "layout: no column.gds"; exit 1; }
