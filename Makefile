@@ -83,7 +83,7 @@ extracted: layout
 # Every configuration runs, whatever the others' verdicts. The drawn blocks' configurations
 # take a few minutes together, so they run beside the column's, and their logs are printed
 # after it.
-BLOCK_CONFIGS := pixel bias readout
+BLOCK_CONFIGS := pixel bias readout column
 test: rtl extracted tcl-test sequencer
 	status=0; \
 	signoff run $(CONFIG) & column=$$!; \

@@ -336,12 +336,29 @@ Layout
   and OTA schematics are in the configuration's ``[spice] include``.
 - **Readout's wire estimate failed LVS.** The 150 fF column-wire estimate in
   ``cells/readout.spice`` is an ideal element, which LVS of the drawn readout refuses. It
-  moved to ``cells/column.spice`` and to each bench that instantiates the readout, so
+  moved to the column bench's view (``benches/column_estimate.inc``) and to each bench
+  that instantiates the readout, so
   every bench simulates the same circuit (the column bench at tt read the same 109
   measures before and after). The rppd from col to out stays and is drawn. The
   readout's first drawing was 128.4 um2 instead of 120, because ``hwire`` and ``vwire``
   run half a width past their ends; its rails are plain rectangles to the cell edge.
   col couples 0.27 fF to vbp_col next to the column source's drain strap.
+- **First cut of the drawn column.** ``layout/column.tcl`` reads the finished GDS of the
+  pixel, the bias block and the readout and the kit's standard cells, and places eight
+  pixels mirrored about every shared edge above the bias block, the readout in the bias
+  block's free upper corner, and a driver row at the top (DRC and LVS clean,
+  ``signoff/column.toml``). ``cells/column.spice`` is now its LVS reference (``pixel``
+  instances, devices only), and the column bench includes its own view of the column
+  (``benches/column_estimate.inc``: the reduced pixels and the estimated loads), which
+  read the same figures at tt before and after the move. LVS first refused the column
+  while the readout held its wire estimate (an ideal element), and pex refused it until
+  out was labelled on the readout's Metal2. The sixteen select lines at the array's
+  0.46 um pitch held 2.4 pF, about 4.3 nW a pixel at two edges a frame against the 4.1 nW
+  that the power row has left, so they run at 0.92 um (1.08 pF) in a Metal4 channel
+  beside the array, which makes the column 83.7 um wide instead of the pixel's 68.84 um
+  (the column_width row, pending). Magic keeps a date in the header of the column's GDS
+  even with ``gds datestamp 0``, so a rebuilt column.gds differs from the last one; no
+  bench reads it yet.
 
 Shared lines
 ------------
@@ -587,8 +604,8 @@ Benches and tools
   converges at every corner and at 10, 50 and 200 nA. pr_loop and gain_loop use the same
   means. In gain_loop and noise the gain stage's local inverter sits near its trip point
   with rst at the replica level and draws crowbar current, so neither bench measures power.
-- **column.spice not included.** The column deck must include cells/column.spice
-  itself, since the column is not a listed cell.
+- **Column netlist not included.** The column deck must include its view of the column
+  itself (``benches/column_estimate.inc``), since the column is not a listed cell.
 
 Corners
 -------

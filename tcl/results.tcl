@@ -11,9 +11,10 @@ namespace eval results {
         pixel signoff/pixel.toml
         bias signoff/bias.toml
         readout signoff/readout.toml
+        column signoff/column.toml
     }
     # Configurations of drawn cells, whose DRC and LVS the page lists
-    variable drawn {pixel bias readout}
+    variable drawn {pixel bias readout column}
     variable sizes {area_um2 width_um height_um}
 
     # NETLIST OF EACH BENCH
@@ -89,7 +90,9 @@ proc results::read_config {path} {
                 spec { dict lappend config rows [dict merge {statistic worst samples 0 stretch false corners {} unit ""} $entry [list origin $path]] }
                 fault { dict lappend config faults [dict merge $entry [list origin $path]] }
             }
-            set table [expr {[string match {\[\[*} $line] ? $next : ""}]
+            # A plain table such as [spice] is kept apart, since its keys (include) are not
+            # the configuration's own
+            set table [expr {[string match {\[\[*} $line] ? $next : "\[$next\]"}]
             set entry {}
             continue
         }
@@ -505,13 +508,18 @@ proc results::section {name config run corners partial} {
     set out [list $name [string repeat ~ [string length $name]] ""]
     lappend out "The run ended ``[verdict_line $report]``." ""
 
+    # An item of the spec check that is no row is allowed only as an open item on the
+    # pending list (a configuration with no bench yet), and is printed below the rows
     set names [lmap row [dict get $config rows] { dict get $row name }]
+    set open_items {}
     if {"spec" ni [dict get $report not_run]} {
         foreach item [dict get $report checks spec items] {
-            set item [dict get $item name]
-            if {$item ni $names && $item ne "corners" && ![string match pending/* $item]} {
-                error "[dict get $run path]: the spec check has an item $item, which is no row of the configuration"
+            set item_name [dict get $item name]
+            if {$item_name in $names || $item_name eq "corners" || [string match pending/* $item_name]} continue
+            if {![dict exists $item pending]} {
+                error "[dict get $run path]: the spec check has an item $item_name, which is no row of the configuration"
             }
+            lappend open_items "- [rst $item_name] ([rst [dict get $item status]]): [rst [dict get $item text]]; open: [rst [dict get $item pending]]"
         }
     }
 
@@ -534,6 +542,9 @@ proc results::section {name config run corners partial} {
     }
     if {[llength $missing]} {
         lappend out "Rows that the run did not measure, with signoff's reason:" "" {*}$missing ""
+    }
+    if {[llength $open_items]} {
+        lappend out "Open items of the spec check, on the pending list:" "" {*}$open_items ""
     }
 
     variable drawn

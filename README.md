@@ -42,7 +42,7 @@ through the kit's stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet
 | pixel | cells/pixel.spice | pd col trk1-4 shr1-4 rst bsel1-4 sel sel_n col_rst vcm vref_pr vbp_pr vbn_ota vdd vss | pixel, noise, model | layout/pixel.tcl, layout/tile.tcl |
 | readout | cells/readout.spice | col out col_rst vbp_col vdd vss | column, readout (read settling on its extraction in signoff/readout.toml) | layout/readout.tcl |
 | bias | cells/bias.spice | iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss | startup (on its extraction in signoff/bias.toml), every bench | layout/bias.tcl |
-| column | cells/column.spice | pd0-7 out trk1-4 shr1-4 rst col_rst sel0-7 bsel1-4 iref rst_n vdd vdd_logic vss | column | not drawn |
+| column | cells/column.spice | pd0-7 out trk1-4 shr1-4 rst col_rst sel0-7 bsel1-4 iref rst_n vdd vdd_logic vss | column (on benches/column_estimate.inc, not yet on its own extraction) | layout/column.tcl (first cut) |
 
 The ports fb (photoreceptor) and vsum/vinn (gain stage) exist so that the loop benches can
 break the loops; the pixel ties them. The photoreceptor's load current comes from a pMOS
@@ -69,6 +69,7 @@ writes one GDS a cell to `build/layout/`, and `make test` draws them before sign
 | tile (2 x 2 pixels) | 137.68 x 192.88 um | 26556 um2 |
 | bias | 68.84 x 389.6 um | 26820 um2 |
 | readout | 12.5 x 9.6 um | 120 um2 |
+| column (first cut) | 83.7 x 1185.3 um | 99211 um2 |
 
 The four 1.5 pF integration capacitors dominate the area, with devices drawn under them.
 C1 and C2 are a 3 x 3 array of 15 fF units with C2 in the centre and a ring of dummies,
