@@ -60,7 +60,8 @@ with the shared helpers in `layout/common.tcl` and the pixel's frame and tracks 
 `layout/floorplan.tcl`. `layout/pixel.tcl` places the blocks and draws the pixel's lines,
 and `layout/tile.tcl` places the pixel 2 x 2 with mirroring, so the column lines abut.
 The bias block (`layout/bias.tcl`) and the readout (`layout/readout.tcl`) are drawn for
-the foot of the column. `make layout`
+the foot of the column, and `layout/column.tcl` assembles a first cut of the whole
+column from the finished GDS (not yet simulated on its own extraction). `make layout`
 writes one GDS a cell to `build/layout/`, and `make test` draws them before sign-off.
 
 | Cell | Size | Area |
@@ -123,8 +124,8 @@ judged one, and the model bench judges the same frames as the pixel bench.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make test` | builds the sequencer for d_cosim, draws the layout, runs the Tcl tests of the measurement code and the sequencer's Icarus benches, then `signoff run` on `signoff/golockin_column.toml`, `signoff/pixel.toml`, `signoff/bias.toml` and `signoff/readout.toml`, whole | see the closing line of the run |
-| `make layout` | draws every block, the pixel, the tile, the bias block and the readout into `build/layout/` | under a minute |
+| `make test` | builds the sequencer for d_cosim, draws the layout, runs the Tcl tests of the measurement code and the sequencer's Icarus benches, then `signoff run` on `signoff/golockin_column.toml`, `signoff/pixel.toml`, `signoff/bias.toml`, `signoff/readout.toml` and `signoff/column.toml`, whole | see the closing line of the run |
+| `make layout` | draws every block, the pixel, the tile, the bias block, the readout and the column into `build/layout/` | under a minute |
 | `make column` | the whole column at the typical corner, then the I/Q table of its eight pixels; nothing is printed until the table | about 10 minutes |
 | `make crossings` | the shortest bench of each block at the crossed corners (`signoff/crossings.toml`), outside CI; its results are in `doc/notes.rst` | about 10 minutes |
 | `make sequencer` | the sequencer's self-checking testbench around the model column, and its reset test | about 1 minute |
