@@ -230,6 +230,25 @@ the last column.
        run, the datasheet includes it and the README points to it; ``make plots`` draws
        from the same run and names each plot's netlist.
      - ``make results``, ``make plots``, ``tests/test_results.tcl``
+   * - R27
+     - Less filter resistance or a buffer on the shared lines cannot pay: at 500 kHz a
+       line's impedance is its capacitance, the bias noise reaching the pixels doubles,
+       and a buffer stiff enough costs about 0.7 uW a pixel.
+     - serious
+     - The lines keep their MOhm filters. The bias lines are shielded from every switched
+       line in the pixel, the phase lines are balanced, and the filters are bypassed only
+       while rst_n is low (``doc/notes.rst``, Shared lines).
+     - ``column`` bench with every coupling to the shared lines kept, ``noise`` row
+   * - R28
+     - The whole column's extraction with every shared-line coupling, bias block and
+       readout, at three corners, on a CI near its time limit.
+     - serious
+     - Open. The column is drawn (``layout/column.tcl``, DRC and LVS clean in
+       ``signoff/column.toml``) but not yet simulated on its own extraction; that row is
+       in ``signoff/pending`` (column:spec:run). The column bench meanwhile simulates
+       eight reduced pixel extractions with estimated loads, and CI's time is in the
+       closing note of each landing.
+     - ``column`` bench on the column's extraction (not yet), CI time
    * - R29
      - tile64 carried only the photoreceptor's, OTA's and gain stage's spread.
      - minor
