@@ -531,6 +531,18 @@ Benches and tools
     stage with a 1 pC charge tolerance, as the pixel bench does, which took about a
     third off it although it now runs three frames (see Model).
 
+- **CI time after the savings.** The whole ``.ci/run`` at 72049fa on a clean clone with
+  an empty HOME took 33.2 minutes and 232.7 CPU-minutes on 8 cores (the same run at
+  18f9803, with other jobs on the machine, 36.9 and 236.5), against the aims of 30 and
+  200. The savings above hold on one run against the same deck at the same time, but the
+  machine itself ran slower on that day: the run folder of mismatch sample 9 at ss_cold
+  from the whole run of 3cc2220, rerun unchanged, took 186.6 s against the 155.5 s that
+  run had logged, and the pixel bench's runs averaged about 167 s against 140 s. The
+  time goes as before: the pixel bench's 57 runs (about 160 CPU-minutes), the column
+  bench's three runs (about 50), and the model bench with its fault rerun. The remaining
+  levers change fidelity and were not taken: a 1 pC charge tolerance in the column
+  bench (0.19 deg of phase error) and a looser reltol.
+
 - **Pixel bench with one pixel on the bias lines.** The pixel bench hung one pixel on the
   shared bias lines, so they settled after power-up faster than in the column. It now
   carries the seven other pixels' photoreceptors, OTA tails and common-mode samples on
