@@ -533,7 +533,7 @@ Benches and tools
 
 - **CI time after the savings.** The whole ``.ci/run`` at 72049fa on a clean clone with
   an empty HOME took 33.2 minutes and 232.7 CPU-minutes on 8 cores (the same run at
-  18f9803, with other jobs on the machine, 36.9 and 236.5), against the aims of 30 and
+  18f9803, with other jobs on the machine, 37.0 and 236.8), against the aims of 30 and
   200. The savings above hold on one run against the same deck at the same time, but the
   machine itself ran slower on that day: the run folder of mismatch sample 9 at ss_cold
   from the whole run of 3cc2220, rerun unchanged, took 186.6 s against the 155.5 s that
