@@ -132,7 +132,7 @@ judged one, and the model bench judges the same frames as the pixel bench.
 | `make tcl-test` | the tests of the measurement code in `tcl/`, of the model bench and of the results generator | seconds |
 | `make psrr` | supply rejection at 500 kHz on vdd and vdd_logic at the three corners, outside CI | under a minute |
 | `make noise-iq` | the model estimate of the demodulated I and Q noise at the three corners, outside CI | under a minute |
-| `make sweeps` | amplitude against reference current (model bench, three corners) and against depth (model and pixel bench, tt), outside CI, into `build/sweeps/` | about 40 minutes |
+| `make sweeps` | amplitude against reference current (model bench, three corners) and against depth (model and pixel bench, tt), outside CI, into `build/sweeps/` | about 15 minutes |
 | `make plots` | the datasheet's plots from the last `signoff run` and `make sweeps` | about 1 minute |
 | `make results` | `doc/results.rst` from the reports of the last whole `signoff run` of every configuration | seconds |
 
