@@ -52,22 +52,6 @@ proc riser_via {x y} {
     via via3 $x $y {0.38 0.2} {0.2 0.38}
 }
 
-# Top plate exit: TopMetal1 tab over the plate edge, TopVia1 on a Metal5 island 0.4 um
-# from the plate, and vias down to metal `to`
-proc top_plate_exit {x y direction to} {
-    set tab [expr {0.21 + 0.42}]
-    switch $direction {
-        e { rect m6 [expr {$x - 2.0}] [expr {$y - 0.82}] [expr {$x + $tab}] [expr {$y + 0.82}] }
-        w { rect m6 [expr {$x - $tab}] [expr {$y - 0.82}] [expr {$x + 2.0}] [expr {$y + 0.82}] }
-        n { rect m6 [expr {$x - 0.82}] [expr {$y - 2.0}] [expr {$x + 0.82}] [expr {$y + $tab}] }
-        s { rect m6 [expr {$x - 0.82}] [expr {$y - $tab}] [expr {$x + 0.82}] [expr {$y + 2.0}] }
-    }
-    via via5 $x $y
-    for {set level 4} {$level >= $to} {incr level -1} {
-        via via$level $x $y
-    }
-}
-
 # FLOORPLAN
 # From the bottom: the vcm divider, the device band with the fast divider under two
 # device rows, and the filter band, capacitors in a column on the left and filter

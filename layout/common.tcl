@@ -128,9 +128,9 @@ proc small_terms {instance gate_side} {
 }
 
 # Top plate exit: TopMetal1 tab over the plate edge, TopVia1 on a Metal5 island 0.4 um
-# from the plate, and a via stack down to Metal2
+# from the plate, and a via stack down to metal `to` (Metal2 unless given)
 set exit_offset 0.71
-proc top_plate_exit {x y direction} {
+proc top_plate_exit {x y direction {to 2}} {
     set tab [expr {0.21 + 0.42}]
     switch $direction {
         e { rect m6 [expr {$x - 2.0}] [expr {$y - 0.82}] [expr {$x + $tab}] [expr {$y + 0.82}] }
@@ -139,7 +139,7 @@ proc top_plate_exit {x y direction} {
         s { rect m6 [expr {$x - 0.82}] [expr {$y - $tab}] [expr {$x + 0.82}] [expr {$y + 2.0}] }
     }
     via via5 $x $y
-    stack $x $y 2 5
+    stack $x $y $to 5
 }
 
 # CELLS
