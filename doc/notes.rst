@@ -531,11 +531,12 @@ Benches and tools
     stage with a 1 pC charge tolerance, as the pixel bench does, which took about a
     third off it although it now runs three frames (see Model).
 
-- **CI time after the savings.** The whole ``.ci/run`` at 72049fa on a clean clone with
-  an empty HOME took 33.2 minutes and 232.7 CPU-minutes on 8 cores (the same run at
-  18f9803, with other jobs on the machine, 37.0 and 236.8), against the aims of 30 and
-  200. The savings above hold on one run against the same deck at the same time, but the
-  machine itself ran slower on that day: the run folder of mismatch sample 9 at ss_cold
+- **CI time after the savings.** The whole ``.ci/run`` on a clean clone with an empty
+  HOME took 26.8 minutes and 186.0 CPU-minutes on 8 cores at cea5e25, within the aims of
+  30 and 200, with the same figures as the run at 72049fa that ``doc/results.rst`` is
+  written from. That run took 33.2 minutes and 232.7 CPU-minutes (and 18f9803, with
+  other jobs on the machine, 37.0 and 236.8). The savings above hold on one run against
+  the same deck at the same time, but the machine's own speed moved between runs: the run folder of mismatch sample 9 at ss_cold
   from the whole run of 3cc2220, rerun unchanged, took 186.6 s against the 155.5 s that
   run had logged, and the pixel bench's runs averaged about 167 s against 140 s. The
   time goes as before: the pixel bench's 57 runs (about 160 CPU-minutes), the column
