@@ -536,11 +536,12 @@ Benches and tools
   30 and 200, with the same figures as the run at 72049fa that ``doc/results.rst`` is
   written from. That run took 33.2 minutes and 232.7 CPU-minutes (and 18f9803, with
   other jobs on the machine, 37.0 and 236.8). The savings above hold on one run against
-  the same deck at the same time, but the machine's own speed moved between runs: the run folder of mismatch sample 9 at ss_cold
-  from the whole run of 3cc2220, rerun unchanged, took 186.6 s against the 155.5 s that
-  run had logged, and the pixel bench's runs averaged about 167 s against 140 s. The
-  time goes as before: the pixel bench's 57 runs (about 160 CPU-minutes), the column
-  bench's three runs (about 50), and the model bench with its fault rerun. The remaining
+  the same deck at the same time, but the machine's own speed moved between runs: the
+  run folder of mismatch sample 9 at ss_cold from the whole run of 3cc2220, rerun
+  unchanged at the time of the 72049fa run, took 186.6 s against the 155.5 s that run had
+  logged, and the pixel bench's runs averaged 167 s at 72049fa and 129 s at cea5e25. The
+  time goes as before: the pixel bench's 57 runs (122 CPU-minutes at cea5e25), the
+  column bench's three runs (38), and the model bench with its fault rerun. The remaining
   levers change fidelity and were not taken: a 1 pC charge tolerance in the column
   bench (0.19 deg of phase error) and a looser reltol.
 
