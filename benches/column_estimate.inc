@@ -59,7 +59,7 @@ XWvbp_pr vbp_pr vss cparasitic c=5f
 XWvbn_ota vbn_ota vss cparasitic c=5f
 
 * COLUMN LINE
-XWcol col vss cparasitic c=150f ; estimate of eight pixel pitches of wire until the column is drawn
+XWcol col vss cparasitic c=150f ; eight pixel pitches of wire, estimated until the column bench simulates the drawn column
 
 Xbias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss bias
 Xreadout col out col_rst_line vbp_col vdd vss readout

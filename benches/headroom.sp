@@ -23,7 +23,7 @@ Xgain vpr vamp vsum vsum vcm on vbn_ota vdd 0 gain_stage
 Xdemodulator vamp on on on on on on on on b1 b2 b3 b4 0 demodulator
 Xfollower b1 b2 b3 b4 on off off off on off off vcm col vdd 0 follower
 Xreadout col out off vbp_col vdd 0 readout
-XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as cells/column.spice estimates it
+XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as the column bench's view estimates it (benches/column_estimate.inc)
 
 .control
 set num_threads=1

@@ -79,7 +79,7 @@ Cpd pd 0 0.5p
 Xbias iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd 0 bias
 Xpixel pd col trk1_line trk2_line trk3_line trk4_line shr1_line shr2_line shr3_line shr4_line rst_line bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
 Xreadout col out col_rst_line vbp_col vdd 0 readout
-XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as cells/column.spice estimates it
+XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as the column bench's view estimates it (benches/column_estimate.inc)
 
 * BIAS LOAD OF THE COLUMN
 * The seven pixels not simulated load the bias lines as in the column, so that the lines

@@ -20,7 +20,7 @@ XWvbn_ota vbn_ota 0 cparasitic c=25f
 Xdemodulator vcm 0 0 0 0 0 0 0 0 b1 b2 b3 b4 0 demodulator
 Xfollower b1 b2 b3 b4 bsel1_line bsel2_line bsel3_line bsel4_line sel_p0 sel_n0 col_rst_line vcm col vdd 0 follower
 Xreadout col out col_rst_line vbp_col vdd 0 readout
-XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as cells/column.spice estimates it
+XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as the column bench's view estimates it (benches/column_estimate.inc)
 XWcol col 0 cparasitic c=20f
 XCload out 0 cap_cmim w=11.5u l=11.5u
 

@@ -39,7 +39,7 @@ XWvsum_vpr vsum vpr cparasitic c=8f
 Vbucket bucket 0 dc {level} ac 1
 Xfollower bucket vcm vcm vcm on 0 0 0 on 0 0 vcm col vdd 0 follower
 Xreadout col out 0 vbp_col vdd 0 readout
-XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as cells/column.spice estimates it
+XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as the column bench's view estimates it (benches/column_estimate.inc)
 XWcol col 0 cparasitic c=20f
 XCload out 0 cap_cmim w=11.5u l=11.5u
 

@@ -69,7 +69,7 @@ Xpixel5 pd5 col on on on on on on on on on idle idle idle idle idle on idle vcm 
 Xpixel6 pd6 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
 Xpixel7 pd7 col on on on on on on on on on idle idle idle idle idle on idle vcm vref_pr vbp_pr vbn_ota vdd 0 pixel
 Xreadout col out off vbp_col vdd 0 readout
-XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as cells/column.spice estimates it
+XWline col 0 cparasitic c=150f ; the column line, eight pixel pitches, as the column bench's view estimates it (benches/column_estimate.inc)
 XCload out 0 cap_cmim w=11.5u l=11.5u
 
 .control

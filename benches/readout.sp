@@ -26,7 +26,7 @@ XCI4 b4 0 cap_cmim w=31.62u l=31.62u
 * COLUMN
 Xfollower b1 b2 b3 b4 bsel1_line bsel2_line bsel3_line bsel4_line sel_p sel_n col_rst_line vcm col vdd 0 follower
 Xreadout col out col_rst_line vbp_col vdd 0 readout
-XWcol col 0 cparasitic c=150f ; the column line, as cells/column.spice estimates it
+XWcol col 0 cparasitic c=150f ; the column line, as the column bench's view estimates it (benches/column_estimate.inc)
 XWselects col 0 cparasitic c=20f ; drain junctions of the seven pixel selects not simulated
 XCload out 0 cap_cmim w=11.5u l=11.5u ; 200 fF of the column converter
 

@@ -2,7 +2,7 @@
 
 * BUCKET 1
 XMT1 vamp trk1 s1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; twice the minimum width: at ss_cold a minimum device at +3 sigma of Vt barely conducts
-XMS1 s1 shr1 b1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMT1, settles Cs into Ci in the half period at ss_cold in every mismatch sample
+XMS1 s1 shr1 b1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XMT1: at minimum width one ss_cold sample's share was still 16% short after the half period
 XCS1 s1 vss cap_cmim w=8.16u l=8.16u ; Cs 100f: twice the nominal, halves switch charge mismatch
 XCI1 b1 vss cap_cmim w=31.62u l=31.62u ; Ci 1.5p: alpha 1/16
 
