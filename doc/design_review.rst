@@ -244,10 +244,10 @@ the last column.
        readout, at three corners, on a CI near its time limit.
      - serious
      - Open. The column is drawn (``layout/column.tcl``, DRC and LVS clean in
-       ``signoff/column.toml``) but not yet simulated on its own extraction; that row is
-       in ``signoff/pending`` (column:spec:run). The column bench meanwhile simulates
-       eight reduced pixel extractions with estimated loads, and the time of the whole
-       run is recorded in ``doc/notes.rst`` (Benches and tools).
+       ``signoff/column.toml``); its own extraction fails the residual row at ff_hot and
+       has no bench in CI yet (``signoff/pending``, column:spec:run). The column bench
+       meanwhile simulates eight reduced pixel extractions with estimated loads, and the
+       time of the whole run is recorded in ``doc/notes.rst`` (Benches and tools).
      - ``column`` bench on the column's extraction (not yet), CI time
    * - R29
      - tile64 carried only the photoreceptor's, OTA's and gain stage's spread.

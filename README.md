@@ -42,7 +42,7 @@ through the kit's stock OpenROAD flow (`flow/`). The datasheet is `doc/datasheet
 | pixel | cells/pixel.spice | pd col trk1-4 shr1-4 rst bsel1-4 sel sel_n col_rst vcm vref_pr vbp_pr vbn_ota vdd vss | pixel, noise, model | layout/pixel.tcl, layout/tile.tcl |
 | readout | cells/readout.spice | col out col_rst vbp_col vdd vss | column, readout (read settling on its extraction in signoff/readout.toml) | layout/readout.tcl |
 | bias | cells/bias.spice | iref rst_n vbp_pr vref_pr vcm vbn_ota vbp_col vdd vss | startup (on its extraction in signoff/bias.toml), every bench | layout/bias.tcl |
-| column | cells/column.spice | pd0-7 out trk1-4 shr1-4 rst col_rst sel0-7 bsel1-4 iref rst_n vdd vdd_logic vss | column (on benches/column_estimate.inc, not yet on its own extraction) | layout/column.tcl (first cut) |
+| column | cells/column.spice | pd0-7 out trk1-4 shr1-4 rst col_rst sel0-7 bsel1-4 iref rst_n vdd vdd_logic vss | column (on benches/column_estimate.inc; its own extraction fails the residual row at ff_hot and has no bench in CI yet) | layout/column.tcl (first cut) |
 
 The ports fb (photoreceptor) and vsum/vinn (gain stage) exist so that the loop benches can
 break the loops; the pixel ties them. The photoreceptor's load current comes from a pMOS
@@ -61,8 +61,9 @@ with the shared helpers in `layout/common.tcl` and the pixel's frame and tracks 
 and `layout/tile.tcl` places the pixel 2 x 2 with mirroring, so the column lines abut.
 The bias block (`layout/bias.tcl`) and the readout (`layout/readout.tcl`) are drawn for
 the foot of the column, and `layout/column.tcl` assembles a first cut of the whole
-column from the finished GDS (not yet simulated on its own extraction). `make layout`
-writes one GDS a cell to `build/layout/`, and `make test` draws them before sign-off.
+column from the finished GDS (its own extraction fails the residual row at ff_hot
+and has no bench in CI yet). `make layout` writes one GDS a cell to `build/layout/`,
+and `make test` draws them before sign-off.
 
 | Cell | Size | Area |
 |---|---|---|
