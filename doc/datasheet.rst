@@ -204,8 +204,9 @@ These stay in ``signoff/pending``, with their figures in ``doc/results.rst``:
 - the crossed-corner misses of headroom and noise (``make crossings``, ``doc/notes.rst``);
 - the drawn column (``layout/column.tcl``, column:spec:run): its own extraction fails the
   residual row at ff_hot and has no bench in CI yet, so ``doc/results.rst`` holds no figure
-  of it. The results above are measured on the reduced pixel extraction with estimated
-  line loads (``benches/column_estimate.inc``), not on the drawn column.
+  of it. The column bench's figures above are measured on eight reduced pixel
+  extractions with the estimated line loads of ``benches/column_estimate.inc``, not on
+  the drawn column.
 
 Every plot was redrawn by ``make plots`` from the same signoff run as ``doc/results.rst``
 and from ``make sweeps`` at the same commit; each plot's title names its netlist.
